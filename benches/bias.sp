@@ -6,7 +6,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 XBIAS vclamp y g nd en vdd 0 conveyor_bias
 * one conveyor with X held at the clamp level and M2 open: all of J flows into Vj
-XCJ xj xm2 y z en 0 g nd vdd 0 ccii
+XCJ xj xm2 da da y z en 0 g nd vdd 0 ccii
 Vj xj 0 {vclamp}
 Vz z 0 {vdd-0.6}
 XCL y 0 cparasitic c=20f

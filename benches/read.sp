@@ -5,22 +5,7 @@
 .include build/sequencer.sp
 .include benches/stimulus/read.sp
 
-Vdd vdd_src 0 {vdd}
-Rdd vdd_src vdd 0.5
-Vcl vcl_src 0 {vclamp}
-Rcl vcl_src vclamp 20
-XDC vclamp 0 cap_cmim w=20u l=20u
-Vclk clk_src 0 pulse 0 {vdd} 2n 50p 50p 4.95n 10n
-Rclk clk_src clk 100
-Vrst rst_src 0 pwl 0 0 5n 0 5.05n {vdd}
-Rrst rst_src rst_n 1k
-Vt0 tap0 0 0
-Vt1 tap1 0 0
-
-XDUT clk rst_n EN WE ROW0 ROW1 ROW2 ROW3 COL0 COL1 DIN tap0 tap1 vclamp dout vdd 0 readpath
-* DOUT drives an IO's output register
-XLOAD dq dout vdd 0 sg13g2_buf_4
-XWQ dout 0 cparasitic c=5f
+.include benches/harness.inc
 
 * other cells of the critical column hold 0; row 9 starts at 0 too
 .ic v(xdut.xarr.xc0r0.q)=0 v(xdut.xarr.xc0r0.qb)={vdd} v(xdut.xarr.xc0r1.q)=0 v(xdut.xarr.xc0r1.qb)={vdd}
@@ -34,7 +19,7 @@ XWQ dout 0 cparasitic c=5f
 
 .control
 save v(dout) v(xdut.bl0) v(xdut.blb0) v(vclamp) v(xdut.wl9)
-tran 20p 163n 0 0.5n uic
+tran 20p 163n 0 0.5n
 linearize v(dout) v(xdut.wl9) v(xdut.bl0) v(xdut.blb0) v(vclamp)
 wrdata read_waves.txt v(dout) v(xdut.wl9) v(xdut.bl0) v(xdut.blb0) v(vclamp)
 .endc

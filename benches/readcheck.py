@@ -7,7 +7,8 @@ column's BL and BLB and VCLAMP (each a time and a value column), and the stimulu
 before the next clock rise (a slow read may end after the clock falls). Its access time runs from the wordline's 50 % rise to DOUT's 50 %
 crossing, where DOUT changes; its excursion window runs from the wordline rise over the
 longest access time measured. Only reads of column 0, the one whose bitlines are saved,
-count for time and excursion.
+count for time and excursion. The read bench prints no access time or excursion once a bit is
+read wrong: a time measured on a wrong answer would pass its row.
 """
 import argparse
 import os
@@ -108,6 +109,8 @@ def main(argv=None):
     print(f"bit_errors = {errors}")
     print(f"reads = {len(reads)}")
     if args.bench == "read":
+        if errors:
+            raise ValueError(f"{errors} of {len(reads)} reads returned the wrong value, so no access time or excursion is printed")
         if access is None:
             raise ValueError("no read changed DOUT, so no access time was measured")
         print(f"t_access_ns = {access * 1e9:.4f}")

@@ -7,7 +7,7 @@ Rcl vcl_src vclamp 50
 Ven en_src 0 pwl 0 0 {t_enable} 0 {t_enable+100p} {vdd}
 Ren en_src en 1k
 XBIAS vclamp y g nd en vdd 0 conveyor_bias
-XCJ xj xm2 y z en 0 g nd vdd 0 ccii
+XCJ xj xm2 da da y z en 0 g nd vdd 0 ccii
 Vj xj 0 pwl 0 0 {t_ramp} {vclamp}
 Vz z 0 pwl 0 0 {t_ramp} {vdd-0.6}
 XCL y 0 cparasitic c=20f
@@ -16,7 +16,7 @@ XCL y 0 cparasitic c=20f
 Vdd2 vdd2 0 {vdd}
 Vcl2 vclamp2 0 {vclamp}
 XBIAS2 vclamp2 y2 g2 nd2 vdd2 vdd2 0 conveyor_bias
-XCJ2 xj2 xm22 y2 z2 vdd2 0 g2 nd2 vdd2 0 ccii
+XCJ2 xj2 xm22 da2 da2 y2 z2 vdd2 0 g2 nd2 vdd2 0 ccii
 Vj2 xj2 0 {vclamp}
 Vz2 z2 0 {vdd-0.6}
 XCL2 y2 0 cparasitic c=20f

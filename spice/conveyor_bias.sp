@@ -28,13 +28,17 @@ XGoff G EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * Y replica: M2r (a quarter of M2) a diode from VCLAMP, M1r (half of M1) a diode into Y, fixed sink at SR;
 * both are diodes, so the replica holds no loop of its own
-XM2r SR SR VCLAMP VDD sg13_lv_pmos w=15u l=0.3u ng=3
-XM1r Y Y SR VSS sg13_lv_nmos w=10u l=1u ng=2
-* M1r at half the follower's width and current: (0.625 J + J/8)/2
-XJ1r Y G VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3
+* M2r: 30u of M2's 120u at J/4, the same current density as M2
+XM2r SR SR VCLAMP VDD sg13_lv_pmos w=30u l=0.3u ng=6
+* M1r: 30u of M1's 60u at half its current, the same density
+XM1r Y Y SR VSS sg13_lv_nmos w=30u l=1u ng=6
+* J1r: half the follower's current, (0.625 J + 0.3 J)/2 = 0.4625 J, against XJ's 40u for J
+XJ1r Y G VDD VDD sg13_lv_pmos w=18.5u l=0.5u ng=5
+* ND: J/2 into XMnd, the unit of the sinks (8u for J)
 XMpn ND G VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
 XMnd ND ND VSS VSS sg13_lv_nmos w=4u l=1u
-XMnr SR ND VSS VSS sg13_lv_nmos w=5u l=1u
+* SR sink: M2r's J/4 plus J1r's 0.4625 J, 8u x 0.7125
+XMnr SR ND VSS VSS sg13_lv_nmos w=5.7u l=1u
 XYoff Y ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * Y decoupling: both followers' gate-source capacitance couples the data lines into Y
 XCy1 VSS Y VSS VSS sg13_lv_nmos w=10u l=10u

@@ -61,6 +61,42 @@ def test_worst_of_two_loops_in_both_orders(tmp_path, capsys):
         assert abs(float(printed.split("=")[1]) - low) < 1.0
 
 
+def levelled_loop(s):
+    """Three poles over a floor of 5: |T| never falls to 1, as at the conveyor's X node."""
+    poles = (1 + s / (2 * np.pi * 1e6)) * (1 + s / (2 * np.pi * 1e7)) * (1 + s / (2 * np.pi * 1e8))
+    return 5 + 300 / poles
+
+
+def test_loop_that_never_crosses_is_judged_over_the_sweep(tmp_path, capsys):
+    frequency = np.logspace(5, 11, 400)
+    loop = levelled_loop(2j * np.pi * frequency)
+    forward = 1 / (1 + loop)
+    write_probe(tmp_path / "level.txt", frequency, forward, -loop * forward)
+    fine = levelled_loop(2j * np.pi * np.logspace(5, 11, 600001))
+    expected = 180 - np.max(np.abs(np.degrees(np.angle(fine))))
+    assert 40 < expected < 60 and np.min(np.abs(fine)) > 1
+    margin, at = loopgain.phase_margin(*loopgain.read_probe(tmp_path / "level.txt"))
+    assert abs(margin - expected) < 1.0
+    assert 1e6 < at < 1e9
+    loopgain.main([str(tmp_path / "level.txt")])
+    printed = capsys.readouterr().out.strip().splitlines()
+    assert abs(float(printed[-1].split("=")[1]) - expected) < 1.0
+    assert abs(float(printed[-2].split("=")[1]) - np.min(np.abs(1 + fine))) < 0.05
+    # the same loop with its sign swapped is positive feedback: no margin at all
+    write_probe(tmp_path / "swapped.txt", frequency, 1 / (1 - loop), loop / (1 - loop))
+    margin, _ = loopgain.phase_margin(*loopgain.read_probe(tmp_path / "swapped.txt"))
+    assert margin < 1.0
+
+
+def test_loop_without_gain_cannot_reach_minus_one(tmp_path):
+    frequency = np.logspace(5, 11, 100)
+    loop = 0.5 / (1 + 2j * np.pi * frequency / 1e7)
+    forward = 1 / (1 + loop)
+    write_probe(tmp_path / "weak.txt", frequency, forward, -loop * forward)
+    margin, at = loopgain.phase_margin(*loopgain.read_probe(tmp_path / "weak.txt"))
+    assert margin == 180.0 and np.isnan(at)
+
+
 def test_loop_probe_missing_or_garbled(tmp_path):
     with pytest.raises(ValueError):
         loopgain.read_probe(tmp_path / "absent.txt")
@@ -72,6 +108,55 @@ def test_loop_probe_missing_or_garbled(tmp_path):
     text.write_text("frequency re im\n")
     with pytest.raises(ValueError):
         loopgain.read_probe(text)
+
+
+def test_inner_loop_from_ngspice(tmp_path):
+    vfile, ifile = tmp_path / "v.txt", tmp_path / "i.txt"
+    subprocess.run(["ngspice", "-b", "-D", f"vfile={vfile}", "-D", f"ifile={ifile}",
+                    str(ROOT / "tests/cases/inner_loop.sp")], check=True, capture_output=True, cwd=tmp_path)
+    frequency, gain = loopgain.inner_gain(vfile, ifile)
+    load = 1 / (1 / 40e3 + 2j * np.pi * frequency * 1e-12)
+    expected = 0.8 * load / (load + 10e3)
+    assert abs(gain[0].real - 0.64) < 0.002
+    assert np.max(np.abs(gain - expected)) < 0.002
+
+
+def synthetic_inner(tmp_path, name, gain_h, drive, load):
+    """A loop of gain h with impedances drive and load at every frequency: its two injection files."""
+    frequency = np.logspace(5, 10, 50)
+    ones = np.ones_like(frequency)
+    z = drive / load
+    v_load = ones + 0j
+    v_drive = (gain_h - z) * v_load
+    write_probe(tmp_path / f"{name}_v.txt", frequency, v_load, v_drive)
+    into_load = 1 / (1 + (1 - gain_h) / z)
+    np.savetxt(tmp_path / f"{name}_i.txt", np.column_stack([frequency, -into_load * ones, 0 * ones]))
+    return [str(tmp_path / f"{name}_v.txt"), str(tmp_path / f"{name}_i.txt")], gain_h / (1 + z)
+
+
+def test_inner_loop_worst_in_both_orders(tmp_path, capsys):
+    low, low_gain = synthetic_inner(tmp_path, "low", 0.5, 10e3, 40e3)
+    high, high_gain = synthetic_inner(tmp_path, "high", 0.95, 5e3, 45e3)
+    assert abs(low_gain - 0.4) < 1e-9 and abs(high_gain - 0.855) < 1e-9
+    for order in ((low, high), (high, low)):
+        loopgain.main([str(tmp_path / "low_v.txt"), "--inner", *order[0], "--inner", *order[1]])
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        assert abs(float(printed["inner_gain_max"]) - 0.855) < 1e-3
+        assert abs(float(printed["inner_gain_margin"]) - 0.145) < 1e-3
+
+
+def test_inner_loop_inputs_missing_or_garbled(tmp_path):
+    files, _ = synthetic_inner(tmp_path, "good", 0.5, 10e3, 40e3)
+    with pytest.raises(ValueError):
+        loopgain.inner_gain(files[0], tmp_path / "absent.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("1e5 1 0\n1e6 1 0\n")
+    with pytest.raises(ValueError):
+        loopgain.inner_gain(files[0], short)
+    frequency = np.logspace(5, 10, 50)
+    np.savetxt(tmp_path / "zero.txt", np.column_stack([frequency, 0 * frequency, 0 * frequency]))
+    with pytest.raises(ValueError):
+        loopgain.inner_gain(files[0], tmp_path / "zero.txt")
 
 
 # ---- read checks --------------------------------------------------------------------------
@@ -135,6 +220,19 @@ def test_wrong_value_counts_as_an_error(tmp_path):
     expected = [(10e-9, 0.2e-9, 1.5e-9, 1), (30e-9, 0.2e-9, 1.5e-9, 1)]
     errors, _, _ = run_check(tmp_path, reads, expected)
     assert errors == 1
+
+
+def test_read_bench_prints_no_time_after_a_wrong_bit(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    reads = [(10e-9, 0.2e-9, 1.5e-9, 1), (30e-9, 0.2e-9, 1.5e-9, 0)]
+    read_waves(tmp_path / "w.txt", reads)
+    stimulus(tmp_path / "s.sp", reads)
+    assert readcheck.main([str(tmp_path / "w.txt"), str(tmp_path / "s.sp"), "--bench", "read"]) == 0
+    assert "t_access_ns = 1.5" in capsys.readouterr().out
+    stimulus(tmp_path / "s.sp", [(10e-9, 0.2e-9, 1.5e-9, 1), (30e-9, 0.2e-9, 1.5e-9, 1)])
+    with pytest.raises(ValueError, match="wrong value"):
+        readcheck.main([str(tmp_path / "w.txt"), str(tmp_path / "s.sp"), "--bench", "read"])
+    assert "t_access_ns" not in capsys.readouterr().out
 
 
 def test_read_inputs_missing_or_garbled(tmp_path):

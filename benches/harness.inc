@@ -1,0 +1,34 @@
+* harness of the whole-column benches: supplies, clock, reset, taps, the readpath and its output load
+
+* the run starts from an operating point converged with the sequencer in reset: a start from
+* all-zero nodes (uic) stalled ngspice at fs_cold, and so did a supply ramp at the cold corners
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 0.5
+Vcl vcl_src 0 {vclamp}
+Rcl vcl_src vclamp 20
+XDC vclamp 0 cap_cmim w=20u l=20u
+Vclk clk_src 0 pulse 0 {vdd} 2n 50p 50p 4.95n 10n
+Rclk clk_src clk 100
+Vrst rst_src 0 pwl 0 0 5n 0 5.05n {vdd}
+Rrst rst_src rst_n 1k
+Vt0 tap0 0 0
+Vt1 tap1 0 0
+
+XDUT clk rst_n EN WE ROW0 ROW1 ROW2 ROW3 COL0 COL1 DIN tap0 tap1 vclamp dout vdd 0 readpath
+
+* each input arrives on a wire of about 10 fF from its driver
+XWPEN EN 0 cparasitic c=10f
+XWPWE WE 0 cparasitic c=10f
+XWPR0 ROW0 0 cparasitic c=10f
+XWPR1 ROW1 0 cparasitic c=10f
+XWPR2 ROW2 0 cparasitic c=10f
+XWPR3 ROW3 0 cparasitic c=10f
+XWPC0 COL0 0 cparasitic c=10f
+XWPC1 COL1 0 cparasitic c=10f
+XWPD DIN 0 cparasitic c=10f
+XWPCK clk 0 cparasitic c=10f
+XWPRS rst_n 0 cparasitic c=10f
+
+* DOUT drives an IO's output register
+XLOAD dq dout vdd 0 sg13g2_buf_4
+XWQ dout 0 cparasitic c=5f
