@@ -89,3 +89,62 @@ R1 to R9 come from the first review of the plan; C1 to C4 from a second review o
      - The offset bench releases the real precharge, steps the test current when a cell would start to conduct and fires
        SAE through the delay chain at the shipped tap.
      - ``offset``.
+
+Review of the first circuit
+---------------------------
+
+The first circuit, simulated at every corner, was reviewed in the same way; D1 to D7 are its findings.
+Results are schematic figures of ``signoff sim`` runs of the named bench on 2026-12-25 with the sizes and
+simulator options of this commit, and of the whole sign-off run that the README's results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - D1
+     - The inner-gain figure (1.15 at ff_hot) was not a loop gain: M2's gate-source capacitance couples X to S.
+       Broken at M4's gate at the read bias, the real inner gain was 0.89 to 0.93, 0.08 from latching.
+     - high
+     - The loop bench breaks the inner loop at M4's gate with the cell's current on X (double injection) and prints
+       the gain, its least distance from +1 and the idle conveyor's gain. Standing sink 0.3 J, M1 60 um, M2 120 um,
+       both in weak inversion (three attempts in doc/failures.rst).
+     - ``loop``: ``conveyor_inner_gain`` 0.556 to 0.674 (ff_hot), at least 0.34 from +1; ``rx`` at most 373 ohm
+       (sf_hot), 305 ohm at ss_cold. Met.
+   * - D2
+     - Excursion under mismatch at ff_hot: mean + 3 sigma about 69 mV against 60, most of it the dip at wordline rise.
+     - high
+     - Open: less dip and less Y-replica offset, and a project row on the excursion under mismatch at ff_hot.
+     - Not built yet.
+   * - D3
+     - A read in the first cycles after reset, before the bias has woken, holds the wordline for 24 ns and loses the next write.
+     - critical
+     - Open: requests held off until the bias has woken; a read extension ends at the next clock rise at the latest.
+     - Not built yet.
+   * - D4
+     - The read bench could pass with a wrong read, and DOUT powered up at 1, so the first read was never timed.
+     - high
+     - The read bench prints no access time or excursion once a bit is read wrong (its test plants a wrong bit).
+       Open: a project row on ``read.bit_errors`` at every corner, and a first read that toggles DOUT.
+     - ``read``: 0 bits wrong at all five corners; the row is not built yet.
+   * - D5
+     - The offset bench starts settled with equal currents, while a real read follows a write.
+     - medium
+     - Open: start from the state after a write of the opposite value; a long run of 200 or more samples.
+     - Not built yet.
+   * - D6
+     - The whole-column benches started from all-zero nodes (uic) and stopped at fs_cold and in some mismatch samples.
+     - critical
+     - A converged operating point with the sequencer in reset (``rshunt=1e12`` gives the PSP nodes a path to ground),
+       ``reltol=1e-4``, and 10 fF wire loads on the inputs (doc/failures.rst).
+     - ``read`` at all five corners: 0 bits wrong, access 1.66 (fs_cold) to 3.02 ns (sf_hot). READMC_RESULT
+       The project row on the read under mismatch is not built yet.
+   * - D7
+     - Read time is mostly waiting on the shortest delay tap; CLK to DOUT is 5.1 to 5.7 ns.
+     - high
+     - Open: taps that straddle the conveyor's settling, the stretch row at every corner, CLK to DOUT reported.
+     - ``read_access_stretch`` missed: 3.02 ns at sf_hot.

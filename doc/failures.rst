@@ -55,8 +55,8 @@ After writing a 0, the next read of that column returned the old value (``read``
 With X pulled to ground, M2 and M4 stop and nothing pulls S down, so S floated to 0.8 to 1 V.
 When X came back M2 stayed cut off for more than 7 ns, and the data line sat near 1.16 V.
 The fix has three parts: M2's well is on VDD (its well capacitance had coupled the rising data line into S),
-the write pulls S low through the WR pin, and a standing sink of J/8 holds S near its level whenever M2 is off.
-The conveyor now recovers in about 2 ns of the precharge phase.
+the write pulls S low through the WR pin, and a standing sink (J/8 then, 0.3 J since the inner-gain repair below)
+holds S near its level whenever M2 is off. The conveyor now recovers in about 2 ns of the precharge phase.
 
 Wire resistance model missing
 -----------------------------
@@ -74,10 +74,46 @@ The read at ss_cold then gave 3.11 ns with no bit wrong.
 Operating point of the whole column at ss_cold
 ----------------------------------------------
 With the sequencer's latches in the netlist the DC operating point did not converge at ss_cold.
-The column benches start from all nodes at zero (``uic``) while the sequencer is held in reset.
-At fs_cold that start still stops the read bench at 0.32 ns (timestep too small at the EN pin); this is open in signoff/pending.
+The column benches then started from all nodes at zero (``uic``) while the sequencer was held in reset.
+At fs_cold that start stopped the read bench at 0.32 ns (timestep too small at the EN pin), and so did some
+mismatch samples at ss_cold; a supply ramp from zero with the sequencer in reset stalled the same way at the cold corners.
+The cause of the failed operating point: at ss, -40 C the nodes between two off transistors (the tap multiplexer's
+series stacks in the delay chain, the standard cells' stacks) have almost no conductance, and the kit's PSP models,
+compiled for OSDI, get no ``gmin`` from the simulator, so the matrix was singular and every node came out NaN.
+The fix is the simulator option ``rshunt=1e12``, 1 pA/V from every node to ground, three orders below the
+cold corner's leakage and the bias core's start-up current; the benches now converge the operating point with the
+sequencer in reset (benches/harness.inc) and no bench starts from ``uic``.
 
 Interpolated output with a large maximum step
 ---------------------------------------------
 ``.options interp`` together with a maximum step of 0.5 ns wrote garbage values (kilovolts) to the waveform file.
 The benches now ``linearize`` the saved vectors after the run instead.
+
+Inner gain read through M2's gate-source capacitance
+----------------------------------------------------
+The first loop bench printed the conveyor's inner gain as 1.15 at ff_hot, with its peak at 1.78 GHz and -125 deg.
+That figure was not a loop gain: with the loop opened at X, M2's gate-source capacitance couples X straight to S.
+The loop bench now breaks the inner loop (M2a, M3a to M4, back to M2's source through M1) at M4's gate, with the
+cell's read current on X so that every device sits at its read bias, and takes the loop gain from a voltage and a
+current injection (Middlebrook's double injection). The idle conveyor is measured too. With the first-cut sizes the
+true gain was 0.76 to 0.91 over the corners, close to +1, where the conveyor latches and rx changes sign.
+
+Inner gain above the project's 0.7
+----------------------------------
+In weak inversion the inner gain is about N a I2 / (N a I2 + Is), the share of M1's current that M2 returns through
+the mirror (N = 2.5, a = 1/4, Is the standing sink on S). Three attempts, judged on the loop and rx benches (worst corner named):
+
+1. Standing sink raised from J/8 to J/4: inner gain at most 0.708 (ff_hot), still above 0.7.
+2. Standing sink 0.3 J, M1 widened from 20 to 60 um and M2 from 60 to 120 um, so that both stay in weak inversion,
+   where the gain is set by the current ratio; the Y replica scaled with them: inner gain at most 0.674 (ff_hot),
+   rx at most 373 ohm (sf_hot), X offset -12.8 to +10.5 mV. Kept.
+3. M1 at 65 um on top of attempt 2: inner gain 0.658, but rx 386 ohm and an X offset of 20 mV. Not kept.
+
+Phase margin of 180 degrees with no crossing
+--------------------------------------------
+With the wider M2 the minor-loop gain at X no longer fell below 1 within the sweep: at high frequency it levels off
+at the ratio of the capacitances on the two sides of M2's gate-source capacitance, above 1. The margin routine looked
+only for a crossing of 1, found none and printed 180 degrees, which would have passed any loop.
+It now takes the least distance of the phase from 180 degrees over every frequency where the gain is at least 1, with
+the crossings interpolated, and prints the least distance of the Nyquist plot from -1 (``modulus_margin``) beside it.
+Its tests include a loop that never crosses 1 and whose margin is known.
