@@ -141,7 +141,9 @@ simulator options of this commit, and of the whole sign-off run that the README'
      - critical
      - A converged operating point with the sequencer in reset (``rshunt=1e12`` gives the PSP nodes a path to ground),
        ``reltol=1e-4``, and 10 fF wire loads on the inputs (doc/failures.rst).
-     - ``read`` at all five corners: 0 bits wrong, access 1.66 (fs_cold) to 3.02 ns (sf_hot). READMC_RESULT
+     - ``read`` at all five corners: 0 bits wrong, access 1.66 (fs_cold) to 3.02 ns (sf_hot).
+       ``read`` at ss_cold over 10 fixed-seed mismatch samples: every sample started and read every bit right,
+       access 2.93 to 3.05 ns, excursion 16.4 to 23.4 mV.
        The project row on the read under mismatch is not built yet.
    * - D7
      - Read time is mostly waiting on the shortest delay tap; CLK to DOUT is 5.1 to 5.7 ns.
