@@ -66,7 +66,7 @@ test-netlist-spice:
 # ---- Generated netlists and stimuli (committed; the tests compare them) -----
 
 generated:
-	$(PYTHON) scripts/gen_array.py spice/array.sp --state benches/array_state.inc xdut.xarr
+	$(PYTHON) scripts/gen_array.py spice/array.sp
 	for name in read column power; do \
 	    $(PYTHON) scripts/gen_stimulus.py benches/stimulus/$$name.txt benches/stimulus/$$name.sp; done
 

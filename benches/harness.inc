@@ -29,9 +29,6 @@ XWPD DIN 0 cparasitic c=10f
 XWPCK clk 0 cparasitic c=10f
 XWPRS rst_n 0 cparasitic c=10f
 
-* every cell powers up holding 0, so no cell starts at its metastable point
-.include benches/array_state.inc
-
 * DOUT drives an IO's output register
 XLOAD dq dout vdd 0 sg13g2_buf_4
 XWQ dout 0 cparasitic c=5f

@@ -117,3 +117,19 @@ only for a crossing of 1, found none and printed 180 degrees, which would have p
 It now takes the least distance of the phase from 180 degrees over every frequency where the gain is at least 1, with
 the crossings interpolated, and prints the least distance of the Nyquist plot from -1 (``modulus_margin``) beside it.
 Its tests include a loop that never crosses 1 and whose margin is known.
+
+Transient stops at the cold corners
+-----------------------------------
+With the converged start, the read bench still stopped at ss_cold and fs_cold at about 7.2 ns, where the clock
+falls (timestep too small, trouble with node en). Tightening only the current tolerance (``abstol=1e-15``) let ss_cold
+through but stopped tt at 155 ns and fs_cold again at 7.2 ns, so it was dropped. With ``reltol=1e-4`` every corner ran,
+and the access time converged: at tt 2.272 ns with the default tolerance, 2.198 ns at 1e-4 and 2.184 ns at 1e-5
+(schematic, read bench). The benches now run with ``reltol=1e-4``, and each input pin carries the 10 fF of its wire.
+
+Sixty-four cells at their metastable point
+------------------------------------------
+The whole sign-off run then stopped the column bench at ss_cold at 5.7 ns (timestep too small, node en).
+The column bench set no state for the cells, so the operating point put all 64 cells of the array at their
+metastable point (both nodes at 0.52 V), from which identical cells resolve together once the sequencer leaves reset.
+Every whole-column bench now gives each cell a power-up state, typed out with the stimulus by scripts/gen_stimulus.py:
+the complement of the first value the bench writes into it, so that every first write flips its cell, and 0 elsewhere.

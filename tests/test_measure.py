@@ -274,18 +274,19 @@ def test_stimulus_rejects_garbled_lines(line):
         gen_stimulus.parse_accesses(line)
 
 
-def test_power_up_state_holds_every_cell():
-    state = gen_array.power_up_state("xdut.xarr", rows=2, columns=3)
-    lines = [line for line in state.splitlines() if line.startswith(".ic")]
-    assert len(lines) == 6
-    assert ".ic v(xdut.xarr.xc2r1.q)=0 v(xdut.xarr.xc2r1.qb)={vdd}" in lines
-    with pytest.raises(ValueError):
-        gen_array.power_up_state("")
+def test_power_up_state_is_the_complement_of_the_first_write():
+    accesses = gen_stimulus.parse_accesses("w 5 2 1\nw 5 2 0\nw 3 0 0\nr 5 2 0\n")
+    state = gen_stimulus.power_up_state(accesses)
+    assert state[(2, 5)] == 0 and state[(0, 3)] == 1 and state[(1, 0)] == 0
+    assert len(state) == 64
+    text = gen_stimulus.stimulus(accesses, first_cycle=1)
+    assert ".ic v(xdut.xarr.xc2r5.q)=0 v(xdut.xarr.xc2r5.qb)={vdd}" in text
+    assert ".ic v(xdut.xarr.xc0r3.q)={vdd} v(xdut.xarr.xc0r3.qb)=0" in text
+    assert text.count(".ic ") == 64
 
 
 def test_committed_netlists_are_generated():
     assert (ROOT / "spice/array.sp").read_text() == gen_array.array_netlist()
-    assert (ROOT / "benches/array_state.inc").read_text() == gen_array.power_up_state("xdut.xarr")
     for name in ("read", "column", "power"):
         accesses = gen_stimulus.parse_accesses((ROOT / f"benches/stimulus/{name}.txt").read_text())
         assert (ROOT / f"benches/stimulus/{name}.sp").read_text() == gen_stimulus.stimulus(accesses, 10)
