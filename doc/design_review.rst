@@ -43,7 +43,7 @@ R1 to R9 come from the first review of the plan; C1 to C4 from a second review o
      - M4's drain at VX - VSG2 falls to 0.11 to 0.17 V at ss_cold and M4 leaves saturation.
      - high
      - M2 wide enough to sit near weak inversion; the ``rx`` bench prints M4's drain voltage (``m4_drain_v``).
-     - ``rx`` at ss_cold: ``m4_drain_v`` about 0.27 V.
+     - ``rx`` at ss_cold: ``m4_drain_v`` 0.28 V.
    * - R6
      - The sequencer's orders rest on racing gate delays of a synthesised netlist.
      - high
@@ -55,7 +55,7 @@ R1 to R9 come from the first review of the plan; C1 to C4 from a second review o
      - high
      - Phase margin taken at X between M2's source and the load, with the data line alone and with a selected
        bitline; the inner gain is printed.
-     - ``loop``: ``conveyor_stability``; the inner gain (``inner_gain_max``) is a project goal, still open.
+     - ``loop``: ``conveyor_stability`` 71.2 deg at ss_cold; the inner gain is the project row ``conveyor_inner_gain``, 0.674 at ff_hot (D1).
    * - R8
      - Y wired to VCLAMP leaves VX - VY = VSG2 - VGS1, 0.1 to 0.25 V, moving with sf and fs.
      - high

@@ -40,27 +40,32 @@ doc/design_review.rst keeps the review of the plan, doc/failures.rst the design 
 
 ## Results
 
-All figures come from `signoff run signoff/fieldreadpath.toml` of 2026-12-24 on the commit before this
-README's, every block on transistors in ngspice with estimated wire loads (schematic; no layout is drawn yet, so
-nothing is extracted). The rows that say "extracted" in the specification are judged here on the schematic.
+All figures come from `signoff run signoff/fieldreadpath.toml` of 2026-12-25 in `.ci/run` on a clean clone of
+commit 62be3d1 (SIGNOFF OPEN, 13 of 19 rows met, the rest not built yet), every block on transistors in ngspice with
+estimated wire loads (schematic; no layout is drawn yet, so nothing is extracted). The rows that say "extracted"
+in the specification are judged here on the schematic.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 3.13 ns (tt 2.29, ss_cold 3.11, ff_hot 2.04); fs_cold run stops at 0.32 ns, open | sf_hot | schematic |
-| read_access_stretch | <= 2.5 ns | 3.13 ns, missed (stretch, gates nothing) | sf_hot | schematic |
-| bl_excursion | <= 60 mV | 55.3 mV (tt 25.9, ss_cold 25.1, sf_hot 29.2); fs_cold open | ff_hot | schematic |
-| conveyor_rx | 0 to 400 ohm | 79 to 214 ohm | ff_hot to ss_cold | schematic |
-| conveyor_stability (minor-loop phase margin at X) | >= 45 deg | 109 deg | ss_cold | schematic |
-| conveyor_inner_gain (project row) | <= 0.7 | 1.15, missed (0.66 to 1.15) | ff_hot | schematic |
-| conveyor_startup (J 100 ns after enable) | <= 2 % | 0.45 % | fs_cold | schematic |
-| bias_above_cell | >= 1 | 2.79 | ff_hot | schematic |
-| bias_above_cell_mc (30 samples) | >= 1 | 2.52 | ff_hot | schematic |
-| offset_sigma (30 samples) | <= 3 uA | 2.21 uA | ss_cold | schematic |
-| offset_six_sigma (offset over read current) | <= 0.1667 | 0.078 | ss_cold | schematic |
+| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 3.02 ns (tt 2.20, ss_cold 2.99, ff_hot 1.96, fs_cold 1.66) | sf_hot | schematic |
+| read_access_stretch | <= 2.5 ns | 3.02 ns, missed (stretch, gates nothing) | sf_hot | schematic |
+| bl_excursion | <= 60 mV | 43.8 mV (tt 23.7, ss_cold 18.2, sf_hot 23.2, fs_cold 28.7) | ff_hot | schematic |
+| conveyor_rx | 0 to 400 ohm | 147 to 373 ohm (ss_cold 305) | fs_cold to sf_hot | schematic |
+| conveyor_stability (minor-loop phase margin at X, judged wherever the gain is at least 1) | >= 45 deg | 71.2 deg | ss_cold | schematic |
+| conveyor_inner_gain (project row, inner loop broken at M4's gate at the read bias) | <= 0.7 | 0.674 (0.556 to 0.674) | ff_hot | schematic |
+| conveyor_startup (J 100 ns after enable) | <= 2 % | 0.58 % | ff_hot | schematic |
+| bias_above_cell | >= 1 | 2.88 | sf_hot | schematic |
+| bias_above_cell_mc (30 samples) | >= 1 | 2.66 | ff_hot | schematic |
+| offset_sigma (30 samples) | <= 3 uA | 2.47 uA | ss_cold | schematic |
+| offset_six_sigma (offset over read current) | <= 0.1667 | 0.087 | ss_cold | schematic |
 | pattern_tt | 0 bits wrong | 0 of 24 reads | tt | transistors with the synthesised sequencer |
 | pattern | 0 bits wrong | 0 at all five corners | every corner | transistors with the synthesised sequencer |
-| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.39 mW | tt | schematic |
+| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.52 mW | tt | schematic |
 | model_access, logic_bench, logic_reset, flow_* | | not built yet | | |
+
+Outside the sign-off run, the read bench at ss_cold over 10 fixed-seed mismatch samples
+(`signoff sim signoff/fieldreadpath.toml read --corner ss_cold --samples 10`, 2026-12-25, schematic) read every
+bit right in every sample, with access 2.93 to 3.05 ns and excursion 16.4 to 23.4 mV; it is not a row yet.
 
 Everything that is not met or not built yet is listed in signoff/pending.
 
@@ -76,6 +81,6 @@ A read of both values at tt, printing access time and bitline excursion (about 5
     make sequencer && signoff sim signoff/fieldreadpath.toml read --corner tt
 
 The tests: unit tests, the sequencer's bench in Icarus on RTL and gates, and `signoff run` on every
-configuration in signoff/ (about 25 minutes on 8 cores):
+configuration in signoff/ (about 26 minutes on 8 cores, about 150 core-minutes):
 
     make check
