@@ -19,12 +19,17 @@ import sys
 import numpy as np
 
 
+def load(path, what):
+    """The numbers of an ngspice wrdata file, or a ValueError naming what the file should hold."""
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: cannot read the {what} ({error})")
+
+
 def read_probe(path):
     """ngspice wrdata of v(x) and v(y): frequency, real, imaginary for each."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: cannot read the probe data ({error})")
+    data = load(path, "probe data")
     if data.shape[1] != 6 or data.shape[0] < 3:
         raise ValueError(f"{path}: expected 6 columns (v(x) and v(y)) and at least 3 frequencies, got {data.shape}")
     frequency = data[:, 0]
@@ -39,10 +44,7 @@ def read_probe(path):
 
 def read_current(path, frequency):
     """ngspice wrdata of the break's voltage-source current: frequency, real, imaginary."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: cannot read the injection data ({error})")
+    data = load(path, "injection data")
     if data.shape[1] != 3 or data.shape[0] != len(frequency):
         raise ValueError(f"{path}: expected 3 columns and {len(frequency)} frequencies, got {data.shape}")
     if not np.all(np.isfinite(data)) or np.any(data[:, 0] != frequency):
@@ -123,11 +125,12 @@ def main(argv=None):
     for path in args.probe:
         frequency, loop = read_probe(path)
         margin, at = phase_margin(frequency, loop)
+        modulus = modulus_margin(loop)
         print(f"* {path}: |T| {20 * math.log10(abs(loop[0])):.1f} dB at {frequency[0]:.3g} Hz, "
               f"{20 * math.log10(np.min(np.abs(loop))):.1f} dB at least; margin {margin:.1f} deg at {at:.3g} Hz, "
-              f"least |1 + T| {modulus_margin(loop):.3f}")
+              f"least |1 + T| {modulus:.3f}")
         margins.append(margin)
-        moduli.append(modulus_margin(loop))
+        moduli.append(modulus)
     print(f"modulus_margin = {min(moduli):.4f}")
     print(f"{args.name} = {min(margins):.3f}")
     return 0

@@ -9,6 +9,11 @@ COLUMNS = 4
 SEGMENT_FF = 0.55
 
 
+def cell_name(column, row):
+    """Instance name of a cell inside the array subcircuit (ngspice prints it in lower case)."""
+    return f"Xc{column}r{row}"
+
+
 def array_netlist(rows=ROWS, columns=COLUMNS, segment_ff=SEGMENT_FF):
     if rows < 1 or columns < 1 or segment_ff <= 0:
         raise ValueError("rows, columns and the segment capacitance must be positive")
@@ -22,7 +27,7 @@ def array_netlist(rows=ROWS, columns=COLUMNS, segment_ff=SEGMENT_FF):
         lines.append("")
         lines.append(f"* column {c}")
         for r in range(rows):
-            lines.append(f"Xc{c}r{r} BL{c} BLB{c} WL{r} VDD VSS bitcell")
+            lines.append(f"{cell_name(c, r)} BL{c} BLB{c} WL{r} VDD VSS bitcell")
         for r in range(rows):
             lines.append(f"Xwbl{c}r{r} BL{c} VSS cparasitic c={segment_ff}f")
             lines.append(f"Xwblb{c}r{r} BLB{c} VSS cparasitic c={segment_ff}f")

@@ -11,11 +11,12 @@ stimulus writes nothing. Without a state the operating point would put each cell
 import argparse
 import sys
 
+from gen_array import COLUMNS, ROWS, cell_name
+
 PERIOD_NS = 10.0
 T0_NS = 2.0
 EDGE_NS = 0.05
 SETUP_NS = 4.0
-ROWS, COLUMNS = 16, 4
 ARRAY = "xdut.xarr"
 PINS = ["EN", "WE", "ROW0", "ROW1", "ROW2", "ROW3", "COL0", "COL1", "DIN"]
 
@@ -32,8 +33,8 @@ def parse_accesses(text):
         if len(words) != 4 or words[0] not in ("r", "w"):
             raise ValueError(f"line {number}: expected 'r|w ROW COLUMN DATA' or '-', got {line!r}")
         operation, row, column, data = words[0], int(words[1]), int(words[2]), int(words[3])
-        if not (0 <= row < 16 and 0 <= column < 4 and data in (0, 1)):
-            raise ValueError(f"line {number}: row 0-15, column 0-3 and data 0/1, got {line!r}")
+        if not (0 <= row < ROWS and 0 <= column < COLUMNS and data in (0, 1)):
+            raise ValueError(f"line {number}: row 0-{ROWS - 1}, column 0-{COLUMNS - 1} and data 0/1, got {line!r}")
         accesses.append((operation, row, column, data))
     if not accesses:
         raise ValueError("no accesses")
@@ -81,7 +82,7 @@ def stimulus(accesses, first_cycle):
     lines.append("* power-up state: each cell holds the complement of its first write, or 0")
     level = {0: "0", 1: "{vdd}"}
     for (column, row), value in sorted(power_up_state(accesses).items()):
-        cell = f"{ARRAY}.xc{column}r{row}"
+        cell = f"{ARRAY}.{cell_name(column, row).lower()}"
         lines.append(f".ic v({cell}.q)={level[value]} v({cell}.qb)={level[1 - value]}")
     return "\n".join(lines) + "\n"
 
