@@ -29,6 +29,9 @@ XWPD DIN 0 cparasitic c=10f
 XWPCK clk 0 cparasitic c=10f
 XWPRS rst_n 0 cparasitic c=10f
 
+* DOUT's output latch starts at 1, so that the first read of a 0 toggles DOUT and is timed
+.ic v(xdut.xla.qo)={vdd} v(xdut.xla.qn)=0
+
 * DOUT drives an IO's output register
 XLOAD dq dout vdd 0 sg13g2_buf_4
 XWQ dout 0 cparasitic c=5f

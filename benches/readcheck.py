@@ -5,10 +5,14 @@ Input: ngspice wrdata of time, DOUT, the sum of the wordlines at the cells, the 
 column's BL and BLB and VCLAMP (each a time and a value column), and the stimulus file whose
 '* expect CYCLE RISE_NS ROW COLUMN VALUE' lines list the reads. A read's data is DOUT 0.2 ns
 before the next clock rise (a slow read may end after the clock falls). Its access time runs from the wordline's 50 % rise to DOUT's 50 %
-crossing, where DOUT changes; its excursion window runs from the wordline rise over the
-longest access time measured. Only reads of column 0, the one whose bitlines are saved,
-count for time and excursion. The read bench prints no access time or excursion once a bit is
-read wrong: a time measured on a wrong answer would pass its row.
+crossing, where DOUT changes, and its clock-to-data time from the clock's 50 % rise to the same
+crossing; its excursion window runs from the wordline rise over the longest access time measured. Only reads of column 0, the one whose bitlines are saved,
+count for time and excursion. With --budget (a second wrdata file of CLK, SAE and the latch's nodes
+A and B), the slowest read's time is split at WL's 50 % rise, SAE's 50 % rise and the decision, where
+|A - B| first reaches VDD/2 after SAE rises: CLK to WL, WL to SAE, SAE to decision and decision to
+DOUT, which add up to its CLK to DOUT. The read bench prints no access time or excursion once a bit is
+read wrong: a time measured on a wrong answer would pass its row; and each of its reads must
+change DOUT, so that every read is timed.
 """
 import argparse
 import os
@@ -17,6 +21,7 @@ import sys
 import numpy as np
 
 PERIOD_NS = 10.0
+CLOCK_HALF_RISE_NS = 0.025  # the bench's clock source rises in 50 ps from each listed rise time
 
 
 def read_expectations(path):
@@ -44,6 +49,32 @@ def read_waves(path):
     if not np.all(np.diff(time) >= 0):
         raise ValueError(f"{path}: time must not fall")
     return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
+
+
+def read_budget_waves(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: cannot read the waveforms ({error})")
+    if data.shape[1] != 8 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected 8 finite columns (time and value of clk, sae, a, b), got {data.shape}")
+    time = data[:, 0]
+    if not np.all(np.diff(time) >= 0):
+        raise ValueError(f"{path}: time must not fall")
+    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+
+
+def budget(waves, read, vdd):
+    """CLK to WL, WL to SAE, SAE to decision and decision to DOUT (s) of one timed read (rise, wl_rise, data_at)."""
+    time, clk, sae, a, b = waves
+    rise, wl_rise, data_at = read
+    half = vdd / 2
+    clk_rise = crossing(time, clk, half, rise - 1e-9, wl_rise)
+    sae_rise = crossing(time, sae, half, wl_rise, data_at)
+    decision = crossing(time, np.abs(a - b), half, sae_rise, data_at) if sae_rise is not None else None
+    if clk_rise is None or sae_rise is None or decision is None:
+        raise ValueError("the budget waveforms show no clock rise, SAE rise or decision before the data")
+    return wl_rise - clk_rise, sae_rise - wl_rise, decision - sae_rise, data_at - decision
 
 
 def crossing(time, wave, level, start, stop):
@@ -80,19 +111,26 @@ def check(time, dout, wordline, bl, blb, vclamp, reads, vdd):
         if wl_rise is None:
             raise ValueError(f"read in cycle {cycle}: no wordline rise")
         data_at = crossing(time, dout, half, wl_rise, rise + PERIOD_NS * 1e-9) if before != expected else None
-        timed.append((wl_rise, data_at))
-    measured = [data_at - wl_rise for wl_rise, data_at in timed if data_at is not None]
+        timed.append((cycle, rise, wl_rise, data_at))
+    measured = [data_at - wl_rise for _, _, wl_rise, data_at in timed if data_at is not None]
     access = max(measured) if measured else None
+    clock_to_data = [data_at - rise - CLOCK_HALF_RISE_NS * 1e-9 for _, rise, _, data_at in timed if data_at is not None]
+    untimed = [cycle for cycle, _, _, data_at in timed if data_at is None]
     excursion = None
     if timed and access is not None:
         excursion = 0.0
-        for wl_rise, data_at in timed:
+        for _, _, wl_rise, data_at in timed:
             stop = data_at if data_at is not None else wl_rise + access
             window = (time >= wl_rise) & (time <= stop)
             if np.any(window):
                 distance = np.maximum(np.abs(bl[window] - vclamp[window]), np.abs(blb[window] - vclamp[window]))
                 excursion = max(excursion, float(distance.max()))
-    return errors, access, excursion
+    slowest = None
+    if measured:
+        cycle, rise, wl_rise, data_at = max((entry for entry in timed if entry[3] is not None), key=lambda e: e[3] - e[2])
+        slowest = (rise, wl_rise, data_at)
+    return {"errors": errors, "access": access, "excursion": excursion, "slowest": slowest,
+            "clock_to_data": max(clock_to_data) if clock_to_data else None, "untimed": untimed}
 
 
 def main(argv=None):
@@ -100,21 +138,28 @@ def main(argv=None):
     parser.add_argument("waves")
     parser.add_argument("stimulus")
     parser.add_argument("--bench", choices=["read", "column"], required=True)
+    parser.add_argument("--budget", help="wrdata of CLK, SAE and the latch nodes A and B")
     args = parser.parse_args(argv)
     if "SIGNOFF_VDD" not in os.environ:
         raise ValueError("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
     reads = read_expectations(args.stimulus)
-    errors, access, excursion = check(*read_waves(args.waves), reads, vdd)
+    result = check(*read_waves(args.waves), reads, vdd)
+    errors = result["errors"]
     print(f"bit_errors = {errors}")
     print(f"reads = {len(reads)}")
     if args.bench == "read":
         if errors:
             raise ValueError(f"{errors} of {len(reads)} reads returned the wrong value, so no access time or excursion is printed")
-        if access is None:
-            raise ValueError("no read changed DOUT, so no access time was measured")
-        print(f"t_access_ns = {access * 1e9:.4f}")
-        print(f"bl_excursion_mv = {excursion * 1e3:.3f}")
+        if result["untimed"]:
+            raise ValueError(f"the reads of cycles {result['untimed']} did not change DOUT, so they were not timed")
+        print(f"t_access_ns = {result['access'] * 1e9:.4f}")
+        print(f"t_clk_dout_ns = {result['clock_to_data'] * 1e9:.4f}")
+        print(f"bl_excursion_mv = {result['excursion'] * 1e3:.3f}")
+        if args.budget:
+            parts = budget(read_budget_waves(args.budget), result["slowest"], vdd)
+            for name, value in zip(("t_clk_wl_ns", "t_wl_sae_ns", "t_sae_decide_ns", "t_decide_dout_ns"), parts):
+                print(f"{name} = {value * 1e9:.4f}")
     return 0
 
 

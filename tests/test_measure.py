@@ -202,24 +202,45 @@ def run_check(tmp_path, reads, expected=None, dip_mv=30.0):
 
 
 def test_access_time_and_excursion_known(tmp_path):
-    errors, access, excursion = run_check(tmp_path, [(10e-9, 0.2e-9, 1.5e-9, 1)], dip_mv=30.0)
-    assert errors == 0
-    assert abs(access - 1.5e-9) < 20e-12
-    assert abs(excursion - 0.030) < 1e-4
+    result = run_check(tmp_path, [(10e-9, 0.2e-9, 1.5e-9, 1)], dip_mv=30.0)
+    assert result["errors"] == 0 and result["untimed"] == []
+    assert abs(result["access"] - 1.5e-9) < 20e-12
+    # clock rise at 10 ns (50 % at 10.025 ns), wordline 0.2 ns later, data 1.5 ns after it
+    assert abs(result["clock_to_data"] - 1.675e-9) < 20e-12
+    assert abs(result["excursion"] - 0.030) < 1e-4
 
 
 def test_slowest_read_in_both_orders(tmp_path):
     for accesses in ((1.0e-9, 2.0e-9), (2.0e-9, 1.0e-9)):
         reads = [(10e-9, 0.2e-9, accesses[0], 1), (30e-9, 0.2e-9, accesses[1], 0)]
-        errors, access, _ = run_check(tmp_path, reads)
-        assert errors == 0 and abs(access - 2.0e-9) < 20e-12
+        result = run_check(tmp_path, reads)
+        assert result["errors"] == 0 and abs(result["access"] - 2.0e-9) < 20e-12
 
 
 def test_wrong_value_counts_as_an_error(tmp_path):
     reads = [(10e-9, 0.2e-9, 1.5e-9, 1), (30e-9, 0.2e-9, 1.5e-9, 0)]
     expected = [(10e-9, 0.2e-9, 1.5e-9, 1), (30e-9, 0.2e-9, 1.5e-9, 1)]
-    errors, _, _ = run_check(tmp_path, reads, expected)
-    assert errors == 1
+    assert run_check(tmp_path, reads, expected)["errors"] == 1
+
+
+def test_slowest_clock_to_data_in_both_orders(tmp_path):
+    for delays in ((0.2e-9, 0.9e-9), (0.9e-9, 0.2e-9)):
+        reads = [(10e-9, delays[0], 1.0e-9, 1), (30e-9, delays[1], 1.0e-9, 0)]
+        result = run_check(tmp_path, reads)
+        assert abs(result["clock_to_data"] - 1.875e-9) < 20e-12
+        assert abs(result["access"] - 1.0e-9) < 20e-12
+
+
+def test_read_bench_needs_every_read_to_change_dout(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    # DOUT starts at 0 in these waves, so a first read of 0 leaves it where it was
+    reads = [(10e-9, 0.2e-9, 1.5e-9, 0), (30e-9, 0.2e-9, 1.5e-9, 1)]
+    read_waves(tmp_path / "w.txt", reads)
+    stimulus(tmp_path / "s.sp", reads)
+    assert run_check(tmp_path, reads)["untimed"] == [0]
+    with pytest.raises(ValueError, match="not timed"):
+        readcheck.main([str(tmp_path / "w.txt"), str(tmp_path / "s.sp"), "--bench", "read"])
+    assert "t_access_ns" not in capsys.readouterr().out
 
 
 def test_read_bench_prints_no_time_after_a_wrong_bit(tmp_path, monkeypatch, capsys):
@@ -228,11 +249,63 @@ def test_read_bench_prints_no_time_after_a_wrong_bit(tmp_path, monkeypatch, caps
     read_waves(tmp_path / "w.txt", reads)
     stimulus(tmp_path / "s.sp", reads)
     assert readcheck.main([str(tmp_path / "w.txt"), str(tmp_path / "s.sp"), "--bench", "read"]) == 0
-    assert "t_access_ns = 1.5" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "t_access_ns = 1.5" in printed and "t_clk_dout_ns = 1.675" in printed
     stimulus(tmp_path / "s.sp", [(10e-9, 0.2e-9, 1.5e-9, 1), (30e-9, 0.2e-9, 1.5e-9, 1)])
     with pytest.raises(ValueError, match="wrong value"):
         readcheck.main([str(tmp_path / "w.txt"), str(tmp_path / "s.sp"), "--bench", "read"])
     assert "t_access_ns" not in capsys.readouterr().out
+
+
+def budget_waves(path, rise, wl_delay, sae_delay, decide_delay):
+    """CLK, SAE and latch nodes A and B of one read: SAE rises sae_delay after WL's 50 %,
+    and A - B reaches VDD/2 decide_delay after SAE's 50 %."""
+    time = np.arange(0, 60e-9, 5e-12)
+    wl_on = rise + 0.025e-9 + wl_delay
+    clk = ramp(time, rise, 50e-12, 0, VDD)
+    sae = ramp(time, wl_on + sae_delay - 25e-12, 50e-12, 0, VDD)
+    # A stays at VDD, B falls linearly from VDD to 0 over 2 x decide_delay from SAE's 50 %
+    a = np.full_like(time, VDD)
+    b = ramp(time, wl_on + sae_delay, 2 * decide_delay, VDD, 0)
+    columns = []
+    for wave in (clk, sae, a, b):
+        columns += [time, wave]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_read_time_budget_known(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    # clock 50 % at 10.025 ns; WL 0.3 ns later; access 1.5 ns: SAE +0.8 ns, decision +0.3 ns, DOUT +0.4 ns
+    reads = [(10e-9, 0.325e-9, 1.5e-9, 1)]
+    read_waves(tmp_path / "w.txt", reads)
+    stimulus(tmp_path / "s.sp", reads)
+    budget_waves(tmp_path / "b.txt", 10e-9, 0.3e-9, 0.8e-9, 0.3e-9)
+    assert readcheck.main([str(tmp_path / "w.txt"), str(tmp_path / "s.sp"), "--bench", "read",
+                           "--budget", str(tmp_path / "b.txt")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert abs(float(figures["t_clk_wl_ns"]) - 0.3) < 0.02
+    assert abs(float(figures["t_wl_sae_ns"]) - 0.8) < 0.02
+    assert abs(float(figures["t_sae_decide_ns"]) - 0.3) < 0.02
+    assert abs(float(figures["t_decide_dout_ns"]) - 0.4) < 0.02
+    parts = sum(float(figures[name]) for name in ("t_clk_wl_ns", "t_wl_sae_ns", "t_sae_decide_ns", "t_decide_dout_ns"))
+    assert abs(parts - float(figures["t_clk_dout_ns"])) < 0.02
+
+
+def test_read_time_budget_missing_or_garbled(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    reads = [(10e-9, 0.325e-9, 1.5e-9, 1)]
+    read_waves(tmp_path / "w.txt", reads)
+    stimulus(tmp_path / "s.sp", reads)
+    arguments = [str(tmp_path / "w.txt"), str(tmp_path / "s.sp"), "--bench", "read", "--budget"]
+    with pytest.raises(ValueError):
+        readcheck.main(arguments + [str(tmp_path / "absent.txt")])
+    (tmp_path / "bad.txt").write_text("0 1 0 1\n1 2 1 2\n")
+    with pytest.raises(ValueError):
+        readcheck.main(arguments + [str(tmp_path / "bad.txt")])
+    # SAE never rises: no budget
+    budget_waves(tmp_path / "b.txt", 10e-9, 0.3e-9, 20e-9, 0.3e-9)
+    with pytest.raises(ValueError, match="no clock rise, SAE rise or decision"):
+        readcheck.main(arguments + [str(tmp_path / "b.txt")])
 
 
 def test_read_inputs_missing_or_garbled(tmp_path):
@@ -285,6 +358,17 @@ def test_power_up_state_is_the_complement_of_the_first_write():
     assert text.count(".ic ") == 64
 
 
+def test_power_up_state_line_takes_no_cycle_and_wins_over_a_write():
+    accesses = gen_stimulus.parse_accesses("s 4 1 1\nw 4 1 1\nw 2 0 1\nr 4 1 1\n")
+    state = gen_stimulus.power_up_state(accesses)
+    assert state[(1, 4)] == 1 and state[(0, 2)] == 0
+    text = gen_stimulus.stimulus(accesses, first_cycle=3)
+    # three idle cycles, then the write of cycle 3, the write of cycle 4 and the read of cycle 5
+    assert "* expect 5 52.000 4 1 1" in text and "* end 62.000" in text
+    with pytest.raises(ValueError, match="second power-up state"):
+        gen_stimulus.power_up_state(gen_stimulus.parse_accesses("s 4 1 1\ns 4 1 0\n"))
+
+
 def test_committed_netlists_are_generated():
     assert (ROOT / "spice/array.sp").read_text() == gen_array.array_netlist()
     for name in ("read", "column", "power"):
@@ -304,25 +388,36 @@ def run_offset_toy(tmp_path, plant):
     figures = {}
     for line in result.stdout.splitlines():
         words = line.split("=")
-        if len(words) == 2 and words[0].strip() in ("ioffset_ua", "icell_ua", "ioffset_per_icell"):
+        if len(words) == 2 and words[0].strip() in ("ioffset_ua", "icell_ua", "ioffset_per_icell", "offset_transients"):
             figures[words[0].strip()] = float(words[1])
     return figures, result.stdout
 
 
-@pytest.mark.parametrize("plant, expected", [("2u", -2.0), ("-5u", 5.0)])
+@pytest.mark.parametrize("plant, expected", [("2u", -2.0), ("-5u", 5.0), ("-19u", 19.0), ("0.3u", -0.3)])
 def test_offset_search_finds_a_planted_offset(tmp_path, plant, expected):
     figures, _ = run_offset_toy(tmp_path, plant)
-    assert abs(figures["ioffset_ua"] - expected) < 0.02
+    assert abs(figures["ioffset_ua"] - expected) < 0.01
+    assert 1 <= figures["offset_transients"] <= 16
     assert abs(figures["icell_ua"] - 20.0) < 1e-6
     assert abs(figures["ioffset_per_icell"] - expected / 20.0) < 0.002
 
 
-def test_offset_search_fails_out_of_range(tmp_path):
-    figures, printed = run_offset_toy(tmp_path, "30u")
+@pytest.mark.parametrize("plant", ["30u", "-21u"])
+def test_offset_search_fails_out_of_range(tmp_path, plant):
+    figures, printed = run_offset_toy(tmp_path, plant)
     assert "ioffset_ua" not in figures
     assert "error: offset outside" in printed
 
 
+def test_offset_search_fails_without_a_latch_decision(tmp_path):
+    # the transients end before SAE rises, so there is no decision to search on
+    text = (ROOT / "tests/cases/offset_toy.sp").read_text().replace("t_stop=4n", "t_stop=1.5n")
+    text = text.replace("../../benches/offset_search.inc", str(ROOT / "benches/offset_search.inc"))
+    (tmp_path / "toy.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(tmp_path / "toy.sp")], capture_output=True, text=True, cwd=tmp_path)
+    assert "ioffset_ua =" not in result.stdout
+
+
 def test_read_ending_after_the_clock_falls(tmp_path):
-    errors, access, _ = run_check(tmp_path, [(10e-9, 2.0e-9, 4.0e-9, 1)])
-    assert errors == 0 and abs(access - 4.0e-9) < 20e-12
+    result = run_check(tmp_path, [(10e-9, 2.0e-9, 4.0e-9, 1)])
+    assert result["errors"] == 0 and abs(result["access"] - 4.0e-9) < 20e-12
