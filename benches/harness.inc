@@ -14,7 +14,7 @@ Rrst rst_src rst_n 1k
 Vt0 tap0 0 0
 Vt1 tap1 0 0
 
-XDUT clk rst_n EN WE ROW0 ROW1 ROW2 ROW3 COL0 COL1 DIN tap0 tap1 vclamp dout vdd 0 readpath
+XDUT clk rst_n EN WE ROW0 ROW1 ROW2 ROW3 COL0 COL1 DIN tap0 tap1 vclamp dout ready late vdd 0 readpath
 
 * each input arrives on a wire of about 10 fF from its driver
 XWPEN EN 0 cparasitic c=10f

@@ -36,5 +36,15 @@ let y_error_mv = 1000*(y_woken - op1.y_settled)
 let j_settled_ua = 1e6*op1.j_settled
 let j_reset_ua = 1e6*j_reset
 print bias_error_pct y_error_mv j_settled_ua j_reset_ua
+* settle time: from enable to the last sample where J or Y lies more than 2 % from its settled value
+* (on a 100 ps grid, so it is late by at most 0.1 ns)
+linearize i(vj) v(y)
+let j_off = abs(i(vj) - op1.j_settled) gt 0.02*abs(op1.j_settled)
+let y_off = abs(v(y) - op1.y_settled) gt 0.02*abs(op1.y_settled)
+let off_after_enable = ((j_off + y_off) gt 0) * (time ge 300n)
+let t_settle_ns = 1e9*(vecmax(time*off_after_enable) + 100p - 300n)
+let j_settle_ns = 1e9*(vecmax(time*j_off*(time ge 300n)) + 100p - 300n)
+let y_settle_ns = 1e9*(vecmax(time*y_off*(time ge 300n)) + 100p - 300n)
+print t_settle_ns j_settle_ns y_settle_ns
 .endc
 .end

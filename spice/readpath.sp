@@ -1,9 +1,10 @@
 * readpath: the column read path of one IO, with its sequencer, wordline drivers and loads
-.subckt readpath CLK RST_N EN WE ROW0 ROW1 ROW2 ROW3 COL0 COL1 DIN TAP0 TAP1 VCLAMP DOUT VDD VSS
-* sequencer, synthesised to kit cells
+.subckt readpath CLK RST_N EN WE ROW0 ROW1 ROW2 ROW3 COL0 COL1 DIN TAP0 TAP1 VCLAMP DOUT READY LATE VDD VSS
+* sequencer, synthesised to kit cells; READY: the bias has woken and requests are taken,
+* LATE: a read was cut at the next clock rise without data (rtl/sequencer.sv)
 Xseq CLK RST_N EN WE ROW0 ROW1 ROW2 ROW3 COL0 COL1 DIN WLFAR DONE
 + WLD0 WLD1 WLD2 WLD3 WLD4 WLD5 WLD6 WLD7 WLD8 WLD9 WLD10 WLD11 WLD12 WLD13 WLD14 WLD15
-+ PRE_N CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 CONV_EN SAE_GO WD WDB VDD VSS sequencer
++ PRE_N CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 CONV_EN SAE_GO WD WDB READY LATE VDD VSS sequencer
 
 * wordline drivers and the rest of each row (lumped; this IO sits at the far end)
 XWB0 WL0 WLD0 VDD VSS sg13g2_buf_8
@@ -82,4 +83,6 @@ XWDONE DONE VSS cparasitic c=5f
 XWWD WD VSS cparasitic c=3f
 XWWDB WDB VSS cparasitic c=3f
 XWVCLAMP VCLAMP VSS cparasitic c=20f
+XWREADY READY VSS cparasitic c=3f
+XWLATE LATE VSS cparasitic c=3f
 .ends readpath

@@ -7,6 +7,9 @@ module sequencer_tb;
     localparam real SETUP  = 3.0;
     localparam real HOLD   = 0.3;
     localparam int  MAX_REPORTS = 40;
+    // The sequencer's wake-up count (WAKE_RISES in rtl/sequencer.sv): conv_en rises at the second clock rise
+    // after reset release, ready at the fall after WAKE_RISES more, and the first access taken is at rise WAKE_RISES + 3.
+    localparam int  WAKE_RISES = 7;
 
     // Design ports
     logic        clk    = 1'b0;
@@ -26,6 +29,8 @@ module sequencer_tb;
     wire         sae_go;
     wire         wd;
     wire         wdb;
+    wire         ready;
+    wire         late;
 
     sequencer dut (.*);
 
@@ -36,8 +41,11 @@ module sequencer_tb;
 
     always @(wl) wl_far <= #(far_delay) (|wl);
 
-    // Sense latch: data 1 ns after sense start, cleared soon after sense start falls
-    always @(posedge sae_go) sense_done <= #(1.0) 1'b1;
+    // Sense latch: data 1 ns after sense start, cleared soon after sense start falls;
+    // withhold_done stands for a read that never completes (the bias asleep, a dead sense path).
+    bit withhold_done = 1'b0;
+
+    always @(posedge sae_go) if (!withhold_done) sense_done <= #(1.0) 1'b1;
     always @(negedge sae_go) sense_done <= #(0.2) 1'b0;
 
     // Bookkeeping
@@ -46,6 +54,8 @@ module sequencer_tb;
     int    unknowns = 0;
     int    checks = 0;
     int    reads_checked = 0;
+    int    ready_rises = 0;
+    int    cuts = 0;
     bit    checking = 1'b0;
 
     function automatic void fail(input string message);
@@ -65,12 +75,25 @@ module sequencer_tb;
     request_t current = '0;
     int       rises_since_reset = 0;
 
+    // A read whose sense_done never comes runs on through the precharge phase (overrun, with the read in
+    // overrun_request) until the next rise cuts it; late is expected from that rise to the next sense_done or reset.
+    request_t overrun_request = '0;
+    bit       overrun = 1'b0;
+    bit       late_expected = 1'b0;
+
+    always @(posedge sense_done) late_expected = 1'b0;
+
     always @(posedge clk) rises_since_reset <= rst_n ? rises_since_reset + 1 : 0;
 
     always @(negedge rst_n) begin
         current.active = 1'b0;
         rises_since_reset <= 0;
+        late_expected = 1'b0;
     end
+
+    function automatic bit ready_expected();
+        return rst_n && (rises_since_reset > WAKE_RISES + 2 || (rises_since_reset == WAKE_RISES + 2 && !clk));
+    endfunction
 
     // Column model and its expected contents
     logic [3:0] cells    [16];
@@ -98,13 +121,34 @@ module sequencer_tb;
     end
 
     // Unknown outputs
-    wire [28:0] outputs = {wl, pre_n, csel, csel_n, conv_en, sae_go, wd, wdb};
+    wire [30:0] outputs = {wl, pre_n, csel, csel_n, conv_en, sae_go, wd, wdb, ready, late};
 
     always @(outputs) begin
         if (checking && $isunknown(outputs)) begin
             unknowns++;
             fail($sformatf("unknown output %b", outputs));
         end
+    end
+
+    always @(posedge rst_n) begin
+        #0.5;
+        if (checking && $isunknown(outputs)) fail($sformatf("unknown output %b after reset release", outputs));
+    end
+
+    // Wake-up: ready rises at the clock fall after rise WAKE_RISES + 2 after reset release, and nothing
+    // starts before it: no precharge release, wordline, data line or sense start.
+    always @(posedge ready) begin
+        if (checking) begin
+            ready_rises++;
+            if (rises_since_reset != WAKE_RISES + 2 || clk !== 1'b0)
+                fail($sformatf("ready rose %0d clock rises after reset release with clock %b, expected %0d with clock low",
+                               rises_since_reset, clk, WAKE_RISES + 2));
+        end
+    end
+
+    always @(wl or pre_n or wd or wdb or sae_go) begin
+        if (checking && rst_n === 1'b1 && ready !== 1'b1 && (wl != 0 || pre_n !== 1'b0 || wd !== 1'b0 || wdb !== 1'b0 || sae_go !== 1'b0))
+            fail("access before ready");
     end
 
     // Order 1 and 2: wordline after precharge off and columns parked
@@ -206,24 +250,31 @@ module sequencer_tb;
         logic        wd_want;
         logic        wdb_want;
         logic        conv_en_want;
+        logic        ready_want;
+        logic        late_want;
         logic        access_now;
+        request_t    running;
 
-        access_now = clk && current.active;
-        wl_want    = access_now ? 16'b1 << current.row : '0;
+        // An overrunning read keeps its outputs through the precharge phase.
+        running    = (!clk && overrun) ? overrun_request : current;
+        access_now = (clk && current.active) || (!clk && overrun);
+        wl_want    = access_now ? 16'b1 << running.row : '0;
         pre_n_want = access_now;
-        csel_want  = access_now ? 4'b1 << current.col : 4'b1111;
-        sae_want   = access_now && !current.we;
-        wd_want    = access_now && current.we && !current.din;
-        wdb_want   = access_now && current.we && current.din;
+        csel_want  = access_now ? 4'b1 << running.col : 4'b1111;
+        sae_want   = access_now && !running.we;
+        wd_want    = access_now && running.we && !running.din;
+        wdb_want   = access_now && running.we && running.din;
         conv_en_want = rst_n && rises_since_reset >= 2;
+        ready_want = ready_expected();
+        late_want  = late_expected;
 
         checks++;
         if (wl !== wl_want || pre_n !== pre_n_want || csel !== csel_want ||
             csel_n !== ~csel_want || sae_go !== sae_want || wd !== wd_want ||
-            wdb !== wdb_want || conv_en !== conv_en_want)
-            fail($sformatf("%s: wl %h pre_n %b csel %b csel_n %b sae_go %b wd %b wdb %b conv_en %b, expected wl %h pre_n %b csel %b sae_go %b wd %b wdb %b conv_en %b",
-                           phase, wl, pre_n, csel, csel_n, sae_go, wd, wdb, conv_en,
-                           wl_want, pre_n_want, csel_want, sae_want, wd_want, wdb_want, conv_en_want));
+            wdb !== wdb_want || conv_en !== conv_en_want || ready !== ready_want || late !== late_want)
+            fail($sformatf("%s: wl %h pre_n %b csel %b csel_n %b sae_go %b wd %b wdb %b conv_en %b ready %b late %b, expected wl %h pre_n %b csel %b sae_go %b wd %b wdb %b conv_en %b ready %b late %b",
+                           phase, wl, pre_n, csel, csel_n, sae_go, wd, wdb, conv_en, ready, late,
+                           wl_want, pre_n_want, csel_want, sae_want, wd_want, wdb_want, conv_en_want, ready_want, late_want));
     endfunction
 
     always @(posedge clk) begin
@@ -245,6 +296,7 @@ module sequencer_tb;
         logic       data;
         logic       release_reset;
         logic       reset_mid_access;
+        logic       no_done;
     } step_t;
 
     step_t plan [1024];
@@ -260,6 +312,7 @@ module sequencer_tb;
         step.data   = data;
         step.release_reset    = 1'b0;
         step.reset_mid_access = 1'b0;
+        step.no_done          = 1'b0;
         plan[steps] = step;
         steps++;
     endfunction
@@ -276,6 +329,26 @@ module sequencer_tb;
         repeat (count) add(($urandom % 10) < 7, $urandom, $urandom, $urandom, $urandom);
     endfunction
 
+    // Random requests while the bias wakes: all ignored
+    function automatic void add_wake_up();
+        add_random(WAKE_RISES + 1);
+    endfunction
+
+    // A read whose sense_done never comes: the next rise cuts it and drops that cycle's request
+    // (a write of the complement to the next row, or no request), late stays up until the next
+    // completed read, and the accesses after it run: a write and a read of the cell.
+    function automatic void add_read_without_done(input logic [3:0] r, input logic [1:0] c, input logic data,
+                                                  input logic request_dropped);
+        step_t step;
+        add(1'b1, 1'b0, $urandom, $urandom, $urandom);
+        step = plan[steps - 1];
+        step.no_done = 1'b1;
+        plan[steps - 1] = step;
+        add(request_dropped, 1'b1, r + 4'd1, c, !data);
+        add(1'b1, 1'b1, r, c, data);
+        add(1'b1, 1'b0, r, c, $urandom);
+    endfunction
+
     // Reset asserted in an access phase, held three cycles, released with clock low
     function automatic void add_reset_during(input logic write);
         add(1'b1, write, $urandom, $urandom, $urandom);
@@ -283,6 +356,7 @@ module sequencer_tb;
         add_random(3);
         add_random(1);
         mark_last(1'b1, 1'b0);
+        add_wake_up();
     endfunction
 
     function automatic void scramble();
@@ -304,10 +378,12 @@ module sequencer_tb;
             expected[r] = 'x;
         end
 
-        // Requests during reset must be ignored.
+        // Requests during reset must be ignored, and so must those before ready: a read
+        // requested in the first cycle after reset, then random requests while the bias wakes.
         repeat (3) add(1'b1, $urandom, $urandom, $urandom, $urandom);
-        add(1'b1, 1'b1, 0, 0, 1'b1);
+        add(1'b1, 1'b0, 0, 0, 1'b1);
         mark_last(1'b1, 1'b0);
+        add_wake_up();
 
         // Every cell written, then read back
         for (int r = 0; r < 16; r++)
@@ -321,6 +397,11 @@ module sequencer_tb;
         add(1'b1, 1'b0, 5, 2, 1'b0);
         add(1'b1, 1'b1, 9, 1, 1'b0);
         add(1'b1, 1'b0, 9, 1, 1'b0);
+
+        // Reads whose sense_done never comes, with a request or none in the cycle that cuts them
+        add_read_without_done(3, 1, 1'b0, 1'b1);
+        add_read_without_done(3, 1, 1'b1, 1'b0);
+        add_read_without_done(12, 3, 1'b0, 1'b1);
 
         // Idle cycles, random traffic, resets in a write and in a read
         repeat (3) add(1'b0, $urandom, $urandom, $urandom, $urandom);
@@ -349,13 +430,22 @@ module sequencer_tb;
             row = step.row;
             col = step.col;
             din = step.data;
-            current.active = step.access && rst_n;
+            // The request of the cycle after an overrunning read is dropped: the latches stayed shut.
+            overrun_request = current;
+            overrun        = current.active && !current.we && withhold_done;
+            withhold_done  = step.no_done;
+            current.active = step.access && rst_n && rises_since_reset >= WAKE_RISES + 2 && !overrun;
             current.we     = step.write;
             current.row    = step.row;
             current.col    = step.col;
             current.din    = step.data;
             if (current.active && current.we) expected[current.row][current.col] = current.din;
             @(posedge clk);
+            if (overrun) begin
+                late_expected = 1'b1;
+                cuts++;
+                overrun = 1'b0;
+            end
             far_delay = $urandom_range(300, 100) / 1000.0;
             #(HOLD);
             scramble();
@@ -373,8 +463,11 @@ module sequencer_tb;
         #(2 * PERIOD);
         if (reads_checked < 64) fail($sformatf("only %0d reads checked", reads_checked));
 
-        $display("sequencer_tb %s: %0d phase checks, %0d reads checked, %0d failures, %0d unknown outputs",
-                 label, checks, reads_checked, failures, unknowns);
+        if (ready_rises != 3) fail($sformatf("ready rose %0d times, expected 3 (start and two resets)", ready_rises));
+        if (cuts != 3) fail($sformatf("%0d reads cut, expected 3", cuts));
+
+        $display("sequencer_tb %s: %0d phase checks, %0d reads checked, %0d ready rises, %0d reads cut, %0d failures, %0d unknown outputs",
+                 label, checks, reads_checked, ready_rises, cuts, failures, unknowns);
         if (failures != 0) $fatal(1, "sequencer_tb %s: FAIL", label);
         $display("sequencer_tb %s: PASS", label);
         $finish;
