@@ -69,6 +69,7 @@ generated:
 	$(PYTHON) scripts/gen_array.py spice/array.sp
 	for name in read column power; do \
 	    $(PYTHON) scripts/gen_stimulus.py benches/stimulus/$$name.txt benches/stimulus/$$name.sp; done
+	$(PYTHON) scripts/gen_stimulus.py --first-cycle 1 benches/stimulus/firstread.txt benches/stimulus/firstread.sp
 
 # ---- Tests and sign-off ---------------------------------------------------------
 

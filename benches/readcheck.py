@@ -9,6 +9,10 @@ crossing, where DOUT changes; its excursion window runs from the wordline rise o
 longest access time measured. Only reads of column 0, the one whose bitlines are saved,
 count for time and excursion. The read bench prints no access time or excursion once a bit is
 read wrong: a time measured on a wrong answer would pass its row.
+Requests listed in '* held CYCLE RISE_NS ROW COLUMN' lines were made before the sequencer was ready and
+must be ignored: the wordline (the sum of all wordlines, in benches that list them) must stay below half
+the supply from that cycle's clock rise to the next. One that does not is a held-off error, and then no
+figure but the counts is printed either.
 """
 import argparse
 import os
@@ -31,6 +35,29 @@ def read_expectations(path):
     if not reads:
         raise ValueError(f"{path}: no reads listed")
     return reads
+
+
+def read_held(path):
+    held = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == ["*", "held"]:
+                if len(words) != 6:
+                    raise ValueError(f"{path}: garbled line {line.strip()!r}")
+                held.append((int(words[2]), float(words[3]) * 1e-9, int(words[4]), int(words[5])))
+    return held
+
+
+def held_off_errors(time, wordline, held, vdd):
+    """Held-off requests in whose cycle a wordline rose above half the supply."""
+    errors = 0
+    for cycle, rise, row, column in held:
+        window = (time >= rise) & (time <= rise + PERIOD_NS * 1e-9)
+        if not np.any(window):
+            raise ValueError(f"held-off request in cycle {cycle}: the waveforms do not cover it")
+        errors += bool(np.max(wordline[window]) > vdd / 2)
+    return errors
 
 
 def read_waves(path):
@@ -105,9 +132,17 @@ def main(argv=None):
         raise ValueError("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
     reads = read_expectations(args.stimulus)
-    errors, access, excursion = check(*read_waves(args.waves), reads, vdd)
+    held = read_held(args.stimulus)
+    waves = read_waves(args.waves)
+    errors, access, excursion = check(*waves, reads, vdd)
     print(f"bit_errors = {errors}")
     print(f"reads = {len(reads)}")
+    if held:
+        held_errors = held_off_errors(waves[0], waves[2], held, vdd)
+        print(f"held_off = {len(held)}")
+        print(f"held_off_errors = {held_errors}")
+        if held_errors:
+            raise ValueError(f"{held_errors} of {len(held)} requests made before ready raised a wordline, so no access time or excursion is printed")
     if args.bench == "read":
         if errors:
             raise ValueError(f"{errors} of {len(reads)} reads returned the wrong value, so no access time or excursion is printed")

@@ -123,8 +123,16 @@ simulator options of this commit, and of the whole sign-off run that the README'
    * - D3
      - A read in the first cycles after reset, before the bias has woken, holds the wordline for 24 ns and loses the next write.
      - critical
-     - Open: requests held off until the bias has woken; a read extension ends at the next clock rise at the latest.
-     - Not built yet.
+     - Requests held off until ``ready``: a wake-up count of 7 clock rises after ``conv_en`` (70 ns at 100 MHz against
+       a settle time of J and Y to 2 % of at most 59.5 ns, ``startup.t_settle_ns`` at sf_hot, 55.9 ns at ss_cold).
+       A read extension ends at the next clock rise at the latest (a flop samples ``pre_n`` at each rise); the cut
+       drops that cycle's stale request and raises ``late`` until the next completed read (doc/failures.rst).
+     - ``firstread`` (project row ``first_read``) at tt and ss_cold: a read requested from the first cycle after reset
+       on, 9 requests held off with no wordline, ``ready`` at 97.3 ns (tt) and 97.5 ns (ss_cold), then a write and a read
+       of each value: 0 bits wrong, ``late`` never set. ``make test-sequencer`` on RTL and gates: a read in the first
+       cycle after reset ignored, ``ready`` after exactly 7 rises after ``conv_en`` (after each of three resets),
+       three reads without ``sense_done`` cut at the next rise with ``late`` set and the next access right, no
+       output unknown after reset; 0 failures. Met.
    * - D4
      - The read bench could pass with a wrong read, and DOUT powered up at 1, so the first read was never timed.
      - high

@@ -133,3 +133,18 @@ The column bench set no state for the cells, so the operating point put all 64 c
 metastable point (both nodes at 0.52 V), from which identical cells resolve together once the sequencer leaves reset.
 Every whole-column bench now gives each cell a power-up state, typed out with the stimulus by scripts/gen_stimulus.py:
 the complement of the first value the bench writes into it, so that every first write flips its cell, and 0 elsewhere.
+
+A read in the first cycles after reset
+--------------------------------------
+A read requested in the first cycle after reset, before the conveyor bias had woken, got no data: the latch's DONE
+never came, and the read extension, cleared only by DONE, held the wordline from 13.5 to 37.5 ns (tt). BL0 fell
+to 0 V, the request latches stayed shut (they open only with precharge on), the write of the next cycle was lost,
+and the cycle after that repeated the stale read (finding D3 of the review).
+The sequencer takes no request until ``ready``: a wake-up count of 7 clock rises after ``conv_en`` rises, then
+``ready`` at the next clock fall, so a request is taken whole or not at all. The startup bench's settle time (J and
+Y within 2 % of their settled values) is at most 59.5 ns (sf_hot; 55.9 ns at ss_cold), against 70 ns of count at
+100 MHz. A read extension now also ends at the next clock rise at the latest: a flop samples ``pre_n`` at each rise,
+and precharge still off means that the previous read still runs, so that cycle clears the extension, starts no
+access from the stale request and raises ``late`` until the next completed read or reset.
+The firstread bench requests a read from the first cycle after reset on; no wordline rises before ``ready``, and
+the write and read of each value after it read right at tt and ss_cold.

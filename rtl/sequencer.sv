@@ -110,6 +110,7 @@ module sequencer (
 
     (* keep *) sg13g2_nor2b_1 u_late_clear (.Y(late_clear_n), .A(sense_done), .B_N(rst_n));
     (* keep *) sg13g2_dlhrq_1 u_late (.Q(late), .D(1'b1), .GATE(cut), .RESET_B(late_clear_n));
+
     (* keep *) sg13g2_or2_1 u_wordline_phase (.X(wordline_phase), .A(access), .B(wl_far));
 
     // Precharge and column hold: off until wl_far, wd and wdb are all low.
@@ -182,12 +183,13 @@ module sequencer (
 
     (* keep *) sg13g2_buf_4 u_conv_en_driver (.X(conv_en), .A(bias_stage[1]));
 
-    // Wake-up count: WAKE_RISES clock rises with conv_en high, then ready at the next clock fall.
+    // Wake-up count: WAKE_RISES clock rises with conv_en high, then ready at the next clock fall
+    // (a 3-bit count: WAKE_RISES at most 7).
     logic [2:0] wake_count;
     logic       woken;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                   wake_count <= '0;
+        if (!rst_n)                       wake_count <= '0;
         else if (bias_stage[1] && !woken) wake_count <= wake_count + 3'd1;
     end
 

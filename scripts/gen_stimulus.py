@@ -2,8 +2,11 @@
 """Write a bench's request stimulus: PWL sources for the readpath's request pins, one access a cycle.
 
 Each access is (operation, row, column, data) with operation 'w' (write), 'r' (read) or '-' (idle).
+'~r' and '~w' are requests made before the sequencer is ready (the bias still waking after reset): they drive
+the pins like 'r' and 'w', but the sequencer must ignore them, so they write nothing and expect no data.
 CLK rises at T0 + k * PERIOD; the request for cycle k changes 1 ns after the previous falling edge.
-Reads are listed in comment lines '* expect CYCLE RISE_NS ROW COLUMN VALUE' for the bench's checker.
+Reads are listed in comment lines '* expect CYCLE RISE_NS ROW COLUMN VALUE' for the bench's checker,
+held-off requests in '* held CYCLE RISE_NS ROW COLUMN' lines.
 Every cell of the readpath's array (instance xdut.xarr) gets a power-up state: the complement of the
 first value the stimulus writes into it, so that every first write flips its cell, and 0 where the
 stimulus writes nothing. Without a state the operating point would put each cell at its metastable point.
@@ -19,6 +22,7 @@ EDGE_NS = 0.05
 SETUP_NS = 4.0
 ARRAY = "xdut.xarr"
 PINS = ["EN", "WE", "ROW0", "ROW1", "ROW2", "ROW3", "COL0", "COL1", "DIN"]
+OPERATIONS = ("r", "w", "~r", "~w")
 
 
 def parse_accesses(text):
@@ -30,8 +34,8 @@ def parse_accesses(text):
         if words[0] == "-" and len(words) == 1:
             accesses.append(("-", 0, 0, 0))
             continue
-        if len(words) != 4 or words[0] not in ("r", "w"):
-            raise ValueError(f"line {number}: expected 'r|w ROW COLUMN DATA' or '-', got {line!r}")
+        if len(words) != 4 or words[0] not in OPERATIONS:
+            raise ValueError(f"line {number}: expected '[~]r|w ROW COLUMN DATA' or '-', got {line!r}")
         operation, row, column, data = words[0], int(words[1]), int(words[2]), int(words[3])
         if not (0 <= row < ROWS and 0 <= column < COLUMNS and data in (0, 1)):
             raise ValueError(f"line {number}: row 0-{ROWS - 1}, column 0-{COLUMNS - 1} and data 0/1, got {line!r}")
@@ -43,7 +47,7 @@ def parse_accesses(text):
 
 def pin_levels(access):
     operation, row, column, data = access
-    levels = {"EN": int(operation != "-"), "WE": int(operation == "w"), "DIN": data}
+    levels = {"EN": int(operation != "-"), "WE": int(operation in ("w", "~w")), "DIN": data}
     levels.update({f"ROW{b}": (row >> b) & 1 for b in range(4)})
     levels.update({f"COL{b}": (column >> b) & 1 for b in range(2)})
     return levels
@@ -78,6 +82,8 @@ def stimulus(accesses, first_cycle):
     for cycle, (operation, row, column, data) in enumerate(schedule):
         if operation == "r":
             lines.append(f"* expect {cycle} {T0_NS + cycle * PERIOD_NS:.3f} {row} {column} {data}")
+        elif operation.startswith("~"):
+            lines.append(f"* held {cycle} {T0_NS + cycle * PERIOD_NS:.3f} {row} {column}")
     lines.append(f"* end {T0_NS + len(schedule) * PERIOD_NS:.3f}")
     lines.append("* power-up state: each cell holds the complement of its first write, or 0")
     level = {0: "0", 1: "{vdd}"}

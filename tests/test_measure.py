@@ -268,7 +268,7 @@ def test_stimulus_levels_and_expectations():
     assert "{1*vdd}" not in row1
 
 
-@pytest.mark.parametrize("line", ["x 1 2 3", "r 16 0 1", "w 1 4 0", "r 1 0 2", "r 1 0"])
+@pytest.mark.parametrize("line", ["x 1 2 3", "r 16 0 1", "w 1 4 0", "r 1 0 2", "r 1 0", "~x 1 0 1", "~r 16 0 1"])
 def test_stimulus_rejects_garbled_lines(line):
     with pytest.raises(ValueError):
         gen_stimulus.parse_accesses(line)
@@ -287,9 +287,24 @@ def test_power_up_state_is_the_complement_of_the_first_write():
 
 def test_committed_netlists_are_generated():
     assert (ROOT / "spice/array.sp").read_text() == gen_array.array_netlist()
-    for name in ("read", "column", "power"):
+    # first cycle of each stimulus, as the Makefile's generated target writes it
+    for name, first_cycle in (("read", 10), ("column", 10), ("power", 10), ("firstread", 1)):
         accesses = gen_stimulus.parse_accesses((ROOT / f"benches/stimulus/{name}.txt").read_text())
-        assert (ROOT / f"benches/stimulus/{name}.sp").read_text() == gen_stimulus.stimulus(accesses, 10)
+        assert (ROOT / f"benches/stimulus/{name}.sp").read_text() == gen_stimulus.stimulus(accesses, first_cycle)
+
+
+def test_held_off_requests_drive_the_pins_and_expect_nothing():
+    accesses = gen_stimulus.parse_accesses("~r 5 2 1\n~w 3 0 0\nw 5 2 0\nr 5 2 0\n")
+    text = gen_stimulus.stimulus(accesses, first_cycle=1)
+    assert "* held 1 12.000 5 2" in text and "* held 2 22.000 3 0" in text
+    assert "* expect 4 42.000 5 2 0" in text and text.count("* expect") == 1
+    enable = next(line for line in text.splitlines() if line.startswith("VEN_src"))
+    assert "8.050n {1*vdd}" in enable
+    write = next(line for line in text.splitlines() if line.startswith("VWE_src"))
+    assert "18.050n {1*vdd}" in write
+    # a held-off write is no first write: the cell still powers up as the complement of 'w 5 2 0'
+    state = gen_stimulus.power_up_state(accesses)
+    assert state[(2, 5)] == 1 and state[(0, 3)] == 0
 
 
 # ---- offset search --------------------------------------------------------------------------
@@ -321,6 +336,24 @@ def test_offset_search_fails_out_of_range(tmp_path):
     figures, printed = run_offset_toy(tmp_path, "30u")
     assert "ioffset_ua" not in figures
     assert "error: offset outside" in printed
+
+
+def test_held_off_request_with_a_wordline_is_an_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    reads = [(30e-9, 0.2e-9, 1.5e-9, 1)]
+    read_waves(tmp_path / "w.txt", reads)
+    stimulus(tmp_path / "s.sp", reads)
+    with open(tmp_path / "s.sp", "a") as handle:
+        handle.write("* held 1 10.000 3 0\n")
+    assert readcheck.main([str(tmp_path / "w.txt"), str(tmp_path / "s.sp"), "--bench", "read"]) == 0
+    assert "held_off_errors = 0" in capsys.readouterr().out
+    # the read's own wordline, at 30 ns, lies in a cycle whose request was held off
+    with open(tmp_path / "s.sp", "a") as handle:
+        handle.write("* held 3 30.000 3 0\n")
+    with pytest.raises(ValueError, match="before ready"):
+        readcheck.main([str(tmp_path / "w.txt"), str(tmp_path / "s.sp"), "--bench", "read"])
+    out = capsys.readouterr().out
+    assert "held_off_errors = 1" in out and "t_access_ns" not in out
 
 
 def test_read_ending_after_the_clock_falls(tmp_path):

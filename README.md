@@ -33,10 +33,29 @@ Its main figure is read access, wordline to latched data, of at most 3.5 ns at t
 | latch | spice/latch.sp | current latch on the Z sinks, SR latch holding DOUT |
 | delay_chain | spice/delay_chain.sp | 20 inverters, taps after 8, 12, 16, 20 on static pins |
 | row_load | spice/row_load.sp | the rest of a wordline: 246 access gates and 190 um of wire |
-| sequencer | rtl/sequencer.sv | read and write sequencer, synthesised to sg13g2 cells and netlisted to SPICE |
+| sequencer | rtl/sequencer.sv | read and write sequencer, synthesised to sg13g2 cells and netlisted to SPICE; holds requests off until `ready`, cuts an overrunning read at the next clock rise and flags it on `late` |
 | readpath | spice/readpath.sp | the top level |
 
 doc/design_review.rst keeps the review of the plan, doc/failures.rst the design failures met on the way.
+
+## Sequencer ports and wake-up
+
+Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, set up while the clock is low),
+`wl_far` (far-end wordline state) and `sense_done` (DONE of the sense latch). Outputs, in this order:
+`wl[15:0]`, `pre_n`, `csel[3:0]`, `csel_n[3:0]`, `conv_en`, `sae_go`, `wd`, `wdb`, `ready`, `late`
+(spice/readpath.sp brings `READY` and `LATE` out as pins of the readpath).
+
+- `conv_en` rises at the second clock rise after reset release and switches the conveyors and their bias on.
+- `ready` rises at the clock fall after the 7th clock rise after `conv_en` (the 9th after reset release). Until then
+  `en` is ignored: no access starts, whatever is requested. Datasheet figure: **wake-up time = 7 clock cycles**
+  after `conv_en`; the first access taken is the one requested for the 10th clock rise after reset release (100 ns
+  at 100 MHz). The count is set by the bias's settle time, J and Y within 2 % of their settled values after enable
+  (`startup.t_settle_ns`): 41.7 ns at tt, 55.9 at ss_cold, 59.5 at sf_hot, 37.6 at ff_hot, 31.9 at fs_cold, against
+  70 ns of count at 100 MHz, the fastest clock (a slower clock only lengthens it).
+- A read lasts past the clock's fall until `sense_done`, but never past the next clock rise. A rise that finds the
+  previous access still running (precharge still off) ends it; that read returns no data (DOUT keeps the previous
+  read's), the request of the cycle that starts at that rise is dropped, and `late` is high from that rise until the
+  next completed read (`sense_done`) or reset. The access after that cycle runs as usual.
 
 ## Results
 
@@ -60,6 +79,7 @@ in the specification are judged here on the schematic.
 | offset_six_sigma (offset over read current) | <= 0.1667 | 0.087 | ss_cold | schematic |
 | pattern_tt | 0 bits wrong | 0 of 24 reads | tt | transistors with the synthesised sequencer |
 | pattern | 0 bits wrong | 0 at all five corners | every corner | transistors with the synthesised sequencer |
+| first_read (project row: read requested from the first cycle after reset, held off until ready, then write and read of each value) | 0 bits wrong | 0 of 2 reads, 9 requests held off with no wordline, ready at 97.3 ns (tt), 97.5 ns (ss_cold) | tt, ss_cold | transistors with the synthesised sequencer, `signoff sim`, not yet in a whole run |
 | read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.52 mW | tt | schematic |
 | model_access, logic_bench, logic_reset, flow_* | | not built yet | | |
 
@@ -79,6 +99,11 @@ item is listed in signoff/pending.
 A read of both values at tt, printing access time and bitline excursion (about 5 minutes):
 
     make sequencer && signoff sim signoff/fieldreadpath.toml read --corner tt
+
+A read requested from the first cycle after reset, held off until `ready`, then a write and a read of each value
+(about 3 CPU minutes at tt, 3.3 at ss_cold):
+
+    make sequencer && signoff sim signoff/fieldreadpath.toml firstread --corner tt -j 1
 
 The tests: unit tests, the sequencer's bench in Icarus on RTL and gates, and `signoff run` on every
 configuration in signoff/ (about 26 minutes on 8 cores, about 150 core-minutes):
