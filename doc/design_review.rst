@@ -132,7 +132,8 @@ simulator options of this commit, and of the whole sign-off run that the README'
        of each value: 0 bits wrong, ``late`` never set. ``make test-sequencer`` on RTL and gates: a read in the first
        cycle after reset ignored, ``ready`` after exactly 7 rises after ``conv_en`` (after each of three resets),
        three reads without ``sense_done`` cut at the next rise with ``late`` set and the next access right, no
-       output unknown after reset; 0 failures. Met.
+       output unknown after reset; 0 failures. With the sequencer before the fix the same bench raised a wordline in
+       all 9 held-off cycles at tt; the read check then exits with an error, so the row gets no value and fails. Met.
    * - D4
      - The read bench could pass with a wrong read, and DOUT powered up at 1, so the first read was never timed.
      - high
