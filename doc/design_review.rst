@@ -130,8 +130,8 @@ simulator options of this commit, and of the whole sign-off run that the README'
      - ``firstread`` (project row ``first_read``) at tt and ss_cold: a read requested from the first cycle after reset
        on, 9 requests held off with no wordline, ``ready`` at 97.3 ns (tt) and 97.5 ns (ss_cold), then a write and a read
        of each value: 0 bits wrong, ``late`` never set, access 2.20 ns (tt) and 2.99 ns (ss_cold) as in the ``read``
-       bench. Outside the row, the same at sf_hot (slowest wake-up; 3.02 ns) and ff_hot (1.96 ns). ``make test-sequencer`` on RTL and gates: a read in the first
-       cycle after reset ignored, ``ready`` after exactly 7 rises after ``conv_en`` (after each of three resets),
+       bench. Outside the row, the same at sf_hot (slowest wake-up; 3.02 ns) and ff_hot (1.96 ns).
+       ``make test-sequencer`` on RTL and gates: a read in the first cycle after reset ignored, ``ready`` after exactly 7 rises after ``conv_en`` (after each of three resets),
        three reads without ``sense_done`` cut at the next rise with ``late`` set and the next access right, no
        output unknown after reset; 0 failures. With the sequencer before the fix the same bench raised a wordline in
        all 9 held-off cycles at tt; the read check then exits with an error, so the row gets no value and fails. Met.
