@@ -26,7 +26,8 @@ STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2
 # they carry zero delay, so the lines are dropped.
 IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 
-.PHONY: all clean sequencer generated test test-sequencer test-netlist-spice test-python signoff check
+.PHONY: all clean sequencer generated test test-sequencer test-netlist-spice test-python signoff check \
+        crossings offset-long
 
 all: sequencer generated
 
@@ -67,9 +68,9 @@ test-netlist-spice:
 
 generated:
 	$(PYTHON) scripts/gen_array.py spice/array.sp
-	for name in read column power; do \
+	for name in column power; do \
 	    $(PYTHON) scripts/gen_stimulus.py benches/stimulus/$$name.txt benches/stimulus/$$name.sp; done
-	$(PYTHON) scripts/gen_stimulus.py --first-cycle 1 benches/stimulus/firstread.txt benches/stimulus/firstread.sp
+	$(PYTHON) scripts/gen_stimulus.py --first-cycle 1 benches/stimulus/read.txt benches/stimulus/read.sp
 
 # ---- Tests and sign-off ---------------------------------------------------------
 
@@ -85,3 +86,16 @@ signoff: sequencer
 	    signoff run $$config; done
 
 check: test signoff
+
+# ---- Longer runs outside CI (results recorded in doc/) ------------------------------
+
+JOBS ?= 4
+
+# the shortest bench of each block at the crossings of process, supply, temperature and passives
+crossings: sequencer
+	signoff run crossings/crossings.toml
+	cat $(BUILD)/signoff/crossings/spec/table.md
+
+# the offset over 200 fixed-seed mismatch samples at the slow cold corner
+offset-long: sequencer
+	signoff sim signoff/fieldreadpath.toml offset --corner ss_cold --samples 200 -j $(JOBS) --out $(BUILD)/offset_long

@@ -11,8 +11,7 @@ Vclk clk_src 0 pulse 0 {vdd} 2n 50p 50p 4.95n 10n
 Rclk clk_src clk 100
 Vrst rst_src 0 pwl 0 0 5n 0 5.05n {vdd}
 Rrst rst_src rst_n 1k
-Vt0 tap0 0 0
-Vt1 tap1 0 0
+.include benches/tap.inc
 
 XDUT clk rst_n EN WE ROW0 ROW1 ROW2 ROW3 COL0 COL1 DIN tap0 tap1 vclamp dout ready late vdd 0 readpath
 

@@ -35,7 +35,8 @@ XWDLB dlb 0 cparasitic c=10f
 
 * sense path
 XCP dl dlb vclamp z zb on wd off vdd 0 conveyor_pair
-XDCH sae_go off off sae vdd 0 delay_chain
+.include benches/tap.inc
+XDCH sae_go tap0 tap1 sae vdd 0 delay_chain
 XLA z zb sae dout done vdd 0 latch
 XWZ z 0 cparasitic c=3f
 XWZB zb 0 cparasitic c=3f

@@ -1,5 +1,7 @@
-* read: whole column on transistors, write then read both values on row 9, the other cells holding 0;
-* DOUT starts at 1 and each read changes it, so both reads are timed
+* read: whole column on transistors. A read of row 9 is requested from the first cycle after reset and
+* held up through the wake-up count, which the sequencer must ignore until ready; then a write and a
+* read of each value on row 9, the other cells holding 0. DOUT starts at 1 and each read changes it,
+* so both reads are timed.
 .include spice/conveyor_pair.sp
 .include spice/array.sp
 .include spice/readpath.sp
@@ -9,10 +11,22 @@
 .include benches/harness.inc
 
 .control
-save v(dout) v(xdut.bl0) v(xdut.blb0) v(vclamp) v(xdut.wl9) v(clk) v(xdut.sae) v(xdut.xla.a) v(xdut.xla.b)
+save v(dout) v(xdut.bl0) v(xdut.blb0) v(vclamp) v(vdd) v(ready) v(late) v(clk) v(xdut.sae) v(xdut.xla.a) v(xdut.xla.b)
++ v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
++ v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 tran 20p 143n 0 0.5n
-linearize v(dout) v(xdut.wl9) v(xdut.bl0) v(xdut.blb0) v(vclamp) v(clk) v(xdut.sae) v(xdut.xla.a) v(xdut.xla.b)
-wrdata read_waves.txt v(dout) v(xdut.wl9) v(xdut.bl0) v(xdut.blb0) v(vclamp)
+linearize v(dout) v(xdut.bl0) v(xdut.blb0) v(vclamp) v(vdd) v(ready) v(late) v(clk) v(xdut.sae) v(xdut.xla.a) v(xdut.xla.b)
++ v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
++ v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+* the sum of the wordlines: readcheck.py finds each read's wordline in it and checks that no
+* wordline rose in a cycle whose request came before ready
+let wl_all = v(xdut.wl0)+v(xdut.wl1)+v(xdut.wl2)+v(xdut.wl3)+v(xdut.wl4)+v(xdut.wl5)+v(xdut.wl6)+v(xdut.wl7)+v(xdut.wl8)+v(xdut.wl9)+v(xdut.wl10)+v(xdut.wl11)+v(xdut.wl12)+v(xdut.wl13)+v(xdut.wl14)+v(xdut.wl15)
+wrdata read_waves.txt v(dout) wl_all v(xdut.bl0) v(xdut.blb0) v(vclamp)
 wrdata read_budget.txt v(clk) v(xdut.sae) v(xdut.xla.a) v(xdut.xla.b)
+* ready: first time above half the supply; late: its highest level over the run (a read cut short)
+let ready_on = v(ready) gt 0.5*v(vdd)
+let t_ready_ns = 1e9*vecmin(time + 1*(1 - ready_on))
+let late_max_v = vecmax(v(late))
+print t_ready_ns late_max_v
 .endc
 .end

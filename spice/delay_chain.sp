@@ -1,6 +1,7 @@
 * delay_chain: tapped inverter chain, tap chosen on static pins
 .subckt delay_chain IN TAP0 TAP1 OUT VDD VSS
-* 20 stages of slow inverters (L = 0.5u) in pairs; taps after 8, 12, 16 and 20 stages
+* 8 stages of slow inverters (L = 0.5u); taps after 2, 4, 6 and 8 stages (TAP1 TAP0 = 00, 01, 10, 11),
+* about 0.2 ns a stage at the slow corners, so that the taps straddle the conveyor's settling
 XI1P N1 IN VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XI1N N1 IN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XI2P N2 N1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
@@ -17,30 +18,6 @@ XI7P N7 N6 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XI7N N7 N6 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XI8P N8 N7 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XI8N N8 N7 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI9P N9 N8 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI9N N9 N8 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI10P N10 N9 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI10N N10 N9 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI11P N11 N10 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI11N N11 N10 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI12P N12 N11 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI12N N12 N11 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI13P N13 N12 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI13N N13 N12 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI14P N14 N13 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI14N N14 N13 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI15P N15 N14 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI15N N15 N14 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI16P N16 N15 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI16N N16 N15 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI17P N17 N16 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI17N N17 N16 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI18P N18 N17 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI18N N18 N17 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI19P N19 N18 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI19N N19 N18 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI20P N20 N19 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI20N N20 N19 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * tap select decode
 XT0P T0B TAP0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -49,16 +26,16 @@ XT1P T1B TAP1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XT1N T1B TAP1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * tap mux: NMOS series pairs pull M low for the selected tap; taps are even stages, so M is the inverted input
-XA0a M N8 A0 VSS sg13_lv_nmos w=0.6u l=0.13u
+XA0a M N2 A0 VSS sg13_lv_nmos w=0.6u l=0.13u
 XA0b A0 T0B A0c VSS sg13_lv_nmos w=0.6u l=0.13u
 XA0c A0c T1B F VSS sg13_lv_nmos w=0.6u l=0.13u
-XA1a M N12 A1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XA1a M N4 A1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XA1b A1 TAP0 A1c VSS sg13_lv_nmos w=0.6u l=0.13u
 XA1c A1c T1B F VSS sg13_lv_nmos w=0.6u l=0.13u
-XA2a M N16 A2 VSS sg13_lv_nmos w=0.6u l=0.13u
+XA2a M N6 A2 VSS sg13_lv_nmos w=0.6u l=0.13u
 XA2b A2 T0B A2c VSS sg13_lv_nmos w=0.6u l=0.13u
 XA2c A2c TAP1 F VSS sg13_lv_nmos w=0.6u l=0.13u
-XA3a M N20 A3 VSS sg13_lv_nmos w=0.6u l=0.13u
+XA3a M N8 A3 VSS sg13_lv_nmos w=0.6u l=0.13u
 XA3b A3 TAP0 A3c VSS sg13_lv_nmos w=0.6u l=0.13u
 XA3c A3c TAP1 F VSS sg13_lv_nmos w=0.6u l=0.13u
 * the foot and the pull-up both follow IN, so SAE falls as soon as IN does, with no fight against a late tap

@@ -372,7 +372,7 @@ def test_power_up_state_line_takes_no_cycle_and_wins_over_a_write():
 def test_committed_netlists_are_generated():
     assert (ROOT / "spice/array.sp").read_text() == gen_array.array_netlist()
     # first cycle of each stimulus, as the Makefile's generated target writes it
-    for name, first_cycle in (("read", 10), ("column", 10), ("power", 10), ("firstread", 1)):
+    for name, first_cycle in (("read", 1), ("column", 10), ("power", 10)):
         accesses = gen_stimulus.parse_accesses((ROOT / f"benches/stimulus/{name}.txt").read_text())
         assert (ROOT / f"benches/stimulus/{name}.sp").read_text() == gen_stimulus.stimulus(accesses, first_cycle)
 

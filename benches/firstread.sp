@@ -1,24 +1,0 @@
-* firstread: whole column on transistors; a read requested from the first cycle after reset, held off until ready, then write and read both values on row 9
-.include spice/conveyor_pair.sp
-.include spice/array.sp
-.include spice/readpath.sp
-.include build/sequencer.sp
-.include benches/stimulus/firstread.sp
-
-.include benches/harness.inc
-
-.control
-save v(dout) v(xdut.bl0) v(xdut.blb0) v(vclamp) v(vdd) v(ready) v(late) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-tran 20p 143n 0 0.5n
-linearize v(dout) v(xdut.bl0) v(xdut.blb0) v(vclamp) v(vdd) v(ready) v(late) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-* the sum of the wordlines: readcheck.py finds each read's wordline in it and checks that no
-* wordline rose in a cycle whose request came before ready
-let wl_all = v(xdut.wl0)+v(xdut.wl1)+v(xdut.wl2)+v(xdut.wl3)+v(xdut.wl4)+v(xdut.wl5)+v(xdut.wl6)+v(xdut.wl7)+v(xdut.wl8)+v(xdut.wl9)+v(xdut.wl10)+v(xdut.wl11)+v(xdut.wl12)+v(xdut.wl13)+v(xdut.wl14)+v(xdut.wl15)
-wrdata firstread_waves.txt v(dout) wl_all v(xdut.bl0) v(xdut.blb0) v(vclamp)
-* ready: first time above half the supply; late: its highest level over the run (a read cut short)
-let ready_on = v(ready) gt 0.5*v(vdd)
-let t_ready_ns = 1e9*vecmin(time + 1*(1 - ready_on))
-let late_max_v = vecmax(v(late))
-print t_ready_ns late_max_v
-.endc
-.end
