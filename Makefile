@@ -70,6 +70,17 @@ generated:
 	for name in read column power; do \
 	    $(PYTHON) scripts/gen_stimulus.py benches/stimulus/$$name.txt benches/stimulus/$$name.sp; done
 
+# ---- Layout rules -----------------------------------------------------------------
+
+# The project's own layout rules (latch-up ties and wide-metal spacing, layout/rules.py)
+# on the drawn sense core; the `layout` target writes the GDS files.
+RULES_GDS := $(BUILD)/gds/conveyor_pair.gds $(BUILD)/gds/latch.gds
+
+.PHONY: rules
+
+rules: layout
+	$(PYTHON) layout/rules.py $(RULES_GDS)
+
 # ---- Tests and sign-off ---------------------------------------------------------
 
 test-python:
@@ -83,4 +94,4 @@ signoff: sequencer
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config; done
 
-check: test signoff
+check: test rules signoff
