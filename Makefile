@@ -26,7 +26,7 @@ STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2
 # they carry zero delay, so the lines are dropped.
 IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 
-.PHONY: all clean sequencer generated test test-sequencer test-netlist-spice test-python signoff check
+.PHONY: all clean sequencer generated layout test test-sequencer test-netlist-spice test-python signoff check
 
 all: sequencer generated
 
@@ -70,6 +70,18 @@ generated:
 	for name in read column power; do \
 	    $(PYTHON) scripts/gen_stimulus.py benches/stimulus/$$name.txt benches/stimulus/$$name.sp; done
 
+# ---- Sense core layout ------------------------------------------------------
+# conveyor_pair and latch from the kit's PCells; the GDS stays in build/, the picture is committed
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SENSE_CORE_GDS := $(BUILD)/gds/conveyor_pair.gds $(BUILD)/gds/latch.gds
+CLEAN += $(SENSE_CORE_GDS)
+
+layout: $(SENSE_CORE_GDS)
+
+$(SENSE_CORE_GDS) &: layout/sense_core.py spice/conveyor_pair.sp spice/ccii.sp spice/conveyor_bias.sp spice/latch.sp
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) layout/sense_core.py --out $(BUILD)/gds --png doc/sense_core_layout.png
+
 # ---- Tests and sign-off ---------------------------------------------------------
 
 test-python:
@@ -78,7 +90,7 @@ test-python:
 test: test-python test-netlist-spice test-sequencer
 
 # Every configuration in signoff/, whole; signoff exits non-zero on SIGNOFF FAIL or ERROR.
-signoff: sequencer
+signoff: sequencer layout
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config; done

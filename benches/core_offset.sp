@@ -1,12 +1,13 @@
 * core_offset: input-referred current offset of the drawn sense core (conveyor pair and latch) alone,
 * by bisection on a differential test current into DL and DLB
-* the column is replaced by the load it puts on each data line; SAE comes from a source about 0.6 ns
-* after the test currents step, as the delay chain's shipped tap gives it in the column's offset bench
+* the column is replaced by the load it puts on each data line; SAE comes from a source at the times of
+* the column's offset bench: the test currents step at 1.2 ns, and SAE follows 1.85 ns later, the delay
+* chain's shipped tap at ss_cold (1.69 ns from sae_go, which the column starts 0.16 ns after the step)
 .include spice/conveyor_pair.sp
 .include spice/ccii.sp
 .include spice/conveyor_bias.sp
 .include spice/latch.sp
-.param di=0 icm=10u t_cell=0.5n t_sae=1.1n
+.param di=0 icm=10u t_cell=1.2n t_sae=3.05n
 
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 0.5

@@ -133,3 +133,45 @@ The column bench set no state for the cells, so the operating point put all 64 c
 metastable point (both nodes at 0.52 V), from which identical cells resolve together once the sequencer leaves reset.
 Every whole-column bench now gives each cell a power-up state, typed out with the stimulus by scripts/gen_stimulus.py:
 the complement of the first value the bench writes into it, so that every first write flips its cell, and 0 elsewhere.
+
+Sense core layout
+=================
+
+Failures met while drawing the conveyor pair and the latch (layout/sense_core.py); figures are the
+``core_offset`` bench of signoff/sense_core.toml at ss_cold on the extracted netlists, unless named otherwise.
+
+Offset of 19.5 uA from the channel's track order
+-------------------------------------------------
+The first drawing passed DRC and LVS, but the extracted core showed an input-referred offset of 19.5 uA with no
+mismatch (schematic: 0.005 uA). Every net has one Metal3 track in the channel between the NMOS and PMOS rows, and the
+tracks ran about 200 um side by side in the order the nets were met: DL sat next to VSS (27 fF) and DLB next to Z
+(18 fF), and the same held for the latch's A and B. The two sides' nets now sit in mirror order between VSS and VDD
+(``... VSS, WD, DA, XA.DB, XA.S, Z, DL | DLB, ZB, XB.S, XB.DB, DAB, WDB, VDD``), twins run the same length, and the
+nets common to both sides go below VSS. The offset fell to 7.8 uA.
+
+Vertical wires of unequal length
+--------------------------------
+Each vertical wire stopped at its own track, so the wires of one side, whose tracks lie further from the PMOS row,
+ran up to 5 um longer beside their neighbours than the other side's (DL to XA.S 21 fF, DLB to XB.S 17 fF). Every
+vertical wire now crosses the whole channel whatever its track. The conveyor pair's couplings became even, but the
+offset went back to 19 uA: taking out the latch's extracted capacitances alone left 14.9 uA, taking out the pair's
+alone left 0.08 uA, so the rest was in the latch.
+
+Latch decision moved by a femtofarad of SAE coupling
+----------------------------------------------------
+In the latch, SAE coupled 2.0 fF into B and 0.65 fF into A, and B carried 2 fF more than A, from which fingers stood
+next to which in the rows (XRB's drain next to XEQ's gate, and so on). SAE's edge puts about 1.5 fC more on B, which
+the Z currents need 15 uA of difference to undo within the decision time. The latch is now two mirror-image halves
+about the cross-coupled pair: the B side's fingers are the A side's flipped left to right and placed in reverse
+order, XEQ is split into two fingers, one of them flipped, and the cross-coupled devices are four fingers each in
+A B B A | B A A B, which keeps their common centroid. The DONE gate and the output buffer, which have no twin, come
+after the mirrored part. The script checks that each twin has the mirrored nets and the same size, so a resize of
+one side alone stops it. The offset with no mismatch is now -0.03 uA.
+
+SAE too early in the first offset bench
+---------------------------------------
+The first core_offset deck fired SAE 0.6 ns after the test currents stepped, a guess at the delay chain's tap.
+The chain's shipped tap takes 1.69 ns at ss_cold (sae_go to SAE, measured alone), so the column's offset bench fires
+SAE 1.85 ns after its test currents. Sensed 0.6 ns after the step, the extracted core, slower for its wiring and
+for the junctions of fingers that share no diffusion, read a mismatch sigma of 4.96 uA (schematic 2.54 uA, 12
+samples). With the column's times (step at 1.2 ns, SAE at 3.05 ns) it reads 2.78 uA (schematic 1.92 uA, 12 samples).

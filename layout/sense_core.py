@@ -278,7 +278,7 @@ def place_row(cv, cells, row, x0, y_face):
     """Draw the row from x0, every finger's channel side on y_face. Returns terminals and extent."""
     terms, x, lo, hi = [], x0, y_face, y_face
     mirror = row.kind == "pmos"
-    main_end, island_hi = None, y_face
+    main_end = None
     for k, (what, item) in enumerate(row.items):
         if k == row.island_from:
             main_end, lo_main, hi_main = x - UNIT_GAP, lo, hi
@@ -532,6 +532,37 @@ def write(name, maker, outdir):
     return layout, top, path
 
 
+def picture(paths, png, pixels=1400):
+    """Both cells one above the other, drawn by KLayout's own viewer with the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    both = db.Layout()
+    both.dbu = 0.001
+    top = both.create_cell("sense_core")
+    y = 0.0
+    for path in paths:
+        part = db.Layout()
+        part.read(path)
+        cell = part.top_cells()[0]
+        into = both.create_cell(cell.name)
+        into.copy_tree(cell)
+        box = into.dbbox()
+        top.insert(db.DCellInstArray(into.cell_index(), db.DTrans(db.DVector(-box.left, y - box.bottom))))
+        y += box.height() + 5.0
+    index = view.create_layout(True)
+    view.cellview(index).layout().assign(both)
+    view.cellview(index).set_cell_name("sense_core")
+    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    box = top.dbbox()
+    height = int(pixels * box.height() / box.width()) + 20
+    view.save_image(png, pixels, height)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds"))
@@ -545,8 +576,8 @@ def main(argv=None):
         print(f"{path}: {b.width():.2f} x {b.height():.2f} um")
         done[name] = (layout, top)
     if args.png:
-        from sense_core_png import render
-        render(done, args.png)
+        picture([os.path.join(args.out, f"{name}.gds") for name in done], args.png)
+        print(f"{args.png}: {os.path.getsize(args.png) // 1024} kB")
 
 
 if __name__ == "__main__":
