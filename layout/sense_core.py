@@ -8,6 +8,10 @@ fingers back into the schematic's device. Every terminal of a finger goes straig
 channel on its own vertical wire (Metal2 from the NMOS row, Metal4 from the PMOS row) and meets
 its net's horizontal Metal3 track there. Substrate and well ties are strips along the outer edges.
 
+The offset of the extracted core follows femtofarads of difference between its two sides, so the
+two sides' tracks lie in mirror order, every vertical wire crosses the whole channel, and the latch
+is drawn as two mirror-image halves (doc/failures.rst, "Sense core layout").
+
 Sizes come from the spice netlists, so a resize redraws.
 
     python3 layout/sense_core.py [--out build/gds] [--png doc/sense_core_layout.png]
@@ -269,6 +273,7 @@ class Row:
         self.island_from = None     # items from here on sit in an NWell of their own
 
     def group(self, fs, rail, dummies=True):
+        """A run of fingers; a matched run gets a shorted dummy on the rail at each end."""
         if dummies and fs:
             fs = [dummy(fs[0], rail)] + fs + [dummy(fs[-1], rail)]
         self.items += [("finger", f) for f in fs] + [("gap", GROUP_GAP)]
@@ -456,10 +461,11 @@ def conveyor_pair(layout, cells):
             continue
         (nrow if d.kind == "nmos" else prow).group(fingers(d), None, dummies=False)
     # the island at the row's end: its fingers and a tie to their bulk
-    prow.island_from = len(prow.items)
-    for d in island:
-        prow.items += [("finger", f) for f in fingers(d)]
-    prow.items.append(("tap", island[0].b))
+    if island:
+        prow.island_from = len(prow.items)
+        for d in island:
+            prow.items += [("finger", f) for f in fingers(d)]
+        prow.items.append(("tap", island[0].b))
     pairs = [("DL", "DLB"), ("Z", "ZB"), ("XA.S", "XB.S"), ("XA.DB", "XB.DB"), ("DA", "DAB"), ("WD", "WDB")]
     return prow, nrow, ports, pairs
 
