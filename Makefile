@@ -26,7 +26,7 @@ STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2
 # they carry zero delay, so the lines are dropped.
 IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 
-.PHONY: all clean sequencer generated test test-sequencer test-netlist-spice test-python signoff check \
+.PHONY: all clean sequencer generated layout rules test test-sequencer test-netlist-spice test-python signoff check \
         crossings offset-long
 
 all: sequencer generated
@@ -72,16 +72,24 @@ generated:
 	    $(PYTHON) scripts/gen_stimulus.py benches/stimulus/$$name.txt benches/stimulus/$$name.sp; done
 	$(PYTHON) scripts/gen_stimulus.py --first-cycle 1 benches/stimulus/read.txt benches/stimulus/read.sp
 
+# ---- Sense core layout ------------------------------------------------------
+# conveyor_pair and latch from the kit's PCells; the GDS stays in build/, the picture is committed
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SENSE_CORE_GDS := $(BUILD)/gds/conveyor_pair.gds $(BUILD)/gds/latch.gds
+CLEAN += $(SENSE_CORE_GDS)
+
+layout: $(SENSE_CORE_GDS)
+
+$(SENSE_CORE_GDS) &: layout/sense_core.py spice/conveyor_pair.sp spice/ccii.sp spice/conveyor_bias.sp spice/latch.sp
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) layout/sense_core.py --out $(BUILD)/gds --png doc/sense_core_layout.png
+
 # ---- Layout rules -----------------------------------------------------------------
 
 # The project's own layout rules (latch-up ties and wide-metal spacing, layout/rules.py)
 # on the drawn sense core; the `layout` target writes the GDS files.
-RULES_GDS := $(BUILD)/gds/conveyor_pair.gds $(BUILD)/gds/latch.gds
-
-.PHONY: rules
-
 rules: layout
-	$(PYTHON) layout/rules.py $(RULES_GDS)
+	$(PYTHON) layout/rules.py $(SENSE_CORE_GDS)
 
 # ---- Tests and sign-off ---------------------------------------------------------
 
@@ -91,7 +99,7 @@ test-python:
 test: test-python test-netlist-spice test-sequencer
 
 # Every configuration in signoff/, whole; signoff exits non-zero on SIGNOFF FAIL or ERROR.
-signoff: sequencer
+signoff: sequencer layout
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config; done
