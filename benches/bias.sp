@@ -1,4 +1,7 @@
 * bias: conveyor bias J against a bit cell's read current, both with the bitline at the clamp level
+* the conveyor and its bias as schematics (the drawn conveyor pair holds them)
+.include spice/ccii.sp
+.include spice/conveyor_bias.sp
 Vdd vdd 0 {vdd}
 Vcl vcl_src 0 {vclamp}
 Rcl vcl_src vclamp 50

@@ -1,13 +1,15 @@
 * core_offset: input-referred current offset of the drawn sense core (conveyor pair and latch) alone,
-* by bisection on a differential test current into DL and DLB
-* the column is replaced by the load it puts on each data line; SAE comes from a source at the times of
-* the column's offset bench: the test currents step at 1.2 ns, and SAE follows 1.85 ns later, the delay
-* chain's shipped tap at ss_cold (1.69 ns from sae_go, which the column starts 0.16 ns after the step)
+* searched on a differential test current into DL and DLB (benches/offset_search.inc)
+* the column is replaced by the load it puts on each data line; the test currents step as a cell's
+* would, and SAE comes through the delay chain at the shipped tap from a sense start 0.13 ns after the
+* step, as in the column's offset bench
 .include spice/conveyor_pair.sp
 .include spice/ccii.sp
 .include spice/conveyor_bias.sp
 .include spice/latch.sp
-.param di=0 icm=10u t_cell=1.2n t_sae=3.05n
+.include spice/delay_chain.sp
+.param di=0 icm=10u t_cell=1.2n t_go=1.33n t_stop=7n
+Vtstop tstop 0 {t_stop}
 
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 0.5
@@ -16,8 +18,10 @@ Rcl vcl_src vclamp 20
 XDC vclamp 0 cap_cmim w=20u l=20u
 Von on 0 {vdd}
 Voff off 0 0
-Vsae sae_src 0 pwl 0 0 {t_sae} 0 {t_sae+50p} {vdd}
-Rsae sae_src sae 200
+Vgo go_src 0 pwl 0 0 {t_go} 0 {t_go+50p} {vdd}
+Rgo go_src sae_go 200
+.include benches/tap.inc
+XDCH sae_go tap0 tap1 sae vdd 0 delay_chain
 
 * load of the column on each data line, estimated: the data line's wire (10 fF, as in the column's
 * benches), the column mux's four transmission gates (junctions and overlaps, about 25 fF), the selected

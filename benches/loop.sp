@@ -1,4 +1,7 @@
 * loop: conveyor loop broken at X between M2's source and the load, data line alone and with a selected bitline;
+* the conveyor and its bias as schematics (the drawn conveyor pair holds them)
+.include spice/ccii.sp
+.include spice/conveyor_bias.sp
 * inner loop broken at M4's gate with X at its read level
 .include spice/array.sp
 

@@ -17,7 +17,8 @@
 * size, over the bracket's slope, puts the point within 0.01 uA of the trip point.
 * Each transient makes a new plot, where the vectors of the last are out of reach, so the state of the
 * search is kept in control variables and made into vectors again after each transient.
-* A latch still undecided at t_stop sits on its trip point, which ends the search there. An SAE that
+* A latch whose difference has not reached 200 mV by t_stop sits on its trip point, which ends the
+* search there; t_stop must leave the latch time to regenerate from a small input. An SAE that
 * does not rise, a trip point beyond 20 uA, or a search that has not converged after 16 transients
 * prints an error and no figure.
 .control
@@ -55,8 +56,8 @@ while $done_v eq 0
   set evaluations_v = $&evaluations
   let dd = v(xla.a) - v(xla.b)
   let dend = dd[length(dd)-1]
-  * a latch still undecided at t_stop sits on its trip point: x is the offset
-  let undecided = abs(dend) lt $vhalf_v
+  * a latch whose difference has not reached 200 mV by t_stop sits on its trip point: x is the offset
+  let undecided = abs(dend) lt 0.2
   set undecided_v = $&undecided
   if $failed_v eq 1
     set done_v = 1

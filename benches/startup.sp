@@ -1,4 +1,7 @@
 * startup: supply ramp in reset, then enable; J and Y after the wake-up time against their settled values
+* the conveyor and its bias as schematics (the drawn conveyor pair holds them)
+.include spice/ccii.sp
+.include spice/conveyor_bias.sp
 .param t_ramp=200n t_enable=300n t_wake=100n
 Vdd vdd_src 0 pwl 0 0 {t_ramp} {vdd}
 Rdd vdd_src vdd 2
