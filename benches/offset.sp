@@ -1,7 +1,7 @@
 * offset: input-referred current offset of the sense path, searched on a differential test current.
 * The read follows a write, as in the column: the write driver pulls DL low for 2 ns, then the
-* precharge restores the lines for 4 ns (the column gives at least 5 ns between a write's end and the
-* next wordline at 100 MHz), then the bitline currents step when a cell would start to conduct, after
+* precharge restores the lines for 4 ns (the column gives 5.4 ns from the write driver's release to the
+* next wordline at ff_hot and 100 MHz), then the bitline currents step when a cell would start to conduct, after
 * the real precharge is released, and SAE comes through the delay chain at the shipped tap.
 .include spice/conveyor_pair.sp
 .include spice/array.sp

@@ -118,8 +118,11 @@ simulator options of this commit, and of the whole sign-off run that the README'
    * - D2
      - Excursion under mismatch at ff_hot: mean + 3 sigma about 69 mV against 60, most of it the dip at wordline rise.
      - high
-     - Open: less dip and less Y-replica offset, and a project row on the excursion under mismatch at ff_hot.
-     - Not built yet.
+     - A short excursion bench (``excursion``: the column without its sequencer, the sequencer's edges as sources with
+       their gaps at ff_hot, a read of each value) and the project row ``bl_excursion_mc``: mean + 3 sigma of 10
+       samples at ff_hot, at most 60 mV. The dip and the Y replica are not changed: the row holds without it.
+     - ``excursion`` at ff_hot, 10 samples, schematic: 40.2 to 50.8 mV, mean + 3 sigma 57.4 mV (``signoff sim``,
+       2026-12-25); the extracted figure is the README's. Met, with 2.6 mV of margin on the schematic.
    * - D3
      - A read in the first cycles after reset, before the bias has woken, holds the wordline for 24 ns and loses the next write.
      - critical
@@ -127,10 +130,10 @@ simulator options of this commit, and of the whole sign-off run that the README'
        a settle time of J and Y to 2 % of at most 59.5 ns, ``startup.t_settle_ns`` at sf_hot, 55.9 ns at ss_cold).
        A read extension ends at the next clock rise at the latest (a flop samples ``pre_n`` at each rise); the cut
        drops that cycle's stale request and raises ``late`` until the next completed read (doc/failures.rst).
-     - ``firstread`` (project row ``first_read``) at tt and ss_cold: a read requested from the first cycle after reset
-       on, 9 requests held off with no wordline, ``ready`` at 97.3 ns (tt) and 97.5 ns (ss_cold), then a write and a read
-       of each value: 0 bits wrong, ``late`` never set, access 2.20 ns (tt) and 2.99 ns (ss_cold) as in the ``read``
-       bench. Outside the row, the same at sf_hot (slowest wake-up; 3.02 ns) and ff_hot (1.96 ns).
+     - The ``read`` bench requests a read from the first cycle after reset on (9 requests before ``ready``), then writes
+       and reads each value; project row ``first_read``: wordlines raised before ready, every corner. First run as a
+       bench of its own at tt, ss_cold, sf_hot and ff_hot: 9 requests held off with no wordline, ``ready`` at 97.2 to
+       97.5 ns, 0 bits wrong, ``late`` never set; now folded into the ``read`` bench, whose figures the README gives.
        ``make test-sequencer`` on RTL and gates: a read in the first cycle after reset ignored, ``ready`` after exactly 7 rises after ``conv_en`` (after each of three resets),
        three reads without ``sense_done`` cut at the next rise with ``late`` set and the next access right, no
        output unknown after reset; 0 failures. With the sequencer before the fix the same bench raised a wordline in
@@ -138,9 +141,20 @@ simulator options of this commit, and of the whole sign-off run that the README'
    * - D4
      - The read bench could pass with a wrong read, and DOUT powered up at 1, so the first read was never timed.
      - high
-     - The read bench prints no access time or excursion once a bit is read wrong (its test plants a wrong bit).
-       Open: a project row on ``read.bit_errors`` at every corner, and a first read that toggles DOUT.
-     - ``read``: 0 bits wrong at all five corners; the row is not built yet.
+     - The read bench prints no access time or excursion once a bit is read wrong, and none unless every read changed
+       DOUT (tests plant both). DOUT's output latch starts at 1 and the bench's first read is of a 0, so both reads are
+       timed. Project rows ``read_bits`` (``read.bit_errors`` at every corner) and ``read_bits_mc`` (D6).
+     - ``read``: 0 bits wrong at every corner, both reads timed (README's run).
+   * - D5
+     - The offset bench starts settled with equal currents, while a real read follows a write.
+     - medium
+     - The offset bench writes first: the write driver pulls DL low for 2 ns (precharge off), then the precharge
+       restores the lines for 4 ns (the column gives 5.4 ns from the write driver's release to the next wordline at
+       ff_hot), then the read. The search takes 6 to 8 transients a sample instead of 14 (doc/failures.rst). A run of
+       200 samples at ss_cold outside CI: ``make offset-long``, recorded in doc/offset_long.rst.
+     - One ss_cold sample with and without the write: every conveyor node within 1 mV at the read's start, the trip
+       point -3.0936 uA after a write on DL and -3.0943 uA after one on DLB against -3.0957 uA without. The 30-sample
+       sigma is the README's ``offset_sigma``; the long run is in doc/offset_long.rst.
    * - D5
      - The offset bench starts settled with equal currents, while a real read follows a write.
      - medium
@@ -154,9 +168,15 @@ simulator options of this commit, and of the whole sign-off run that the README'
      - ``read`` at all five corners: 0 bits wrong, access 1.66 (fs_cold) to 3.02 ns (sf_hot).
        ``read`` at ss_cold over 10 fixed-seed mismatch samples: every sample started and read every bit right,
        access 2.93 to 3.05 ns, excursion 16.4 to 23.4 mV.
-       The project row on the read under mismatch is not built yet.
+       Project row ``read_bits_mc``: the read bench at ss_cold, 10 fixed-seed samples, every bit right in every sample
+       (README's run).
    * - D7
      - Read time is mostly waiting on the shortest delay tap; CLK to DOUT is 5.1 to 5.7 ns.
      - high
-     - Open: taps that straddle the conveyor's settling, the stretch row at every corner, CLK to DOUT reported.
-     - ``read_access_stretch`` missed: 3.02 ns at sf_hot.
+     - The delay chain now has 8 stages with taps after 2, 4, 6 and 8 (TAP1 TAP0 = 00 to 11), about 0.2 ns a stage at
+       the slow corners, which straddle the conveyor's settling; the shipped tap, 01 (4 stages), is set in one file
+       (benches/tap.inc) for every bench. The read bench prints CLK to DOUT and the slowest read's budget.
+     - Offset sigma at ss_cold, 30 samples, schematic, with the write first: 2.87 uA at 4 stages, 2.81 at 6, 2.80 at 8;
+       the shorter tap costs 2 %. Read at sf_hot, schematic: access 3.02 ns at 8 stages, 2.19 ns at 4 (CLK to WL 2.07,
+       WL to SAE 1.55, SAE to decision 0.20, decision to DOUT 0.44; CLK to DOUT 4.27 ns). Stretch row
+       ``read_access_stretch`` and the extracted figures: README.

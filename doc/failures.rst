@@ -150,6 +150,41 @@ The firstread bench requests a read from the first cycle after reset on; no word
 the write and read of each value after it read right at tt and ss_cold. With the sequencer before the fix, the
 same bench raised a wordline in all 9 held-off cycles at tt.
 
+Offset search probed too early
+------------------------------
+To spend fewer transients per mismatch sample, the offset search was first made a false-position search on
+the latch's difference 0.25 ns after SAE rises. On one ss_cold sample it returned -3.185 uA where bisection on
+the decision gives -3.091 uA: at that time the difference had not yet committed to the sign it ends with, so its
+zero lay 0.09 uA away from the trip point. The search now uses the decision's sign at the end of the transient
+and, for its size, the difference that regeneration started from: with |A - B| last crossing 50 and 200 mV at
+t1 and t2, tau = (t2 - t1)/ln 4 and the start is 50 mV x exp(-(t1 - t_sae)/tau), which grows in proportion to
+the distance from the trip point. It found -3.095 uA on the same sample in 6 transients, against 14 for
+bisection, and plants of -2, 5, 19 and -0.3 uA in a regenerative toy latch to within 0.01 uA (tests).
+
+A slow latch taken for its trip point
+-------------------------------------
+The search first ended wherever the latch had not reached VDD/2 by the end of the transient, taking such a point
+for the trip point. On the first drawn core the latch still sat under 200 mV 2 ns after SAE, so every sample
+ended at di = 0 and the row read 0 uA. The search now ends only where the difference stays under 200 mV (below
+that it cannot time the regeneration), the core's bench runs 5.7 ns past the sense start, and the wiring that
+slowed the latch was removed from the layout (below).
+
+Excursion bench with the precharge released at the wordline
+-----------------------------------------------------------
+The first short excursion bench released the precharge 0.1 ns before raising the wordline and gave 63.9 mV at
+ff_hot, against 43.8 mV in the whole-column read bench: the precharge's gate kick (+80 mV) met the cell's pull.
+In the synthesised sequencer at ff_hot (the read bench) the unselected columns park 0.30 ns after the clock,
+the precharge is released 0.48 ns later, and the wordline's 50 % comes 0.36 ns after that. The bench now uses
+these gaps, the shortest of the five corners, and gives 40.2 to 50.8 mV over 10 samples.
+
+Offset search comparisons across netlist changes
+------------------------------------------------
+Sample 3 of the offset bench at ss_cold moved from 0.88 to 5.46 uA when the bench gained its write phase. The
+write was not the cause: without it, and with the old timing, the same deck gives 5.46 uA, and at the read's
+start every conveyor node is within 1 mV of its state without the write. Adding or removing elements (here the
+delay chain's twelve stages) changes which mismatch draw each device gets, so a sample number names the same
+draws only within one netlist. Comparisons between designs are made on the sigma of 30 samples.
+
 Sense core layout
 =================
 
