@@ -191,3 +191,38 @@ The chain's shipped tap takes 1.69 ns at ss_cold (sae_go to SAE, measured alone)
 SAE 1.85 ns after its test currents. Sensed 0.6 ns after the step, the extracted core, slower for its wiring and
 for the junctions of fingers that share no diffusion, read a mismatch sigma of 4.96 uA (schematic 2.54 uA, 12
 samples). With the column's times (step at 1.2 ns, SAE at 3.05 ns) it reads 2.78 uA (schematic 1.92 uA, 12 samples).
+
+Wiring capacitance of one PCell per finger and tracks along the whole row
+-------------------------------------------------------------------------
+The first drawing passed DRC and LVS, but every finger was its own ng=1 PCell, every terminal went into the
+channel on a vertical wire across the whole channel, and every net had a Metal3 track along the whole row
+(200 um in the conveyor pair). Extracted wiring capacitance (the C elements of build/extracted/CELL.spice, summed
+per net): in the latch 63 fF on each of A and B (their devices carry under 10 fF), QO 36, QN 31, R 29, S 27,
+Z/ZB 21; in the conveyor pair DL/DLB 172 fF each (the conveyors' X node), XA.S/XB.S 202, XA.DB/XB.DB 132/129,
+Y 221, G 179, DA/DAB 69, VCLAMP 81, ND 65. The extracted latch had not regenerated 2 ns after SAE at ss_cold
+(difference under 200 mV), so the offset benches could not decide and the column's read access collapsed.
+
+Each device (or each half of a matched one) is now one multi-finger PCell with its fingers sharing diffusion,
+strapped on the spot: sources on the row's rail run straight out of the far side onto the tie strip, the other
+terminals reach the channel on one short vertical wire each, which stops at its own track, and a track runs only
+between the pins it joins. Each conveyor's devices lie together, the two conveyors mirror images about the bias;
+the latch is two mirror-image halves. Tracks are packed by cost (run beside other tracks, vertical wire, channel
+height), the nets with mostly PMOS pins from the top of the channel. The cells shrank from 200 x 36 um to
+160 x 31 um (conveyor pair) and from 50 x 17 um to 43 x 13 um (latch). Wiring capacitance now: latch A 9.4 fF,
+B 9.4, QO 8.0, QN 7.5, R 8.8, S 6.1, Z/ZB 0.8; conveyor pair DL/DLB 19.9, XA.S/XB.S 22.7/22.5, XA.DB/XB.DB
+15.5/15.4, DA/DAB 6.3/6.2, Y 70.0, G 45.0, VCLAMP 4.0, ND 19.8; every pair of twins within 1.2 %. Of Y's 70 fF,
+58.6 are the devices' own as Magic extracts them (the gate area of the followers M1, of XCy1/XCy2 and of M1r,
+and their strips beside the gates, measured on each device alone), which no wiring removes. core_offset at
+ss_cold: 2.83 uA sigma over 30 samples (mean -0.64 uA); the column's read at sf_hot on the extracted core:
+t_access 2.71 ns (2.6 ns on schematics), no bit error.
+
+A and B on neighbouring heights: SAE's coupling
+-----------------------------------------------
+A and B cross at the latch's centre (each goes to the other half's cross-coupled gates), so their tracks take two
+neighbouring heights. With SAE's track in the channel two heights below B (three below A), SAE coupled 1.74 fF
+into B and 1.34 fF into A, and six mismatch samples read offsets of -0.2 to 7.0 uA (mean 3.8 uA). With SAE on
+Metal5 over the PMOS row but A on the channel's top height, beside every PMOS pin's via stack, SAE still coupled
+0.83 fF into A and 0.72 fF into B, and the core read -1.29 uA with no mismatch. The pair now has an empty height on
+either side and starts one height in from the channel's edge, and each side's vertical wires reach across both
+heights, so that both have the same wire lengths: SAE couples 0.73 fF into A and 0.69 fF into B, and the offset
+with no mismatch is -0.42 uA.

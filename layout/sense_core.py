@@ -1,16 +1,36 @@
 #!/usr/bin/env python3
 """Sense core layout: the conveyor pair (two ccii and their conveyor_bias) and the latch.
 
-Each cell is two rows of transistors, NMOS below and PMOS above (mirrored), with one wiring
-channel between them. Every device is drawn finger by finger, each finger a PCell of the kit
-(ng=1), so that matched devices can be interleaved in common centroid; LVS merges the parallel
-fingers back into the schematic's device. Every terminal of a finger goes straight into the
-channel on its own vertical wire (Metal2 from the NMOS row, Metal4 from the PMOS row) and meets
-its net's horizontal Metal3 track there. Substrate and well ties are strips along the outer edges.
+Each cell is two rows of transistors, NMOS below and PMOS above (mirrored), facing one wiring
+channel between them. Every device, or each half of a matched device, is one multi-finger PCell
+of the kit whose fingers share diffusion, strapped on the spot: its gate poly joined along the far
+side to one contact left of the device; source strips on the row's rail (VSS for NMOS, VDD for
+PMOS; a device with only its drain there is turned round) carried straight out of the far side onto
+the tie strip; the other source strips joined by a Metal1 bar on the channel side, the drain strips
+by a Metal2 bar over their channel-side ends. Each remaining terminal goes into the channel on one
+short vertical wire (Metal2 from the NMOS row, Metal4 from the PMOS row) that stops at its own
+net's Metal3 track, and a track runs only between the pins it joins. A net with one pin (a port on
+one terminal) has no track: its label sits on the pin. Tracks share heights where their spans do
+not overlap; the nets with more PMOS than NMOS pins fill the channel from the top and the others
+from the bottom, and each goes to the free height that costs least in run beside other tracks,
+vertical wire and channel height (assign_tracks).
 
-The offset of the extracted core follows femtofarads of difference between its two sides, so the
-two sides' tracks lie in mirror order, every vertical wire crosses the whole channel, and the latch
-is drawn as two mirror-image halves (doc/failures.rst, "Sense core layout").
+Matched devices are drawn as mirror images. The conveyor pair is conveyor A, the bias, then
+conveyor B, the mirror image of A about the centre of the two; each conveyor's devices lie
+together, the ones on nets shared with the bias (Y, G, ND, EN) at its inner end; the Z mirror is
+M3b, M5, M3b (two halves of M3b about M5, common centroid). The latch is its A half and the B half
+as A's mirror image, the split XEQ and the cross-coupled pair (gate contacts facing each other) at
+the centre, the DONE gate beyond the A end and the output buffer beyond the B end. Every group of
+matched devices has a shorted dummy at each end. Twin nets (DL/DLB, XA.S/XB.S, A/B, ...) share a
+track height, so their wiring is the same shape; A and B, whose spans overlap at the centre, lie
+on neighbouring heights with an empty height on either side, their vertical wires reaching across
+both heights, and SAE runs on Metal5 over the PMOS row, so that both see the same couplings.
+Substrate and well ties are strips along the outer edges; the bias device XMs, whose bulk is its
+source, sits in an NWell island of its own, the main well split around it.
+
+The first drawing, one PCell per finger with every net on a Metal3 track along the whole row,
+carried up to 200 fF of wiring on a conveyor node and 63 fF on each latch node, and the latch no
+longer regenerated in time (doc/failures.rst, "Sense core layout").
 
 Sizes come from the spice netlists, so a resize redraws.
 
@@ -33,24 +53,31 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0),
 }
 
-# Wiring rules used below (um): vias 0.19 with 0.05 end caps, metals 0.2 wide and 0.21 apart,
-# Metal1 0.09 um2 and Metal2..4 0.144 um2 of area at least.
+# Wiring rules used below (um): vias 0.19 with 0.05 end caps, metals 0.2 wide and 0.21 apart
+# (Metal1 0.18), Metal1 0.09 um2 and Metal2..4 0.144 um2 of area at least.
 VIA = 0.19
 WIRE = 0.20
-PAD_W = 0.29          # Metal1 pad on a contact strip: 0.05 around a via, and wide enough for M1 spacing
-PAD_H = 0.35          # ... tall enough for Metal1's minimum area
+PAD_W = 0.29          # Metal1 pad around a via: 0.05 on two sides
+PAD_H = 0.35          # gate pad: tall enough for Metal1's minimum area
 STACK_H = 0.72        # Metal2/Metal3 pads of a via stack: 0.2 wide needs 0.72 for 0.144 um2
 CAP = 0.145           # wire end past a via centre: half a via and its 0.05 end cap
 TRACK_PITCH = 0.42    # Metal3 tracks: 0.2 wide, 0.21 apart; vias on neighbours 0.22 apart
-GATE_OFFSET = 0.51    # gate wire left of the source strip: two 0.2 wires 0.21 apart, with margin
-UNIT_GAP = 0.30       # between fingers' outlines (keeps pSD 0.31 and wires 0.21 apart)
+TRACK_SPACE = 0.30    # between two tracks' ends on one height
+GATE_OFFSET = 0.51    # gate contact left of the first strip: two 0.2 wires 0.21 apart, with margin
+SBAR = 0.20           # source bar this far past the active's channel edge (Metal1 0.18 from the drains)
+PIN_REACH = 0.60      # every pin's vertical wire ends this far past the active's channel edge
+FIRST_TRACK = 0.60    # lowest track above the NMOS face: where the NMOS pins end
+TOP_CLEAR = 1.10      # highest track to the PMOS face: the PMOS pins' Metal2 and Metal3 stay clear
+UNIT_GAP = 0.30       # between devices' outlines (two facing PMOS actives: their pSD merges)
+LATCH_GAP = 0.70      # the latch's devices further apart: its wires are mostly the vertical pieces,
+                      # which couple less to their neighbours' this way (facing pSD 0.34 apart)
 GROUP_GAP = 0.80
 TAP_GAP = 0.80        # tie strip to the nearest device outline (pSD of the tie to NMOS active)
-CHANNEL_MARGIN = 1.0
 ISLAND_GAP = 3.5      # an NWell on another net: 1.8 um from the main well, with the enclosures
-
+TIE_X = 1.1           # a well's tie wire this far left of the first device
 
 def snap(v, grid=0.005):
     return round(round(v / grid) * grid, 4)
@@ -121,67 +148,198 @@ def flatten(subckts, top):
     return ports, devices
 
 
-# ---- Fingers -------------------------------------------------------------------------------
 
-class Finger:
-    """One finger of a device (or a dummy) with its three terminals' nets."""
+# ---- Devices -------------------------------------------------------------------------------
 
-    def __init__(self, kind, w, l, g, s, d, owner, flip=False):
-        self.kind, self.w, self.l = kind, w, l
+class Dev:
+    """One PCell: a whole device, a part of one, or a dummy; w is its total width over ng fingers."""
+
+    def __init__(self, kind, w, l, ng, g, s, d, owner, flip=False, dummy=False):
+        self.kind, self.w, self.l, self.ng = kind, snap(w), l, ng
         self.g, self.s, self.d, self.owner = g, s, d, owner
-        self.flip = flip            # drawn mirrored left to right: drain, source, gate
+        self.flip = flip            # drawn mirrored left to right: the gate contact on the right
+        self.dummy = dummy          # all three terminals on one rail, joined in Metal1
+
+    def nets(self):
+        return (self.s,) if self.dummy else (self.g, self.s, self.d)
 
 
-def fingers(dev, split=1):
-    """The device as ng*split single-finger units, each w/(ng*split) wide."""
-    n = dev.ng * split
-    return [Finger(dev.kind, snap(dev.w / n), dev.l, dev.g, dev.s, dev.d, dev.name) for _ in range(n)]
+def whole(mos, ng=None):
+    """The device as one PCell, in its own fingers or in ng of them."""
+    return Dev(mos.kind, mos.w, mos.l, ng or mos.ng, mos.g, mos.s, mos.d, mos.name)
+
+
+def part(mos, n):
+    """One of n equal parts of the device (n divides its fingers, or each part is one finger)."""
+    ng = mos.ng // n if mos.ng % n == 0 else 1
+    return Dev(mos.kind, mos.w / n, mos.l, ng, mos.g, mos.s, mos.d, mos.name)
 
 
 def dummy(like, rail):
-    return Finger(like.kind, like.w, like.l, rail, rail, rail, "dummy")
+    """A one-finger dummy of like's finger, shorted to the rail."""
+    return Dev(like.kind, like.w / like.ng, like.l, 1, rail, rail, rail, "dummy", dummy=True)
 
 
-def common_centroid(side_a, side_b):
-    """ABBA ABBA ... from two equal lists of fingers; the groups' centroids meet in the middle."""
-    assert len(side_a) == len(side_b), "matched sides need equal finger counts"
-    a, b, out = list(side_a), list(side_b), []
-    pattern = "ABBA"
-    i = 0
-    while a or b:
-        src = a if pattern[i % 4] == "A" else b
-        if src:
-            out.append(src.pop(0))
-        i += 1
+class PcellCache:
+    """One PCell variant per size; its outline and terminal strips read from its own shapes."""
+
+    def __init__(self, layout):
+        self.ly, self.cache, self.geo = layout, {}, {}
+
+    def get(self, name, **params):
+        key = (name,) + tuple(sorted(params.items()))
+        if key not in self.cache:
+            cell = self.ly.create_cell(name, "SG13_dev", params)
+            self.cache[key] = cell
+        return self.cache[key]
+
+    def boxes(self, cell, layer):
+        li = self.ly.layer(*LAYERS[layer])
+        region = db.Region(cell.begin_shapes_rec(li)).merged()
+        return sorted((p.bbox().to_dtype(self.ly.dbu) for p in region.each()), key=lambda b: b.left)
+
+
+def geometry(cells, dev):
+    """The device's PCell facing up (channel side at the active's top) and where its straps go.
+
+    Strips 0, 2, 4 ... are the source, 1, 3 ... the drain. The gate poly is joined below the active
+    to one contact left of the first strip; the pins (G, S, D) are the tops of three Metal2 wires
+    PIN_REACH above the active, the S and D ones on neighbouring strips in the device's middle."""
+    key = (dev.kind, dev.w, dev.l, dev.ng, dev.dummy)
+    if key in cells.geo:
+        return cells.geo[key]
+    pc = cells.get(dev.kind, w=f"{dev.w:g}u", l=f"{dev.l:g}u", ng=dev.ng)
+    strips = cells.boxes(pc, "Metal1")
+    polys = cells.boxes(pc, "GatPoly")
+    act = db.Region(pc.begin_shapes_rec(cells.ly.layer(*LAYERS["Activ"]))).bbox().to_dtype(cells.ly.dbu)
+    assert len(strips) == dev.ng + 1 and len(polys) == dev.ng, f"unexpected PCell {key}"
+    top = act.top
+    src, drn = strips[0::2], strips[1::2]
+    k = (len(drn) - 1) // 2
+    gx = snap(strips[0].center().x - GATE_OFFSET)
+    pb = min(p.bottom for p in polys)
+    gy = snap(pb - 0.15)
+    y_e = snap(top + PIN_REACH)
+    geo = {"cell": pc, "strips": strips, "src": src, "drn": drn, "polys": polys, "top": top,
+           "pb": pb, "gate": (gx, gy), "sx": snap(src[k].center().x), "dx": snap(drn[k].center().x),
+           "y_e": y_e, "span": (gx - 0.15, act.right), "bottom": min(gy - PAD_H / 2, pb - 0.30)}
+    cells.geo[key] = geo
+    return geo
+
+
+def tied(dev, rail):
+    """Which strips go to the row's tie strip on the far side: (source, drain)."""
+    if rail is None:
+        return False, False
+    return dev.dummy or dev.s == rail, dev.dummy or dev.d == rail
+
+
+def local_pins(geo, dev, rail):
+    """The device's pins (net, x) at y_e in its own coordinates: the terminals not on the rail."""
+    s_far, d_far = tied(dev, rail)
+    pins = []
+    if not dev.dummy:
+        pins.append((dev.g, geo["gate"][0]))
+    if not s_far:
+        pins.append((dev.s, geo["sx"]))
+    if not d_far:
+        pins.append((dev.d, geo["dx"]))
+    return pins
+
+
+def draw_dev(cv, geo, dev, trans, rail=None, far_y=None):
+    """The PCell and its straps; returns its pins (net, x, y) in the cell.
+
+    Strips on the row's rail run straight out of the far side onto the tie strip at far_y."""
+    cv.cell.insert(db.DCellInstArray(geo["cell"].cell_index(), trans))
+    gx, gy = geo["gate"]
+    top, pb, y_e = geo["top"], geo["pb"], geo["y_e"]
+    src, drn = geo["src"], geo["drn"]
+    s_far, d_far = tied(dev, rail)
+    # gate: poly bar along the far side, one contact and its Metal1 pad
+    cv.box("GatPoly", gx - 0.15, pb - 0.30, geo["polys"][-1].right, pb, trans)
+    cv.box("Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08, trans)
+    cv.box("Metal1", gx - PAD_W / 2, gy - PAD_H / 2, gx + PAD_W / 2, gy + PAD_H / 2, trans)
+    if s_far or d_far:
+        y_far = (trans.inverted() * db.DPoint(0, far_y)).y
+        for b in (src if s_far else []) + (drn if d_far else []):
+            cv.box("Metal1", b.left, y_far, b.right, b.bottom + 0.01, trans)
+    if not s_far:
+        # source: strips carried past the active into one Metal1 bar
+        sx = geo["sx"]
+        ys = top + SBAR + 0.15
+        for b in src:
+            cv.box("Metal1", b.left, b.top - 0.01, b.right, top + SBAR + 0.01, trans)
+        cv.box("Metal1", min(src[0].left, sx - PAD_W / 2), top + SBAR,
+               max(src[-1].right, sx + PAD_W / 2), top + SBAR + 0.30, trans)
+        cv.via("Via1", sx, ys, trans)
+        # 0.27 wide: this short piece alone has Metal2's minimum area
+        cv.box("Metal2", sx - 0.135, ys - CAP, sx + 0.135, y_e + CAP, trans)
+    if dev.dummy:
+        # the gate pad joined to the first strip: gate, source and drain on the rail
+        s0 = src[0]
+        cv.box("Metal1", gx - PAD_W / 2, gy - PAD_H / 2, s0.right, s0.bottom + 0.10, trans)
+    else:
+        cv.via("Via1", gx, gy, trans)
+        cv.box("Metal2", gx - WIRE / 2, gy - CAP, gx + WIRE / 2, y_e + CAP, trans)
+    if not d_far:
+        # drain: a via on each strip's channel end, joined by a Metal2 bar
+        yd = top - CAP
+        for b in drn:
+            cx = b.center().x
+            cv.box("Metal1", cx - PAD_W / 2, top - PAD_H, cx + PAD_W / 2, top, trans)
+            cv.via("Via1", cx, yd, trans)
+        cv.box("Metal2", drn[0].center().x - CAP, yd - WIRE / 2, drn[-1].center().x + CAP, yd + WIRE / 2, trans)
+        dx = geo["dx"]
+        cv.box("Metal2", dx - WIRE / 2, yd - WIRE / 2, dx + WIRE / 2, y_e + CAP, trans)
+    out = []
+    for net, x in local_pins(geo, dev, rail):
+        p = trans * db.DPoint(x, y_e)
+        out.append((net, snap(p.x), snap(p.y)))
     return out
 
 
-def spread(major, minor):
-    """Fingers of a large and a small device of one side, the small ones spread evenly among the large."""
-    out, n = [], len(major) + len(minor)
-    step = n / max(len(minor), 1)
-    slots = {int(step / 2 + k * step) for k in range(len(minor))}
-    big, small = list(major), list(minor)
-    for k in range(n):
-        out.append(small.pop(0) if (k in slots and small) else big.pop(0))
+def width(cells, dev):
+    left, right = geometry(cells, dev)["span"]
+    return right - left
+
+
+def lay(cells, items, x, leftward=False, gap=UNIT_GAP):
+    """Devices (and float gaps) one after the other from x, rightward or leftward, gap apart.
+
+    Returns [(dev, x_left)] and the far end. Leftward, the first item is the one nearest x."""
+    out = []
+    for it in items:
+        if isinstance(it, float):
+            x += -it if leftward else it
+            continue
+        w = width(cells, it)
+        if leftward:
+            out.append((it, x - w))
+            x -= w + gap
+        else:
+            out.append((it, x))
+            x += w + gap
+    return out, x
+
+
+def mirror(cells, placed, twins, xc):
+    """The mirror image about x = xc of placed devices, each replaced by its twin."""
+    out = []
+    for (dev, x), tw in zip(placed, twins):
+        if (tw.kind, tw.w, tw.l, tw.ng, tw.dummy) != (dev.kind, dev.w, dev.l, dev.ng, dev.dummy):
+            raise ValueError(f"{tw.owner} is no mirror image of {dev.owner}")
+        tw.flip = not dev.flip
+        out.append((tw, snap(2 * xc - x - width(cells, dev))))
     return out
 
 
-def mirrored(left, twin):
-    """A row half and its mirror image: the twin of each finger, flipped, in reverse order.
-
-    twin(f) gives the finger of the other side's device. With every net of one side swapped for
-    its twin's, the whole stretch is then symmetric about its middle, wires included."""
-    return left + [twin(f) for f in reversed(left)]
-
-
-def width(cells, fs):
-    """Length of a stretch of fingers in a row."""
-    total = 0.0
-    for f in fs:
-        left, right = unit_geometry(cells, f)["span"]
-        total += right - left + UNIT_GAP
-    return total
+def row_trans(geo, dev, x, y_face, pmos):
+    """NMOS faces up with its active's top on y_face; PMOS is mirrored and faces down."""
+    left, right = geo["span"]
+    dx = x + right if dev.flip else x - left
+    dy = y_face + geo["top"] if pmos else y_face - geo["top"]
+    return db.DCplxTrans(1.0, 180.0 if dev.flip else 0.0, pmos != dev.flip, db.DVector(dx, dy))
 
 
 # ---- Drawing -------------------------------------------------------------------------------
@@ -204,333 +362,442 @@ class Canvas:
         self.cell.shapes(self.idx[layer]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
 
-class PcellCache:
-    """One PCell variant per size; its outline and terminal strips read from its own shapes."""
-
-    def __init__(self, layout):
-        self.ly, self.cache = layout, {}
-
-    def get(self, name, **params):
-        key = (name,) + tuple(sorted(params.items()))
-        if key not in self.cache:
-            cell = self.ly.create_cell(name, "SG13_dev", params)
-            self.cache[key] = cell
-        return self.cache[key]
-
-    def boxes(self, cell, layer):
-        li = self.ly.layer(*LAYERS[layer])
-        region = db.Region(cell.begin_shapes_rec(li)).merged()
-        return sorted((p.bbox().to_dtype(self.ly.dbu) for p in region.each()), key=lambda b: b.left)
+def channel_tracks(spans, pairs, quiet, upper, pins):
+    """Track height per net: the nets with more PMOS than NMOS pins (upper) packed down from the
+    top of the channel, the others up from the bottom, so that the vertical wires stay short."""
+    lower = {n: iv for n, iv in spans.items() if n not in upper}
+    high = {n: iv for n, iv in spans.items() if n in upper}
+    low_t, nl = assign_tracks(lower, pairs, quiet, pins)
+    high_t, nh = assign_tracks(high, pairs, quiet, pins)
+    out = dict(low_t)
+    out.update({n: nl + nh - 1 - t for n, t in high_t.items()})
+    return out
 
 
-def unit_geometry(cells, f):
-    """Place one finger's PCell at the origin and return it with the positions of its G, S, D vias.
-
-    The finger faces up: the source and drain vias sit at the top of their strips, where the
-    channel is; the gate poly is joined below the active to a pad left of the source strip."""
-    pc = cells.get(f.kind, w=f"{f.w:g}u", l=f"{f.l:g}u", ng=1)
-    strips = cells.boxes(pc, "Metal1")
-    s, d = strips[0], strips[-1]
-    poly = cells.boxes(pc, "GatPoly")[0]
-    act = cells.boxes(pc, "Activ")[0]
-    gx = snap(s.center().x - GATE_OFFSET)
-    gy = snap(poly.bottom - 0.15)
-
-    def strip_via(b):
-        return snap(b.center().x), snap(max(b.top - CAP, b.center().y))
-
-    geo = {
-        "cell": pc, "act": act, "poly": poly, "gate": (gx, gy),
-        "S": strip_via(s), "D": strip_via(d),
-    }
-    left = gx - 0.15
-    right = max(act.right, d.center().x + PAD_W / 2)
-    geo["span"] = (left, right)
-    geo["top"] = act.top
-    geo["bottom"] = gy - PAD_H / 2
-    return geo
+# Costs that choose a track's height (fF, roughly): coupling per um run beside another track,
+# vertical wire per pin and height, and a new height (every wire across the channel grows).
+COUPLE_FF_UM = 0.07
+STUB_FF = 0.042
+NEW_HEIGHT_FF = 1.0
 
 
-def draw_unit(cv, geo, trans):
-    """The finger's PCell and its gate join, contact, Metal1 pads and first vias."""
-    cv.cell.insert(db.DCellInstArray(geo["cell"].cell_index(), trans))
-    poly, (gx, gy) = geo["poly"], geo["gate"]
-    # poly from the pad to the gate's far side, under the gate's own extension
-    cv.box("GatPoly", gx - 0.15, poly.bottom - 0.30, poly.right, poly.bottom, trans)
-    cv.box("Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08, trans)
-    pads = [(gx, gy), geo["S"], geo["D"]]
-    for x, y in pads:
-        cv.box("Metal1", x - PAD_W / 2, y - PAD_H / 2, x + PAD_W / 2, y + PAD_H / 2, trans)
-        cv.via("Via1", x, y, trans)
+def assign_tracks(spans, pairs, quiet=(), pins=None):
+    """Track index per net, from 0 outwards, and the number of heights taken.
 
+    Twins share a height, or take neighbouring ones where their spans overlap. The quiet nets (a
+    twin pair or a single net) are placed first, and the heights beside them stay empty along their
+    span, so that they couple to no other track. The others go, longest first, to the free height
+    that costs least: run beside other tracks, vertical wire length (pins), a new height."""
+    heights = []                                # per height: [(left, right, is_track)]
+    pins = pins or {}
 
-class Row:
-    """A row of fingers and ties facing the channel; collects the terminals to be wired."""
+    def free(t, iv):
+        if t < 0:
+            return True
+        while len(heights) <= t:
+            heights.append([])
+        return all(iv[1] + TRACK_SPACE <= a or b + TRACK_SPACE <= iv[0] for a, b, _ in heights[t])
 
-    def __init__(self, kind):
-        self.kind = kind            # "nmos" faces up, "pmos" is mirrored and faces down
-        self.items = []             # ("finger", Finger) or ("gap", width) or ("tap", net)
-        self.island_from = None     # items from here on sit in an NWell of their own
+    def take(t, iv, real=True):
+        if t >= 0:
+            free(t, iv)
+            heights[t].append((iv[0], iv[1], real))
 
-    def group(self, fs, rail, dummies=True):
-        """A run of fingers; a matched run gets a shorted dummy on the rail at each end."""
-        if dummies and fs:
-            fs = [dummy(fs[0], rail)] + fs + [dummy(fs[-1], rail)]
-        self.items += [("finger", f) for f in fs] + [("gap", GROUP_GAP)]
+    def beside(t, iv):
+        run = 0.0
+        for u in (t - 1, t + 1):
+            if 0 <= u < len(heights):
+                run += sum(max(0.0, min(iv[1], b) - max(iv[0], a)) for a, b, real in heights[u] if real)
+        return run
 
-
-def place_row(cv, cells, row, x0, y_face):
-    """Draw the row from x0, every finger's channel side on y_face. Returns terminals and extent."""
-    terms, x, lo, hi = [], x0, y_face, y_face
-    mirror = row.kind == "pmos"
-    main_end = None
-    for k, (what, item) in enumerate(row.items):
-        if k == row.island_from:
-            main_end, lo_main, hi_main = x - UNIT_GAP, lo, hi
-            x += ISLAND_GAP
-            lo = hi = y_face
-        if what == "gap":
-            x += item
+    twin = {**dict(pairs), **{b: a for a, b in pairs}}
+    groups, seen = [], set()
+    order = [n for n in quiet if n in spans] + sorted(spans, key=lambda n: (spans[n][0] - spans[n][1], n))
+    for net in order:
+        if net in seen:
             continue
-        if what == "tap":
-            # a well tie of its own (an NWell island's bulk): one via at its Metal1's middle
-            net, tw = item, 1.0
-            tap = cells.get("ntap1", w="1u", l="1u")
-            ty = y_face + 0.6 if mirror else y_face - 1.6
-            cv.cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(x, ty))))
-            cx, cy = x + tw / 2, ty + 0.5
-            cv.box("Metal1", cx - PAD_W / 2, cy - PAD_H / 2, cx + PAD_W / 2, cy + PAD_H / 2)
-            cv.via("Via1", cx, cy)
-            terms.append((net, cx, cy))
-            hi, lo = max(hi, ty + 1.0), min(lo, ty)
-            x += tw + UNIT_GAP
+        g = [net] + ([twin[net]] if twin.get(net) in spans else [])
+        seen.update(g)
+        groups.append(g)
+    track = {}
+    for g in groups:
+        ivs = [spans[n] for n in g]
+        span = (min(a for a, _ in ivs), max(b for _, b in ivs))
+        guard = g[0] in quiet
+        apart = len(ivs) == 1 or ivs[0][1] + TRACK_SPACE <= ivs[1][0] or ivs[1][1] + TRACK_SPACE <= ivs[0][0]
+        if guard:
+            # a pair on neighbouring heights starts one height in, so that the empty height
+            # outside it keeps the nearer one from the pins' pads at the channel's edge as well
+            t = 0 if apart else 1
+            while True:
+                if apart and all(free(t, iv) for iv in ivs) and free(t - 1, span) and free(t + 1, span):
+                    for n in g:
+                        take(t, spans[n])
+                        track[n] = t
+                    take(t - 1, span, False)
+                    take(t + 1, span, False)
+                    break
+                # twins that overlap: neighbouring heights, with an empty height on each side
+                around = (t - 1, t + 2)
+                if not apart and free(t, ivs[0]) and free(t + 1, ivs[1]) and all(free(u, span) for u in around):
+                    take(t, ivs[0])
+                    take(t + 1, ivs[1])
+                    track[g[0]], track[g[1]] = t, t + 1
+                    for u in around:
+                        take(u, span, False)
+                    break
+                t += 1
             continue
-        f = item
-        geo = unit_geometry(cells, f)
-        left, right = geo["span"]
-        # PMOS rows are mirrored top to bottom; flipped fingers left to right as well
-        dx = x + right if f.flip else x - left
-        dy = y_face + geo["top"] if mirror else y_face - geo["top"]
-        angle = 180.0 if f.flip else 0.0
-        trans = db.DCplxTrans(1.0, angle, mirror != f.flip, db.DVector(dx, dy))
-        draw_unit(cv, geo, trans)
-        for net, (px, py) in ((f.g, geo["gate"]), (f.s, geo["S"]), (f.d, geo["D"])):
-            p = trans * db.DPoint(px, py)
-            terms.append((net, snap(p.x), snap(p.y)))
-        far = (trans * db.DPoint(0, geo["bottom"] - 0.2)).y
-        lo, hi = min(lo, far), max(hi, far)
-        x += right - left + UNIT_GAP
-    if main_end is None:
-        return terms, x, lo, hi, None
-    # an island's extent; the main row's reach stops where the island begins
-    return terms, main_end, lo_main, hi_main, (main_end + ISLAND_GAP, x - UNIT_GAP, lo, hi)
+        best = None
+        top = len(heights)
+        for t in range(top + 2):
+            if apart:
+                if not all(free(t, iv) for iv in ivs):
+                    continue
+                cost = sum(COUPLE_FF_UM * beside(t, iv) + STUB_FF * t * pins.get(n, 1) for n, iv in zip(g, ivs))
+                need = t
+            else:
+                if not (free(t, ivs[0]) and free(t + 1, ivs[1])):
+                    continue
+                cost = (COUPLE_FF_UM * (beside(t, ivs[0]) + beside(t + 1, ivs[1]))
+                        + STUB_FF * (t * pins.get(g[0], 1) + (t + 1) * pins.get(g[1], 1)))
+                need = t + 1
+            cost += NEW_HEIGHT_FF * max(0, need + 1 - top)
+            if best is None or cost < best[0]:
+                best = (cost, t)
+        t = best[1]
+        if apart:
+            for n in g:
+                take(t, spans[n])
+                track[n] = t
+        else:
+            take(t, ivs[0])
+            take(t + 1, ivs[1])
+            track[g[0]], track[g[1]] = t, t + 1
+    # the heights in use, the empty ones beside quiet tracks included
+    return track, max([t + 1 for t, h in enumerate(heights) if h] + [0])
 
 
-def draw_cell(layout, cells, name, ports, nrow, prow, pairs):
-    """Both rows, the channel's tracks and vertical wires, the tie strips and the port labels.
+def draw_cell(layout, cells, name, ports, nrow, prow, pairs, islands=(), right_ports=(), quiet=(), over=()):
+    """Both rows, the channel's tracks and vertical wires, ties, wells and port labels.
 
-    pairs: the two sides' nets, innermost first. Their tracks sit in mirror order between VSS and
-    VDD (... VSS a2 a1 | b1 b2 VDD), so that each net of one side has the same neighbours as its
-    twin, and twins run the same length: the long tracks' coupling is then the same on both sides.
-    The nets common to both sides go below VSS."""
+    nrow, prow: [(dev, x_left)], or (("tap", net), x_left) for an island's own well tie.
+    islands: (x_from, x_to) of PMOS stretches in NWells of their own.
+    right_ports: ports labelled at their rightmost pin (the mirrored side's), the others at their leftmost.
+    quiet: nets with empty heights beside their tracks (channel_tracks).
+    over: nets with PMOS pins only, wired on Metal5 over the PMOS row instead of in the channel."""
     top = layout.create_cell(name)
     cv = Canvas(layout, top)
-    x_port, x_tie, x0 = 0.2, 1.9, 3.0
 
-    nets = []
-    for r in (nrow, prow):
-        for what, item in r.items:
-            found = (item.g, item.s, item.d) if what == "finger" else (item,) if what == "tap" else ()
-            nets += [n for n in found if n not in nets]
-    nets += [p for p in ports if p not in nets]
-    pairs = [(a, b) for a, b in pairs if a in nets and b in nets]
-    sides = [a for a, _ in reversed(pairs)] + [b for _, b in pairs]
-    order = [n for n in nets if n not in sides + ["VSS", "VDD"]] + ["VSS"] + sides + ["VDD"]
-    track_y = {n: snap(CHANNEL_MARGIN + i * TRACK_PITCH) for i, n in enumerate(order)}
-    # NMOS faces up at y=0, the PMOS row faces down from above the last track
-    y_pface = snap(CHANNEL_MARGIN * 2 + (len(order) - 1) * TRACK_PITCH)
-    nterms, nx, nlo, _, _ = place_row(cv, cells, nrow, x0, 0.0)
-    pterms, px, _, phi, island = place_row(cv, cells, prow, x0, y_pface)
+    def extent(row):
+        xs = []
+        for dev, x in row:
+            w = 1.0 if isinstance(dev, tuple) else width(cells, dev)
+            xs += [x, x + w]
+        return min(xs), max(xs)
 
-    span = {}
+    nx0, nx1 = extent(nrow)
+    px0, px1 = extent(prow)
+    x0 = min(nx0, px0)
+    x_tie = snap(x0 - TIE_X)
+    # stretches of the main well: the PMOS row less the islands
+    cuts = sorted(islands)
+    segments, a = [], x0
+    for i0, i1 in cuts:
+        segments.append((a, i0 - ISLAND_GAP))
+        a = i1 + ISLAND_GAP + 1.0 + TIE_X
+    segments.append((a, px1))
 
-    def reach(net, x):
-        a, b = span.get(net, (x, x))
-        span[net] = (min(a, x), max(b, x))
+    # a device with its drain on the row's rail is drawn the other way round: source on the rail
+    in_island = lambda x: any(i0 <= x <= i1 for i0, i1 in cuts)
+    rails = {}
+    for row, rail in ((nrow, "VSS"), (prow, "VDD")):
+        for dev, x in row:
+            if isinstance(dev, tuple):
+                continue
+            r = None if (rail == "VDD" and in_island(x)) else rail
+            rails[id(dev)] = r
+            if r and dev.d == r and dev.s != r:
+                dev.s, dev.d = dev.d, dev.s
 
-    def stack(x, y):
-        """Via1 to Via3 on a Metal1 pad, for a Metal4 wire."""
-        for layer in ("Metal2", "Metal3"):
-            cv.box(layer, x - WIRE / 2, y - STACK_H / 2, x + WIRE / 2, y + STACK_H / 2)
-        for layer in ("Via2", "Via3"):
-            cv.via(layer, x, y)
+    # pin x positions first (they do not depend on the rows' heights), then tracks
+    def pins_of(row, y_face, pmos, draw, far_y=None):
+        pins, lo, hi = [], y_face, y_face
+        for dev, x in row:
+            if isinstance(dev, tuple):          # an island's well tie, inside the PMOS row
+                net = dev[1]
+                ty = y_face + 0.6
+                cx, cy = x + 0.5, ty + 0.5
+                if draw:
+                    tap = cells.get("ntap1", w="1u", l="1u")
+                    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(x, ty))))
+                    cv.box("Metal1", cx - PAD_W / 2, cy - PAD_H / 2, cx + PAD_W / 2, cy + PAD_H / 2)
+                    cv.via("Via1", cx, cy)
+                    cv.box("Metal2", cx - WIRE / 2, cy - STACK_H / 2, cx + WIRE / 2, cy + STACK_H / 2)
+                pins.append((net, cx, cy))
+                hi = max(hi, ty + 1.0)
+                continue
+            geo = geometry(cells, dev)
+            trans = row_trans(geo, dev, x, y_face, pmos)
+            rail = rails[id(dev)]
+            if draw:
+                pins += draw_dev(cv, geo, dev, trans, rail, far_y)
+            else:
+                for net, px in local_pins(geo, dev, rail):
+                    pins.append((net, snap((trans * db.DPoint(px, geo["y_e"])).x), 0))
+            far = (trans * db.DPoint(0, geo["bottom"] - 0.2)).y
+            lo, hi = min(lo, far), max(hi, far)
+        return pins, lo, hi
 
-    # Every vertical wire crosses the whole channel, whatever its track: the two sides' tracks sit
-    # at different heights, and wires that stopped at them would couple over different lengths.
-    y_low, y_high = track_y[order[0]] - CAP, track_y[order[-1]] + CAP
-    # NMOS: Metal2 up through the channel, Via2 onto the net's track
-    for net, x, y in nterms:
-        ty = track_y[net]
-        cv.box("Metal2", x - WIRE / 2, y - CAP, x + WIRE / 2, y_high)
-        cv.via("Via2", x, ty)
-        reach(net, x)
-    # PMOS: a via stack at the finger, Metal4 down through the channel, Via3 onto the net's track
-    for net, x, y in pterms:
-        ty = track_y[net]
-        stack(x, y)
-        cv.box("Metal4", x - WIRE / 2, y_low, x + WIRE / 2, y + CAP)
-        cv.via("Via3", x, ty)
-        reach(net, x)
-
-    # tie strips along the outer edges, each wired to its rail at its left end
-    right = snap(max(nx, px))
-    ptap = cells.get("ptap1", w=f"{snap(right - x_tie + 1.0):g}u", l="0.78u")
+    npins, nlo, _ = pins_of(nrow, 0.0, False, False)
+    ppins, _, _ = pins_of(prow, 0.0, True, False)
+    tie_n = [("VSS", x_tie)]
+    tie_p = [("VDD", snap(s0 - TIE_X)) for s0, _ in segments]
+    spans, npin = {}, {}
+    for net, x, *_ in npins + ppins + tie_n + tie_p:
+        a, b = spans.get(net, (x, x))
+        spans[net] = (min(a, x), max(b, x))
+        npin[net] = npin.get(net, 0) + 1
+    # a net with one pin (a port on one terminal) needs no track: its label goes on the pin
+    spans = {n: iv for n, iv in spans.items() if npin[n] > 1 and n not in over}
+    if any(n in over for n, *_ in npins):
+        raise ValueError(f"{name}: a net wired over the PMOS row has NMOS pins")
+    for net, (a, b) in list(spans.items()):
+        a, b = a - CAP, b + CAP
+        if b - a < STACK_H:
+            c = (a + b) / 2
+            a, b = c - STACK_H / 2, c + STACK_H / 2
+        spans[net] = (snap(a), snap(b))
+    count = {}
+    for net, *_ in npins + tie_n:
+        count[net] = count.get(net, 0) - 1
+    for net, *_ in ppins + tie_p:
+        count[net] = count.get(net, 0) + 1
+    upper = {n for n, c in count.items() if c > 0}
+    track = channel_tracks(spans, pairs, quiet, upper, npin)
+    ntracks = max(track.values()) + 1
+    track_y = {n: snap(FIRST_TRACK + t * TRACK_PITCH) for n, t in track.items()}
+    y_pface = snap(FIRST_TRACK + (ntracks - 1) * TRACK_PITCH + TOP_CLEAR)
+    _, _, phi = pins_of(prow, y_pface, True, False)
     py0 = snap(nlo - TAP_GAP - 0.78)
+    ny0 = snap(phi + TAP_GAP)
+
+    npins, _, _ = pins_of(nrow, 0.0, False, True, py0 + 0.39)
+    ppins, _, _ = pins_of(prow, y_pface, True, True, ny0 + 0.5)
+
+    # substrate tie along the bottom, wired up to VSS's track on the left
+    ptap = cells.get("ptap1", w=f"{snap(nx1 - x_tie + 1.0):g}u", l="0.78u")
     top.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(db.DVector(x_tie - 0.6, py0))))
     cy = py0 + 0.39
     cv.via("Via1", x_tie, cy)
-    cv.box("Metal2", x_tie - WIRE / 2, cy - CAP, x_tie + WIRE / 2, track_y["VSS"] + CAP)
-    cv.via("Via2", x_tie, track_y["VSS"])
-    reach("VSS", x_tie)
+    cv.box("Metal2", x_tie - WIRE / 2, cy - STACK_H / 2, x_tie + WIRE / 2, cy + STACK_H / 2)
+    npins.append(("VSS", x_tie, cy))
+    # well ties along the top, one strip and one wire to VDD per stretch of the main well
+    for s0, s1 in segments:
+        xt = snap(s0 - TIE_X)
+        ntap = cells.get("ntap1", w=f"{snap(s1 - xt + 1.0):g}u", l="1u")
+        top.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(db.DVector(xt - 0.6, ny0))))
+        cy = ny0 + 0.5
+        cv.via("Via1", xt, cy)
+        cv.box("Metal2", xt - WIRE / 2, cy - STACK_H / 2, xt + WIRE / 2, cy + STACK_H / 2)
+        ppins.append(("VDD", xt, cy))
+        cv.box("NWell", xt - 0.9, y_pface - 0.5, s1 + 0.5, ny0 + 1.24)
+    for i0, i1 in cuts:
+        cv.box("NWell", i0 - 0.2, y_pface - 0.5, i1 + 0.5, phi + 0.3)
 
-    ntap = cells.get("ntap1", w=f"{snap(px - x_tie + 1.0):g}u", l="1u")
-    ny0 = snap(phi + TAP_GAP)
-    top.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(db.DVector(x_tie - 0.6, ny0))))
-    cy = ny0 + 0.5
-    cv.via("Via1", x_tie, cy)
-    stack(x_tie, cy)
-    cv.box("Metal4", x_tie - WIRE / 2, track_y["VDD"] - CAP, x_tie + WIRE / 2, cy + CAP)
-    cv.via("Via3", x_tie, track_y["VDD"])
-    reach("VDD", x_tie)
-    # one NWell over the PMOS row and its tie strip, 0.5 around every P+ active
-    cv.box("NWell", x_tie - 0.9, y_pface - 0.5, px + 0.5, ny0 + 1.24)
-    if island:
-        xa, xb, _, ihi = island
-        cv.box("NWell", xa - 0.2, y_pface - 0.5, xb + 0.5, ihi + 0.3)
-
-    # ports: Metal2 under the left end of the track, labelled where the kit's LVS reads text
-    for p in ports:
-        ty = track_y[p]
-        cv.box("Metal2", x_port, ty - WIRE / 2, x_port + 0.8, ty + WIRE / 2)
-        cv.box("Metal2.pin", x_port, ty - WIRE / 2, x_port + 0.8, ty + WIRE / 2)
-        cv.via("Via2", x_port + 0.4, ty)
-        cv.text("Metal2.text", p, x_port + 0.4, ty)
-        reach(p, x_port + 0.4)
-
-    for a, b in pairs:
-        if a in span and b in span:
-            both = (min(span[a][0], span[b][0]), max(span[a][1], span[b][1]))
-            span[a] = span[b] = both
-    for net, (a, b) in span.items():
+    # Twins on neighbouring heights: each one's vertical wires reach across the other's height
+    # too, so that both have the same wire lengths whichever of them lies higher.
+    reach = {}
+    twin = {**dict(pairs), **{b: a for a, b in pairs}}
+    for net, t in track.items():
+        other = twin.get(net)
+        if other in track and abs(track[other] - t) == 1:
+            reach[net] = (min(track_y[net], track_y[other]), max(track_y[net], track_y[other]))
+    # NMOS pins: Metal2 up to the track; PMOS pins: a via stack, Metal4 down to the track
+    for net, x, y in npins:
+        if net not in track_y:
+            continue
         ty = track_y[net]
-        cv.box("Metal3", a - CAP, ty - WIRE / 2, b + CAP, ty + WIRE / 2)
+        top_y = reach.get(net, (ty, ty))[1]
+        if top_y > y:
+            cv.box("Metal2", x - WIRE / 2, y - CAP, x + WIRE / 2, top_y + CAP)
+        cv.via("Via2", x, ty)
+    for net, x, y in ppins:
+        if net not in track_y:
+            continue
+        ty = reach.get(net, (track_y[net],))[0]
+        cv.via("Via3", x, track_y[net])
+        # the stack's Metal3 pad reaches away from the channel, so the tracks can come close
+        cv.box("Metal3", x - WIRE / 2, y - CAP, x + WIRE / 2, y - CAP + STACK_H)
+        cv.via("Via2", x, y)
+        cv.via("Via3", x, y)
+        cv.box("Metal4", x - WIRE / 2, ty - CAP, x + WIRE / 2, max(y + CAP, ty - CAP + STACK_H))
+    for net, (a, b) in spans.items():
+        ty = track_y[net]
+        cv.box("Metal3", a, ty - WIRE / 2, b, ty + WIRE / 2)
+    # nets over the PMOS row: Metal4 up from each pin's stack to one Metal5 track over the devices
+    y5 = snap(y_pface + 0.6)
+    for k, net in enumerate(over):
+        xs = [x for n, x, _ in ppins if n == net]
+        ty = snap(y5 + k * TRACK_PITCH)
+        for x, y in [(x, y) for n, x, y in ppins if n == net]:
+            cv.box("Metal3", x - WIRE / 2, y - CAP, x + WIRE / 2, y - CAP + STACK_H)
+            cv.via("Via2", x, y)
+            cv.via("Via3", x, y)
+            cv.box("Metal4", x - WIRE / 2, y - CAP, x + WIRE / 2, ty + CAP)
+            cv.via("Via4", x, ty)
+        cv.box("Metal5", min(xs) - CAP, ty - WIRE / 2, max(xs) + CAP, ty + WIRE / 2)
+
+    # ports: labelled on the Metal2 of one of their pins
+    for p in ports:
+        cands = [(x, y) for n, x, y in npins + ppins if n == p]
+        if not cands:
+            raise ValueError(f"{name}: port {p} has no pin")
+        x, y = max(cands) if p in right_ports else min(cands)
+        cv.box("Metal2.pin", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        cv.text("Metal2.text", p, x, y)
     return top
 
 
 # ---- The two cells -------------------------------------------------------------------------
+
+def conveyor_side(by, p):
+    """One conveyor's rows, in the order drawn from the cell's outer edge inwards.
+
+    The devices on nets shared with the bias and the other conveyor (Y, G, ND, EN) sit at the inner
+    end, their gate contacts facing inwards, so those nets' tracks stay short; the Z mirror lies
+    under M2b (DB), M3a and M4 under M2a (DA), M1 under XJ."""
+    m = {n: by[p + n] for n in ("XJ", "XM1", "XM2a", "XM2b", "XM3a", "XM4", "XMis", "XM3b", "XM5",
+                                "XMoff", "XMwr")}
+    j, m1, m2a, m2b = whole(m["XJ"]), whole(m["XM1"]), whole(m["XM2a"]), whole(m["XM2b"])
+    for d in (j, m1, m2a, m2b):
+        d.flip = True
+    m3b, m5 = part(m["XM3b"], 2), whole(m["XM5"])
+    nmos = [dummy(m3b, "VSS"), m3b, m5, part(m["XM3b"], 2), dummy(m3b, "VSS"), GROUP_GAP,
+            whole(m["XM3a"]), whole(m["XM4"]), whole(m["XMwr"]), GROUP_GAP,
+            dummy(m1, "VSS"), m1, dummy(m1, "VSS"), GROUP_GAP, whole(m["XMis"])]
+    pmos = [dummy(m2b, "VDD"), m2b, m2a, dummy(m2a, "VDD"), GROUP_GAP,
+            dummy(j, "VDD"), j, dummy(j, "VDD"), GROUP_GAP, whole(m["XMoff"])]
+    return nmos, pmos
+
 
 def conveyor_pair(layout, cells):
     subckts = read_subckts([os.path.join(ROOT, "spice", f) for f in
                             ("conveyor_pair.sp", "ccii.sp", "conveyor_bias.sp")])
     ports, devs = flatten(subckts, "conveyor_pair")
     by = {d.name: d for d in devs}
-    used = set()
-
-    def take(*names, split=1):
-        out = []
-        for n in names:
-            used.add(n)
-            out += fingers(by[n], split)
-        return out
-
-    nrow, prow = Row("nmos"), Row("pmos")
-    # PMOS: the J sources, then M2a/M2b of both conveyors, each side's M2a spread among its M2b
-    prow.group(common_centroid(take("XA.XJ"), take("XB.XJ")), "VDD")
-    side_a = spread(take("XA.XM2b"), take("XA.XM2a"))
-    side_b = spread(take("XB.XM2b"), take("XB.XM2a"))
-    prow.group(common_centroid(side_a, side_b), "VDD")
-    # NMOS: the followers M1, then the Z mirrors (M3b diode and M5 output of each side)
-    nrow.group(common_centroid(take("XA.XM1"), take("XB.XM1")), "VSS")
-    za = take("XA.XM3b")[:1] + take("XA.XM5") + fingers(by["XA.XM3b"])[1:]
-    zb = take("XB.XM3b")[:1] + take("XB.XM5") + fingers(by["XB.XM3b"])[1:]
-    nrow.group(common_centroid(za, zb), "VSS")
-    # the rest in netlist order, with no dummies; XMs sits in an NWell of its own (bulk D)
-    island = [d for d in devs if d.kind == "pmos" and d.b != "VDD"]
-    for d in devs:
-        if d.name in used or d in island:
-            continue
-        (nrow if d.kind == "nmos" else prow).group(fingers(d), None, dummies=False)
-    # the island at the row's end: its fingers and a tie to their bulk
-    if island:
-        prow.island_from = len(prow.items)
-        for d in island:
-            prow.items += [("finger", f) for f in fingers(d)]
-        prow.items.append(("tap", island[0].b))
+    x0 = 3.0
+    bias = [d for d in devs if d.name.startswith("XBIAS.")]
+    b = {d.name[len("XBIAS."):]: d for d in bias}
+    island = [d for d in bias if d.kind == "pmos" and d.b != "VDD"]
+    nbias = [whole(b[n]) for n in ("XIn", "XMstart", "XMnip", "XS1a", "XS1b", "XS2a", "XS2b", "XS3a",
+                                   "XS3b", "XS4a", "XS4b", "XMnd", "XMnr", "XM1r", "XYoff")]
+    # Y's decoupling at the two ends of the bias
+    nbias = [whole(b["XCy1"])] + nbias + [whole(b["XCy2"])]
+    pbias = [whole(b[n]) for n in ("XIp", "XGoff", "XMref", "XCc1", "XMpn", "XJ1r", "XM2r")]
+    drawn = {d.owner for d in nbias + pbias} | {d.name for d in island}
+    missing = [d.name for d in bias if d.name not in drawn]
+    if missing:
+        raise ValueError(f"conveyor_pair: bias devices not placed: {missing}")
+    na, pa = conveyor_side(by, "XA.")
+    nb, pb = conveyor_side(by, "XB.")
+    na_at, na_end = lay(cells, na, x0)
+    pa_at, pa_end = lay(cells, pa, x0)
+    xb0 = max(na_end, pa_end) + GROUP_GAP
+    # the bias between the conveyors; XMs (bulk on its source D) in an NWell island of its own
+    nb_at, nb_end = lay(cells, nbias, xb0)
+    pb_at, pb_end = lay(cells, pbias, xb0)
+    isl_x0 = pb_end + ISLAND_GAP
+    isl_at, isl_end = lay(cells, [whole(d) for d in island], isl_x0)
+    tap_x = isl_end + 0.2
+    isl_x1 = tap_x + 1.0
+    bias_end = max(nb_end, isl_x1 + ISLAND_GAP + TIE_X + 1.0)
+    # B's outline is A's mirror image, GROUP_GAP right of the bias
+    a_end = max(na_end, pa_end) - UNIT_GAP
+    xc = (a_end + bias_end + GROUP_GAP) / 2
+    nrow = na_at + nb_at + mirror(cells, na_at, [d for d in nb if not isinstance(d, float)], xc)
+    prow = (pa_at + pb_at + isl_at + [(("tap", island[0].b), tap_x)]
+            + mirror(cells, pa_at, [d for d in pb if not isinstance(d, float)], xc))
     pairs = [("DL", "DLB"), ("Z", "ZB"), ("XA.S", "XB.S"), ("XA.DB", "XB.DB"), ("DA", "DAB"), ("WD", "WDB")]
-    return prow, nrow, ports, pairs
+    return dict(ports=ports, nrow=nrow, prow=prow, pairs=pairs, islands=[(isl_x0, isl_x1)],
+                right_ports={"DLB", "ZB", "WDB"}, quiet=["XA.S", "Y", "G"])
 
 
 # The latch's two sides, device for device (XEQ joins them and is its own twin), and their nets.
 LATCH_TWINS = {"XRA": "XRB", "XNA": "XNB", "XPA": "XPB", "XSAP": "XSBP", "XSAN": "XSBN",
-               "XN1P1": "XN2P1", "XN1P2": "XN2P2", "XN1N1": "XN2N1", "XN1N2": "XN2N2"}
-LATCH_NETS = [("A", "B"), ("Z", "ZB"), ("S", "R"), ("N1", "N2"), ("QO", "QN")]
+               "XN2P1": "XN1P1", "XN2P2": "XN1P2", "XN2N1": "XN1N1", "XN2N2": "XN1N2"}
+LATCH_NETS = [("A", "B"), ("Z", "ZB"), ("S", "R"), ("N2", "N1"), ("QN", "QO")]
+DONE_N, DONE_P = ("XDNN1", "XDNN2", "XDIN"), ("XDNP1", "XDNP2", "XDIP")
 
 
 def latch(layout, cells):
-    """Two mirror-image halves about the cross-coupled pair, then the DONE gate and output buffer.
+    """The A half and its mirror image, the DONE gate beyond the A end and the output buffer beyond the B end.
 
-    The latch decides on a few fC: a femtofarad more from SAE to one side than to the other shifted
-    its decision by 15 uA, so every wire of one side has its mirror image on the other."""
+    The A half holds the SR latch's N2 side, whose gate input S comes from the A side's detector;
+    the cross-coupled pair and XEQ sit at the centre."""
     subckts = read_subckts([os.path.join(ROOT, "spice", "latch.sp")])
     ports, devs = flatten(subckts, "latch")
     by = {d.name: d for d in devs}
     twins = {**LATCH_TWINS, **{b: a for a, b in LATCH_TWINS.items()}}
     swap = {**dict(LATCH_NETS), **{b: a for a, b in LATCH_NETS}}
-    used = set()
 
-    def part(name, n=None, split=1):
-        """n fingers of the device (all of it by default), each 1/(ng*split) of its width."""
-        d = by[name]
-        used.add(name)
-        n = d.ng * split if n is None else n
-        return [Finger(d.kind, snap(d.w / (d.ng * split)), d.l, d.g, d.s, d.d, name) for _ in range(n)]
+    def twin(d):
+        nets = [swap.get(n, n) for n in (d.g, d.s, d.d)]
+        owner = twins.get(d.owner, d.owner)
+        if not d.dummy and owner != d.owner:
+            o = by[owner]
+            if [o.g, o.s, o.d] != nets or (o.w, o.l, o.ng) != (by[d.owner].w, by[d.owner].l, by[d.owner].ng):
+                raise ValueError(f"latch: {owner} is no mirror image of {d.owner}")
+        return Dev(d.kind, d.w, d.l, d.ng, *nets, owner, dummy=d.dummy)
 
-    def twin(f):
-        nets = [swap.get(n, n) for n in (f.g, f.s, f.d)]
-        if f.owner != "dummy" and twins.get(f.owner, f.owner) != f.owner:
-            me, other = by[f.owner], by[twins[f.owner]]
-            if [other.g, other.s, other.d] != nets or (me.w, me.l, me.ng) != (other.w, other.l, other.ng):
-                raise ValueError(f"latch: {other.name} is no mirror image of {me.name}")
-            used.add(other.name)
-        return Finger(f.kind, f.w, f.l, *nets, twins.get(f.owner, f.owner), flip=True)
+    def two(name):
+        """A 2 um device in two 1 um fingers, like the rest of its row."""
+        return whole(by[name], 2 if by[name].w > 1.5 else None)
 
-    def cross(a, b, rail):
-        """Half of the cross-coupled pair's ABBA-BAAB, behind a dummy; each device in four fingers."""
-        fa, fb = part(a, 2, 4), part(b, 2, 4)
-        return [dummy(fa[0], rail), fa[0], fb[0], fb[1], fa[1]]
-
-    nsym = mirrored(part("XN1N1") + part("XN1N2") + part("XSAN") + cross("XNA", "XNB", "VSS"), twin)
-    psym = mirrored(part("XN1P1") + part("XN1P2") + part("XSAP") + part("XRA")
-                    + cross("XPA", "XPB", "VDD") + part("XEQ", 1, 2), twin)
-    # both rows mirror about the same line
-    wn, wp = width(cells, nsym), width(cells, psym)
-    nrow, prow = Row("nmos"), Row("pmos")
-    nrow.items.append(("gap", snap(max(0.0, (wp - wn) / 2))))
-    prow.items.append(("gap", snap(max(0.0, (wn - wp) / 2))))
-    nrow.items += [("finger", f) for f in nsym] + [("gap", GROUP_GAP)]
-    prow.items += [("finger", f) for f in psym] + [("gap", GROUP_GAP)]
-    for d in devs:
-        if d.name not in used:
-            (nrow if d.kind == "nmos" else prow).group(fingers(d), None, dummies=False)
-    return prow, nrow, ports, LATCH_NETS
+    xna, xpa = two("XNA"), whole(by["XPA"])
+    xna.flip = xpa.flip = True                  # gate contacts (on the other side's node) at the centre
+    # centre outwards
+    nhalf = [xna, dummy(xna, "VSS"), whole(by["XSAN"]), whole(by["XN2N2"]), whole(by["XN2N1"])]
+    phalf = [part(by["XEQ"], 2), xpa, dummy(xpa, "VDD"), two("XRA"), whole(by["XSAP"]),
+             whole(by["XN2P2"]), whole(by["XN2P1"])]
+    x_mid = 0.0
+    n_at, n_end = lay(cells, nhalf, x_mid - GROUP_GAP / 2, leftward=True, gap=LATCH_GAP)
+    p_at, p_end = lay(cells, phalf, x_mid - GROUP_GAP / 2, leftward=True, gap=LATCH_GAP)
+    nrow = n_at + mirror(cells, n_at, [twin(d) for d in nhalf], x_mid)
+    prow = p_at + mirror(cells, p_at, [twin(d) for d in phalf], x_mid)
+    left = min(n_end, p_end) - GROUP_GAP + LATCH_GAP
+    right = 2 * x_mid - left
+    # the DONE gate and its inverter beyond the A end, the output buffer (QO) beyond the B end
+    dn, _ = lay(cells, [whole(by[n]) for n in DONE_N], left, leftward=True, gap=LATCH_GAP)
+    dp, _ = lay(cells, [whole(by[n]) for n in DONE_P], left, leftward=True, gap=LATCH_GAP)
+    on, _ = lay(cells, [whole(by[n]) for n in ("XO1N", "XO2N")], right, gap=LATCH_GAP)
+    op, _ = lay(cells, [whole(by[n]) for n in ("XO1P",)] + [two("XO2P")], right, gap=LATCH_GAP)
+    nrow, prow = dn + nrow + on, dp + prow + op
+    placed = {d.owner for d, _ in nrow + prow}
+    missing = [d.name for d in devs if d.name not in placed]
+    if missing:
+        raise ValueError(f"latch: devices not placed: {missing}")
+    # shift so that the cell starts where the conveyor pair does
+    shift = 3.0 - min(x for _, x in nrow + prow)
+    nrow = [(d, snap(x + shift)) for d, x in nrow]
+    prow = [(d, snap(x + shift)) for d, x in prow]
+    # QN, QO and R cross the latch, so they are no twins on the channel: QO (the longest) gets
+    # empty heights beside it, the others go where they run beside the least
+    pairs = [p for p in LATCH_NETS if p not in (("QN", "QO"), ("S", "R"))]
+    # SAE over the PMOS row on Metal5: A and B lie on neighbouring heights, and a track beside
+    # them would couple more to the nearer one, where SAE's edge would put a different charge
+    return dict(ports=ports, nrow=nrow, prow=prow, pairs=pairs, right_ports={"ZB"},
+                quiet=["A", "QO"], over=["SAE"])
 
 
 def write(name, maker, outdir):
     layout = db.Layout()
     layout.dbu = 0.001
     cells = PcellCache(layout)
-    prow, nrow, ports, pairs = maker(layout, cells)
-    top = draw_cell(layout, cells, name, ports, nrow, prow, pairs)
+    spec = maker(layout, cells)
+    top = draw_cell(layout, cells, name, spec["ports"], spec["nrow"], spec["prow"], spec["pairs"],
+                    spec.get("islands", ()), spec.get("right_ports", ()), spec.get("quiet", ()),
+                    spec.get("over", ()))
     path = os.path.join(outdir, f"{name}.gds")
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False     # plain cells: the GDS reads the same without the kit's library
