@@ -213,8 +213,9 @@ B 9.4, QO 8.0, QN 7.5, R 8.8, S 6.1, Z/ZB 0.8; conveyor pair DL/DLB 19.9, XA.S/X
 15.5/15.4, DA/DAB 6.3/6.2, Y 70.0, G 45.0, VCLAMP 4.0, ND 19.8; every pair of twins within 1.2 %. Of Y's 70 fF,
 58.6 are the devices' own as Magic extracts them (the gate area of the followers M1, of XCy1/XCy2 and of M1r,
 and their strips beside the gates, measured on each device alone), which no wiring removes. core_offset at
-ss_cold: 2.83 uA sigma over 30 samples (mean -0.64 uA); the column's read at sf_hot on the extracted core:
-t_access 2.71 ns (2.6 ns on schematics), no bit error.
+ss_cold: 2.83 uA sigma over 30 samples, mean -0.64 uA (schematic: 2.28 uA). The column's read bench at sf_hot
+on the extracted core: t_access 2.71 ns (2.6 ns on schematics; 2.67 to 2.79 ns over 10 mismatch samples),
+bl_excursion 23.5 mV, no bit error in any sample.
 
 A and B on neighbouring heights: SAE's coupling
 -----------------------------------------------
