@@ -1,5 +1,10 @@
 * harness of the whole-column benches: supplies, clock, reset, taps, the readpath and its output load
 
+* truncation-error tolerance: 30 rather than ngspice's 7 (the Newton tolerance stays at reltol 1e-4).
+* On the extracted core it reads the same bits and excursion, and access times 0.7 to 1.4 % longer
+* (ss_cold 3.071 against 3.050 ns, sf_hot 2.752 against 2.715 ns), in 60 % of the CPU time.
+.option trtol=30
+
 * the run starts from an operating point converged with the sequencer in reset: a start from
 * all-zero nodes (uic) stalled ngspice at fs_cold, and so did a supply ramp at the cold corners
 Vdd vdd_src 0 {vdd}
