@@ -28,30 +28,28 @@ PERIOD_NS = 10.0
 CLOCK_HALF_RISE_NS = 0.025  # the bench's clock source rises in 50 ps from each listed rise time
 
 
-def read_expectations(path):
-    reads = []
+def stimulus_lines(path, key, words_per_line):
+    """The numbers of each '* KEY ...' comment line of a stimulus file: cycle, rise (s), then integers."""
+    found = []
     with open(path) as handle:
         for line in handle:
             words = line.split()
-            if words[:2] == ["*", "expect"]:
-                if len(words) != 7:
+            if words[:2] == ["*", key]:
+                if len(words) != words_per_line:
                     raise ValueError(f"{path}: garbled line {line.strip()!r}")
-                reads.append((int(words[2]), float(words[3]) * 1e-9, int(words[4]), int(words[5]), int(words[6])))
+                found.append((int(words[2]), float(words[3]) * 1e-9) + tuple(int(w) for w in words[4:]))
+    return found
+
+
+def read_expectations(path):
+    reads = stimulus_lines(path, "expect", 7)
     if not reads:
         raise ValueError(f"{path}: no reads listed")
     return reads
 
 
 def read_held(path):
-    held = []
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if words[:2] == ["*", "held"]:
-                if len(words) != 6:
-                    raise ValueError(f"{path}: garbled line {line.strip()!r}")
-                held.append((int(words[2]), float(words[3]) * 1e-9, int(words[4]), int(words[5])))
-    return held
+    return stimulus_lines(path, "held", 6)
 
 
 def held_off_errors(time, wordline, held, vdd):
@@ -65,30 +63,27 @@ def held_off_errors(time, wordline, held, vdd):
     return errors
 
 
-def read_waves(path):
+def load_wrdata(path, names):
+    """Time and one value column for each name from an ngspice wrdata file (a time and a value column each)."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"{path}: cannot read the waveforms ({error})")
-    if data.shape[1] != 10 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected 10 finite columns (time and value of dout, wl, bl, blb, vclamp), got {data.shape}")
+    columns = 2 * len(names)
+    if data.shape[1] != columns or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected {columns} finite columns (time and value of {', '.join(names)}), got {data.shape}")
     time = data[:, 0]
     if not np.all(np.diff(time) >= 0):
         raise ValueError(f"{path}: time must not fall")
-    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
+    return (time,) + tuple(data[:, 2 * k + 1] for k in range(len(names)))
+
+
+def read_waves(path):
+    return load_wrdata(path, ("dout", "wl", "bl", "blb", "vclamp"))
 
 
 def read_budget_waves(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: cannot read the waveforms ({error})")
-    if data.shape[1] != 8 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected 8 finite columns (time and value of clk, sae, a, b), got {data.shape}")
-    time = data[:, 0]
-    if not np.all(np.diff(time) >= 0):
-        raise ValueError(f"{path}: time must not fall")
-    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    return load_wrdata(path, ("clk", "sae", "a", "b"))
 
 
 def budget(waves, read, vdd):

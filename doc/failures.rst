@@ -249,7 +249,7 @@ B 9.4, QO 8.0, QN 7.5, R 8.8, S 6.1, Z/ZB 0.8; conveyor pair DL/DLB 19.9, XA.S/X
 58.6 are the devices' own as Magic extracts them (the gate area of the followers M1, of XCy1/XCy2 and of M1r,
 and their strips beside the gates, measured on each device alone), which no wiring removes. core_offset at
 ss_cold: 2.83 uA sigma over 30 samples, mean -0.64 uA (schematic: 2.28 uA). The column's read bench at sf_hot
-on the extracted core: t_access 2.71 ns (2.6 ns on schematics; 2.67 to 2.79 ns over 10 mismatch samples),
+on the extracted core: t_access 2.71 ns (2.19 ns on schematics; 2.67 to 2.79 ns over 10 mismatch samples),
 bl_excursion 23.5 mV, no bit error in any sample.
 
 A and B on neighbouring heights: SAE's coupling
@@ -262,3 +262,25 @@ Metal5 over the PMOS row but A on the channel's top height, beside every PMOS pi
 either side and starts one height in from the channel's edge, and each side's vertical wires reach across both
 heights, so that both have the same wire lengths: SAE couples 0.73 fF into A and 0.69 fF into B, and the offset
 with no mismatch is -0.42 uA.
+
+Slow data path out of the drawn latch
+-------------------------------------
+On the extracted core the read took 3.05 ns at ss_cold and 2.71 ns at sf_hot, against 2.19 ns on the schematic at
+sf_hot. The read bench's budget put most of the difference after the decision: from |A - B| = VDD/2 to DOUT's
+50 % took 1.16 ns at ss_cold (0.44 ns at sf_hot on the schematic, 0.83 ns extracted), the detectors, the NOR latch
+and the two output inverters driving their drawn wiring of 6 to 9 fF a node. Three attempts:
+(1) both detectors, the NOR latch and the output inverters twice as wide: 2.90 ns at ss_cold and 2.60 ns at
+sf_hot, but the core's offset over 12 samples at ss_cold rose from 2.82 to 3.61 uA (the detectors load A and B);
+(2) the NOR latch at 0.5u/1.5u and the output inverters at 1.2u/0.6u and 4u/2u, the detectors as they were:
+2.95 ns at ss_cold and the core's offset 2.69 uA over the same 12 samples, which is kept;
+(3) the shorter delay tap (4 stages instead of 8), which took 0.84 ns off WL to SAE (review finding D7).
+The stretch row (2.5 ns) stays missed at ss_cold and sf_hot on the extracted core; the specification's 3.5 ns holds.
+
+Column bench at a looser relative tolerance
+-------------------------------------------
+To bring CI under its CPU limit, the pattern bench, which judges bits alone, was run at reltol 1e-3: 7.5 instead of
+17 minutes a corner, and the right bits at ss_cold and fs_cold, but at tt it stopped at 354.9 ns (timestep too
+small at the EN pin). Instead the whole-column benches keep reltol 1e-4 and take ngspice's truncation-error
+tolerance trtol from 7 to 30: the pattern then takes 10.7 to 11.2 minutes a corner (tt, ss_cold, fs_cold) with the
+same bits, and the read bench gives access times 0.7 to 1.4 % longer than at trtol 7 on the extracted core
+(ss_cold 3.071 against 3.050 ns, sf_hot 2.752 against 2.715 ns), the same excursion and read power within 0.1 %.

@@ -31,12 +31,15 @@ Its main figure is read access, wordline to latched data, of at most 3.5 ns at t
 | conveyor_bias | spice/conveyor_bias.sp | stateless bias of four cell stacks, Y replica |
 | conveyor_pair | spice/conveyor_pair.sp | two conveyors and their bias |
 | latch | spice/latch.sp | current latch on the Z sinks, SR latch holding DOUT |
-| delay_chain | spice/delay_chain.sp | 20 inverters, taps after 8, 12, 16, 20 on static pins |
+| delay_chain | spice/delay_chain.sp | 8 inverters, taps after 2, 4, 6, 8 on static pins; the shipped tap, TAP1 TAP0 = 01 (4 stages), is set for every bench in benches/tap.inc |
 | row_load | spice/row_load.sp | the rest of a wordline: 246 access gates and 190 um of wire |
 | sequencer | rtl/sequencer.sv | read and write sequencer, synthesised to sg13g2 cells and netlisted to SPICE; holds requests off until `ready`, cuts an overrunning read at the next clock rise and flags it on `late` |
 | readpath | spice/readpath.sp | the top level |
+| sense core layout | layout/sense_core.py | klayout.db script drawing conveyor_pair and latch from the kit's PCells (common centroid, mirror-image sides); writes build/gds/ and doc/sense_core_layout.png |
+| layout rules | layout/rules.py | the project's check of LU.b and the wide-metal spacing rules on the drawn GDS |
 
-doc/design_review.rst keeps the review of the plan, doc/failures.rst the design failures met on the way.
+doc/design_review.rst keeps the reviews of the plan and of the first circuit, doc/failures.rst the design failures met on the way,
+doc/crossings.rst the runs at the crossings and doc/offset_long.rst the long offset run.
 
 ## Sequencer ports and wake-up
 
@@ -92,7 +95,7 @@ Everything that is not met or not built yet is listed in signoff/pending.
 ## Set-up
 
 The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`
-(default /opt/pdk), Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this workplace.
+(default /opt/pdk), Python 3 with NumPy, pytest and KLayout's module (klayout.db), and `signoff`, the sign-off command of this workplace.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means that every failing
 item is listed in signoff/pending.
 
@@ -100,12 +103,19 @@ A read of both values at tt, printing access time and bitline excursion (about 5
 
     make sequencer && signoff sim signoff/fieldreadpath.toml read --corner tt
 
-A read requested from the first cycle after reset, held off until `ready`, then a write and a read of each value
-(about 3 CPU minutes at tt, 3.3 at ss_cold):
+The read bench holds a read requested from the first cycle after reset until `ready`, then writes and reads each
+value, and prints its access time, CLK to DOUT, the time budget of its slowest read and the bitline excursion. Its
+conveyor pair and latch are the drawn ones, extracted, so `make layout` must have written build/gds/ first:
 
-    make sequencer && signoff sim signoff/fieldreadpath.toml firstread --corner tt -j 1
+    make sequencer layout && signoff sim signoff/fieldreadpath.toml read --corner tt --samples 0 -j 1
 
-The tests: unit tests, the sequencer's bench in Icarus on RTL and gates, and `signoff run` on every
-configuration in signoff/ (about 26 minutes on 8 cores, about 150 core-minutes):
+The sense core alone (DRC, LVS, extraction and the core's offset over 30 samples):
+`signoff run signoff/sense_core.toml`. The project's own layout rules: `make rules`.
+
+The tests: unit tests (measurements, generators, the rule script), the sequencer's bench in Icarus on RTL and gates,
+the layout and its rules, and `signoff run` on every configuration in signoff/:
 
     make check
+
+Longer runs outside CI, with their results in doc/: `make crossings` (doc/crossings.rst) and `make offset-long`
+(200 offset samples at ss_cold, doc/offset_long.rst).
