@@ -7,8 +7,6 @@
 .include spice/conveyor_pair.sp
 .include spice/array.sp
 .param t1=1n t2=6n
-* truncation-error tolerance as in the whole-column benches (benches/harness.inc): the same figures at ff_hot
-.option trtol=30
 
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 0.5

@@ -26,19 +26,22 @@ XCc1 VDD G VDD VDD sg13_lv_pmos w=10u l=5u ng=2
 * reset: G high turns every mirror off
 XGoff G EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* Y replica: M2r (a quarter of M2) a diode from VCLAMP, M1r (half of M1) a diode into Y, fixed sink at SR;
-* both are diodes, so the replica holds no loop of its own
-* M2r: 30u of M2's 120u at J/4, the same current density as M2
-XM2r SR SR VCLAMP VDD sg13_lv_pmos w=30u l=0.3u ng=6
-* M1r: 30u of M1's 60u at half its current, the same density
-XM1r Y Y SR VSS sg13_lv_nmos w=30u l=1u ng=6
-* J1r: half the follower's current, (0.625 J + 0.3 J)/2 = 0.4625 J, against XJ's 40u for J
-XJ1r Y G VDD VDD sg13_lv_pmos w=18.5u l=0.5u ng=5
+* Y replica: M2r (half of M2) a diode from VCLAMP, M1r (as M1) a diode into Y, fixed sink at SR;
+* both are diodes, so the replica holds no loop of its own. It is drawn at half a conveyor's size, not a
+* quarter, because its mismatch moves Y, and so both data lines, and set most of the bitline excursion's
+* spread over samples (excursion bench, 10 samples at ff_hot, schematic: mean + 3 sigma 57.4 mV with a
+* quarter-size replica, 51.9 mV with the replica's mismatch switched off)
+* M2r: 60u of M2's 120u at J/2, the same current density as M2
+XM2r SR SR VCLAMP VDD sg13_lv_pmos w=60u l=0.3u ng=12
+* M1r: 60u as M1, at M1's current, the same density
+XM1r Y Y SR VSS sg13_lv_nmos w=60u l=1u ng=12
+* J1r: the follower's current, 0.625 J + 0.3 J = 0.925 J, against XJ's 40u for J
+XJ1r Y G VDD VDD sg13_lv_pmos w=37u l=0.5u ng=10
 * ND: J/2 into XMnd, the unit of the sinks (8u for J)
 XMpn ND G VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
 XMnd ND ND VSS VSS sg13_lv_nmos w=4u l=1u
-* SR sink: M2r's J/4 plus J1r's 0.4625 J, 8u x 0.7125
-XMnr SR ND VSS VSS sg13_lv_nmos w=5.7u l=1u
+* SR sink: M2r's J/2 plus J1r's 0.925 J, 8u x 1.425
+XMnr SR ND VSS VSS sg13_lv_nmos w=11.4u l=1u ng=2
 XYoff Y ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * Y decoupling: both followers' gate-source capacitance couples the data lines into Y
 XCy1 VSS Y VSS VSS sg13_lv_nmos w=10u l=10u
