@@ -120,9 +120,10 @@ simulator options of this commit, and of the whole sign-off run that the README'
      - high
      - A short excursion bench (``excursion``: the column without its sequencer, the sequencer's edges as sources with
        their gaps at ff_hot, a read of each value) and the project row ``bl_excursion_mc``: mean + 3 sigma of 10
-       samples at ff_hot, at most 60 mV. The dip and the Y replica are not changed: the row holds without it.
-     - ``excursion`` at ff_hot, 10 samples, schematic: 40.2 to 50.8 mV, mean + 3 sigma 57.4 mV (``signoff sim``,
-       2026-12-25); the extracted figure is the README's. Met, with 2.6 mV of margin on the schematic.
+       samples at ff_hot, at most 60 mV. Mismatch switched off by groups showed the Y replica's share of the spread;
+       the replica is now half a conveyor instead of a quarter (doc/failures.rst). The dip itself is not changed.
+     - ``excursion`` at ff_hot, 10 samples, extracted core: mean + 3 sigma 59.5 mV with the quarter-size replica,
+       55.9 mV with the half-size one (``signoff sim``, 2026-12-25); the whole run's figure is the README's. Met.
    * - D3
      - A read in the first cycles after reset, before the bias has woken, holds the wordline for 24 ns and loses the next write.
      - critical

@@ -284,3 +284,15 @@ small at the EN pin). Instead the whole-column benches keep reltol 1e-4 and take
 tolerance trtol from 7 to 30: the pattern then takes 10.7 to 11.2 minutes a corner (tt, ss_cold, fs_cold) with the
 same bits, and the read bench gives access times 0.7 to 1.4 % longer than at trtol 7 on the extracted core
 (ss_cold 3.071 against 3.050 ns, sf_hot 2.752 against 2.715 ns), the same excursion and read power within 0.1 %.
+The short excursion bench at trtol 30 stopped in 1 or 2 of 10 mismatch samples at ff_hot (timestep too small at
+1.12 ns, node vdd, just after the column-select edge); it runs at ngspice's default, where it takes 10 to 14 s a sample.
+
+Bitline excursion under mismatch: the Y replica
+-----------------------------------------------
+On the extracted core the excursion bench gave mean + 3 sigma 59.5 mV over 10 samples at ff_hot, against 60 (review
+finding D2). Switching mismatch off in groups on the schematic (10 samples each) showed where the spread came from:
+with the Y replica's devices ideal the spread fell to 45.6 to 49.4 mV (mean + 3 sigma 51.9 mV); with the X-loop
+mirror ideal, or the J sources, it stayed (60.2 and 59.4 mV). The replica sets Y, and so both data lines' level,
+and was drawn at a quarter of a conveyor. It is now half a conveyor (M2r 60u, M1r 60u, J1r 37u, its sink 11.4u),
+at the same current densities: 55.9 mV extracted (42.7 to 54.6 mV), the bias's settle time 34.2 ns at sf_hot and
+39.8 ns at ss_cold (59.5 and 55.9 ns before, from the replica's doubled current into Y), rx unchanged.
