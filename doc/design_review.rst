@@ -94,8 +94,9 @@ Review of the first circuit
 ---------------------------
 
 The first circuit, simulated at every corner, was reviewed in the same way; D1 to D7 are its findings.
-Results are schematic figures of ``signoff sim`` runs of the named bench on 2026-12-25 with the sizes and
-simulator options of this commit, and of the whole sign-off run that the README's results table names.
+Results are figures of ``signoff sim`` runs of the named bench on 2026-12-25, on the schematic or on the
+extracted sense core as each says, with the sizes of the time named, and of the whole sign-off run that the
+README's results table names (extracted sense core, the rest of the column schematic).
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +115,7 @@ simulator options of this commit, and of the whole sign-off run that the README'
        the gain, its least distance from +1 and the idle conveyor's gain. Standing sink 0.3 J, M1 60 um, M2 120 um,
        both in weak inversion (three attempts in doc/failures.rst).
      - ``loop``: ``conveyor_inner_gain`` 0.556 to 0.674 (ff_hot), at least 0.34 from +1; ``rx`` at most 373 ohm
-       (sf_hot), 305 ohm at ss_cold. Met.
+       (sf_hot), 305 ohm at ss_cold. Met. In the README's run (half-size Y replica): 0.548 to 0.659, rx 147 to 374 ohm.
    * - D2
      - Excursion under mismatch at ff_hot: mean + 3 sigma about 69 mV against 60, most of it the dip at wordline rise.
      - high
@@ -128,7 +129,8 @@ simulator options of this commit, and of the whole sign-off run that the README'
      - A read in the first cycles after reset, before the bias has woken, holds the wordline for 24 ns and loses the next write.
      - critical
      - Requests held off until ``ready``: a wake-up count of 7 clock rises after ``conv_en`` (70 ns at 100 MHz against
-       a settle time of J and Y to 2 % of at most 59.5 ns, ``startup.t_settle_ns`` at sf_hot, 55.9 ns at ss_cold).
+       a settle time of J and Y to 2 % of at most 59.5 ns, ``startup.t_settle_ns`` at sf_hot, 55.9 ns at ss_cold, with
+       the quarter-size Y replica; 39.8 ns at ss_cold and 34.2 ns at sf_hot with the half-size one, README's run).
        A read extension ends at the next clock rise at the latest (a flop samples ``pre_n`` at each rise); the cut
        drops that cycle's stale request and raises ``late`` until the next completed read (doc/failures.rst).
      - The ``read`` bench requests a read from the first cycle after reset on (9 requests before ``ready``), then writes
@@ -179,5 +181,8 @@ simulator options of this commit, and of the whole sign-off run that the README'
        (benches/tap.inc) for every bench. The read bench prints CLK to DOUT and the slowest read's budget.
      - Offset sigma at ss_cold, 30 samples, schematic, with the write first: 2.87 uA at 4 stages, 2.81 at 6, 2.80 at 8;
        the shorter tap costs 2 %. Read at sf_hot, schematic: access 3.02 ns at 8 stages, 2.19 ns at 4 (CLK to WL 2.07,
-       WL to SAE 1.55, SAE to decision 0.20, decision to DOUT 0.44; CLK to DOUT 4.27 ns). Stretch row
-       ``read_access_stretch`` and the extracted figures: README.
+       WL to SAE 1.55, SAE to decision 0.20, decision to DOUT 0.44; CLK to DOUT 4.27 ns). On the extracted sense core
+       (README's run) access is 2.95 ns at ss_cold and 2.65 ns at sf_hot, CLK to DOUT 5.64 and 4.76 ns: the 3.5 ns
+       row is met with 0.55 ns to spare, the stretch row (2.5 ns) is missed after three recorded attempts (the tap,
+       and two sizings of the latch's data path, doc/failures.rst); most of what the drawing added lies after the
+       decision. Offset at the shipped tap on the extracted core: 2.89 uA (README's run).

@@ -53,7 +53,7 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
   `en` is ignored: no access starts, whatever is requested. Datasheet figure: **wake-up time = 7 clock cycles**
   after `conv_en`; the first access taken is the one requested for the 10th clock rise after reset release (100 ns
   at 100 MHz). The count is set by the bias's settle time, J and Y within 2 % of their settled values after enable
-  (`startup.t_settle_ns`): 41.7 ns at tt, 55.9 at ss_cold, 59.5 at sf_hot, 37.6 at ff_hot, 31.9 at fs_cold, against
+  (`startup.t_settle_ns`, the run below): 27.3 ns at tt, 39.8 at ss_cold, 34.2 at sf_hot, 23.2 at ff_hot, 22.1 at fs_cold, against
   70 ns of count at 100 MHz, the fastest clock (a slower clock only lengthens it).
 - A read lasts past the clock's fall until `sense_done`, but never past the next clock rise. A rise that finds the
   previous access still running (precharge still off) ends it; that read returns no data (DOUT keeps the previous
@@ -62,33 +62,67 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
 
 ## Results
 
-All figures come from `signoff run signoff/fieldreadpath.toml` of 2026-12-25 in `.ci/run` on a clean clone of
-commit 62be3d1 (SIGNOFF OPEN, 13 of 19 rows met, the rest not built yet), every block on transistors in ngspice with
-estimated wire loads (schematic; no layout is drawn yet, so nothing is extracted). The rows that say "extracted"
-in the specification are judged here on the schematic.
+All figures come from `.ci/run` on a clean clone of commit 132bb42 with an empty HOME, 2026-12-25:
+`signoff run signoff/fieldreadpath.toml` ended SIGNOFF OPEN (17 of 23 rows met; the six open rows are not built
+yet and are listed in signoff/pending) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS. CPU time of
+the whole run: 137.2 core-minutes (user), 29.5 minutes of wall time on 8 cores shared with another run.
+
+Netlists: the sense core (conveyor pair and latch) is drawn (layout/sense_core.py) and every bench that
+instantiates it simulates its extracted netlist (capacitance only); the rest of the column (cells, precharge,
+mux, write driver, delay chain, row loads, the synthesised sequencer) is schematic with estimated wire loads. The
+conveyor's and the bias's own short benches (loop, bias, startup) use their schematics. signoff labels a row
+"on the schematic" whenever any block of its bench is schematic; the "source" column says which blocks are drawn.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 3.02 ns (tt 2.20, ss_cold 2.99, ff_hot 1.96, fs_cold 1.66) | sf_hot | schematic |
-| read_access_stretch | <= 2.5 ns | 3.02 ns, missed (stretch, gates nothing) | sf_hot | schematic |
-| bl_excursion | <= 60 mV | 43.8 mV (tt 23.7, ss_cold 18.2, sf_hot 23.2, fs_cold 28.7) | ff_hot | schematic |
-| conveyor_rx | 0 to 400 ohm | 147 to 373 ohm (ss_cold 305) | fs_cold to sf_hot | schematic |
-| conveyor_stability (minor-loop phase margin at X, judged wherever the gain is at least 1) | >= 45 deg | 71.2 deg | ss_cold | schematic |
-| conveyor_inner_gain (project row, inner loop broken at M4's gate at the read bias) | <= 0.7 | 0.674 (0.556 to 0.674) | ff_hot | schematic |
-| conveyor_startup (J 100 ns after enable) | <= 2 % | 0.58 % | ff_hot | schematic |
-| bias_above_cell | >= 1 | 2.88 | sf_hot | schematic |
-| bias_above_cell_mc (30 samples) | >= 1 | 2.66 | ff_hot | schematic |
-| offset_sigma (30 samples) | <= 3 uA | 2.47 uA | ss_cold | schematic |
-| offset_six_sigma (offset over read current) | <= 0.1667 | 0.087 | ss_cold | schematic |
-| pattern_tt | 0 bits wrong | 0 of 24 reads | tt | transistors with the synthesised sequencer |
-| pattern | 0 bits wrong | 0 at all five corners | every corner | transistors with the synthesised sequencer |
-| first_read (project row: read requested from the first cycle after reset, held off until ready, then write and read of each value) | 0 bits wrong | 0 of 2 reads, 9 requests held off with no wordline, ready at 97.3 ns (tt), 97.5 ns (ss_cold) | tt, ss_cold | transistors with the synthesised sequencer, `signoff sim`, not yet in a whole run |
-| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.52 mW | tt | schematic |
+| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 2.95 ns (tt 1.96, ff_hot 1.62, sf_hot 2.65, fs_cold 1.51) | ss_cold | read bench; extracted sense core |
+| read_access_stretch | <= 2.5 ns | 2.95 ns, missed (stretch, gates nothing; three attempts in doc/failures.rst) | ss_cold | as above |
+| bl_excursion | <= 60 mV | 43.8 mV (tt 23.8, ss_cold 18.3, sf_hot 23.0, fs_cold 28.8) | ff_hot | read bench; extracted sense core |
+| bl_excursion_mc (project row, D2: mean + 3 sigma of 10 samples) | <= 60 mV | 55.9 mV | ff_hot | excursion bench; extracted sense core |
+| conveyor_rx | 0 to 400 ohm | 147 to 374 ohm (ss_cold 305) | fs_cold to sf_hot | rx bench; extracted conveyor pair |
+| conveyor_stability (minor-loop phase margin at X, wherever the gain is at least 1) | >= 45 deg | 69.9 deg | sf_hot | loop bench; schematic conveyor |
+| conveyor_inner_gain (project row, inner loop broken at M4's gate at the read bias) | <= 0.7 | 0.659 (0.548 to 0.659) | ff_hot | loop bench; schematic conveyor |
+| conveyor_startup (J 100 ns after enable) | <= 2 % | 1.01 % | ff_hot | startup bench; schematic |
+| bias_above_cell | >= 1 | 2.88 | sf_hot | bias bench; schematic |
+| bias_above_cell_mc (30 samples) | >= 1 | 2.65 | ff_hot | bias bench; schematic |
+| offset_sigma (30 samples, the read after a write) | <= 3 uA | 2.89 uA | ss_cold | offset bench; extracted sense core |
+| offset_six_sigma (offset over read current) | <= 0.1667 | 0.102 | ss_cold | as above |
+| core_offset_sigma (signoff/sense_core.toml, the drawn core alone, 30 samples) | <= 3 uA | 2.71 uA | ss_cold | extracted sense core |
+| pattern_tt | 0 bits wrong | 0 of 24 reads | tt | column bench; extracted sense core, synthesised sequencer |
+| pattern | 0 bits wrong | 0 at all five corners | every corner | as above |
+| read_bits (project row, D4) | 0 bits wrong | 0 at all five corners | every corner | read bench; extracted sense core |
+| read_bits_mc (project row, D6: 10 samples) | 0 bits wrong | 0 in every sample | ss_cold | as above |
+| first_read (project row, D3: wordlines raised for the 9 requests made before ready) | 0 | 0 at all five corners | every corner | as above |
+| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.65 mW | tt | power bench; extracted sense core |
 | model_access, logic_bench, logic_reset, flow_* | | not built yet | | |
 
-Outside the sign-off run, the read bench at ss_cold over 10 fixed-seed mismatch samples
-(`signoff sim signoff/fieldreadpath.toml read --corner ss_cold --samples 10`, 2026-12-25, schematic) read every
-bit right in every sample, with access 2.93 to 3.05 ns and excursion 16.4 to 23.4 mV; it is not a row yet.
+The sense core's configuration: DRC in the kit's KLayout deck 0 errors on both cells, LVS match on both, the
+project's own rules (layout/rules.py: LU.b and the wide-metal spacing rules) 0 violations. Both planted faults
+were caught: M1 at a third of its width fails conveyor_inner_gain, and a substrate tie cut short fails the
+project's LU.b check.
+
+### Read-time budget
+
+Each read bench splits its slowest read at WL's 50 % rise, SAE's 50 % rise and the decision (|A - B| = VDD/2 in
+the latch), from one waveform a corner (the run above, extracted sense core, shipped tap TAP = 01):
+
+| corner | CLK to WL | WL to SAE | SAE to decision | decision to DOUT | WL to DOUT (access) | CLK to DOUT |
+|---|---|---|---|---|---|---|
+| ss_cold | 2.69 ns | 1.60 ns | 0.30 ns | 1.05 ns | 2.95 ns | 5.64 ns |
+| sf_hot | 2.11 ns | 1.58 ns | 0.33 ns | 0.74 ns | 2.65 ns | 4.76 ns |
+| tt | 1.68 ns | 1.17 ns | 0.20 ns | 0.60 ns | 1.96 ns | 3.65 ns |
+
+### Layout
+
+![sense core layout](doc/sense_core_layout.png)
+
+conveyor_pair (top cell of both conveyors and their bias) 5184 um2 and latch 619 um2, drawn from the kit's PCells
+by layout/sense_core.py: matched devices in common centroid with dummies, each conveyor beside the other as its
+mirror image, the latch as two mirror-image halves, short local wiring. Extracted wiring capacitance of the drawn
+core is about 9 fF on each latch node and 20 fF on each data line (doc/failures.rst, "Sense core layout").
+
+Outside CI: the crossings (doc/crossings.rst, schematic, every row met) and 200 offset samples at ss_cold
+(doc/offset_long.rst).
 
 Everything that is not met or not built yet is listed in signoff/pending.
 
