@@ -10,9 +10,12 @@ judged in CI. The limits are the specification's (the offset row bounds the nomi
 sigma limit; ``wake_up_inside_count`` bounds the bias's settle time by the sequencer's wake-up count of 7
 cycles at 100 MHz).
 
-Run: ``make crossings`` (``signoff run crossings/crossings.toml``), 2026-12-25, commit of this file's last
-change, schematic netlists (the configuration lists no layout), 13.6 core-minutes. Verdict SIGNOFF PASS:
-every row met at every crossing; no block stopped working. Delay tap: the shipped TAP = 01 (4 stages).
+Run: ``make crossings`` (``signoff run crossings/crossings.toml``), 2026-12-25, on the circuit of commit
+0f682a0 (the sizes of the README's run), schematic netlists (the configuration lists no layout), 9.5
+core-minutes. Verdict SIGNOFF PASS: every row met at every crossing; no block stopped working. Delay tap: the
+shipped TAP = 01 (4 stages). An earlier run on the circuit before the Y replica and the latch's data path were
+resized also met every row (worst excursion 46.1 mV, worst access 2.32 ns, both as here at ff_hot_wcs and
+ss_cold_bcs).
 
 .. list-table::
    :header-rows: 1
@@ -25,58 +28,58 @@ every row met at every crossing; no block stopped working. Delay tap: the shippe
      - ff_hot_wcs
    * - conveyor_rx (rx), ohm
      - 0 to 400
-     - 216.9
-     - 304.8
-     - 279.3
-     - 173.8
+     - 217.3
+     - 305.1
+     - 279.8
+     - 174.6
    * - conveyor_stability (loop), deg
      - >= 45
-     - 81.4
-     - 71.6
-     - 83.0
-     - 88.5
+     - 74.6
+     - 71.9
+     - 75.9
+     - 88.1
    * - conveyor_inner_gain (loop)
      - <= 0.7
-     - 0.603
-     - 0.556
-     - 0.624
-     - 0.674
+     - 0.592
+     - 0.548
+     - 0.613
+     - 0.659
    * - bias_above_cell (bias)
      - >= 1
-     - 2.90
+     - 2.89
      - 2.90
      - 2.91
-     - 2.95
+     - 2.94
    * - conveyor_startup (startup), %
      - <= 2
-     - 0.39
-     - 0.28
-     - 0.34
      - 0.58
+     - 0.37
+     - 0.52
+     - 1.01
    * - bias settle time (startup), ns
      - <= 70
-     - 41.7
-     - 55.8
-     - 47.8
-     - 37.6
+     - 27.3
+     - 39.8
+     - 28.0
+     - 23.3
    * - excursion (excursion, short column bench), mV
      - <= 60
-     - 27.2
-     - 18.0
-     - 29.1
-     - 46.1
+     - 27.0
+     - 18.1
+     - 28.8
+     - 45.4
    * - nominal offset (offset), uA
      - -3 to 3
-     - 0.001
+     - 0.002
      - 0.003
-     - -0.032
-     - 0.030
+     - -0.035
+     - -0.027
    * - read access (read, whole column), ns
      - <= 3.5
-     - 1.61
-     - 2.32
-     - 1.81
-     - 1.37
+     - 1.66
+     - 2.38
+     - 1.85
+     - 1.41
    * - bits read wrong (read)
      - 0
      - 0
@@ -85,10 +88,10 @@ every row met at every crossing; no block stopped working. Delay tap: the shippe
      - 0
    * - excursion (read), mV
      - <= 60
-     - 23.7
-     - 18.2
-     - 24.6
-     - 43.6
+     - 23.9
+     - 18.1
+     - 24.9
+     - 43.8
 
 Not run at the crossings: the mismatch rows (offset sigma, excursion and read under mismatch) and the
 whole-column pattern and power benches; the drawn core's extracted netlists (these runs use the schematics).
