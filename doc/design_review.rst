@@ -157,7 +157,9 @@ README's results table names (extracted sense core, the rest of the column schem
        200 samples at ss_cold outside CI: ``make offset-long``, recorded in doc/offset_long.rst.
      - One ss_cold sample with and without the write: every conveyor node within 1 mV at the read's start, the trip
        point -3.0936 uA after a write on DL and -3.0943 uA after one on DLB against -3.0957 uA without. The 30-sample
-       sigma is the README's ``offset_sigma``; the long run is in doc/offset_long.rst.
+       sigma is the README's ``offset_sigma`` (2.89 uA); over 200 samples (doc/offset_long.rst) sigma is 2.94 uA, every
+       sample ran, and the largest offset, 7.9 uA, is 28 % of the read current. Met by the estimate; the one-sided
+       95 % bound on sigma from 200 samples, 3.21 uA, is above the limit.
    * - D5
      - The offset bench starts settled with equal currents, while a real read follows a write.
      - medium

@@ -122,7 +122,8 @@ mirror image, the latch as two mirror-image halves, short local wiring. Extracte
 core is about 9 fF on each latch node and 20 fF on each data line (doc/failures.rst, "Sense core layout").
 
 Outside CI: the crossings (doc/crossings.rst, schematic, every row met) and 200 offset samples at ss_cold
-(doc/offset_long.rst).
+(doc/offset_long.rst: sigma 2.94 uA, every sample ran; blocks of 30 samples range from 2.72 to 3.24 uA, so the
+offset row is the design's least margin).
 
 Everything that is not met or not built yet is listed in signoff/pending.
 
