@@ -146,9 +146,9 @@ Y within 2 % of their settled values) is at most 59.5 ns (sf_hot; 55.9 ns at ss_
 100 MHz. A read extension now also ends at the next clock rise at the latest: a flop samples ``pre_n`` at each rise,
 and precharge still off means that the previous read still runs, so that cycle clears the extension, starts no
 access from the stale request and raises ``late`` until the next completed read or reset.
-The firstread bench requests a read from the first cycle after reset on; no wordline rises before ``ready``, and
-the write and read of each value after it read right at tt and ss_cold. With the sequencer before the fix, the
-same bench raised a wordline in all 9 held-off cycles at tt.
+The firstread bench (since folded into the read bench) requested a read from the first cycle after reset on; no
+wordline rose before ``ready``, and the write and read of each value after it read right at tt and ss_cold. With
+the sequencer before the fix, the same bench raised a wordline in all 9 held-off cycles at tt.
 
 Offset search probed too early
 ------------------------------

@@ -134,13 +134,9 @@ The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the IHP SG13
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means that every failing
 item is listed in signoff/pending.
 
-A read of both values at tt, printing access time and bitline excursion (about 5 minutes):
-
-    make sequencer && signoff sim signoff/fieldreadpath.toml read --corner tt
-
 The read bench holds a read requested from the first cycle after reset until `ready`, then writes and reads each
 value, and prints its access time, CLK to DOUT, the time budget of its slowest read and the bitline excursion. Its
-conveyor pair and latch are the drawn ones, extracted, so `make layout` must have written build/gds/ first:
+conveyor pair and latch are the drawn ones, extracted, so `make layout` must have written build/gds/ first (about 2 CPU minutes at tt):
 
     make sequencer layout && signoff sim signoff/fieldreadpath.toml read --corner tt --samples 0 -j 1
 
