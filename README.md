@@ -65,7 +65,9 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
 All figures come from `.ci/run` on a clean clone of commit 132bb42 with an empty HOME, 2026-12-25:
 `signoff run signoff/fieldreadpath.toml` ended SIGNOFF OPEN (17 of 23 rows met; the six open rows are not built
 yet and are listed in signoff/pending) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS. CPU time of
-the whole run: 137.2 core-minutes (user), 29.5 minutes of wall time on 8 cores shared with another run.
+the whole run: 137.2 core-minutes (user), 29.5 minutes of wall time on 8 cores shared with another run. The same
+`.ci/run` on commit ed39ec5 (only documents and the pending list changed) gave the same table, in 120.6
+core-minutes and 16.5 minutes of wall time on 8 cores alone.
 
 Netlists: the sense core (conveyor pair and latch) is drawn (layout/sense_core.py) and every bench that
 instantiates it simulates its extracted netlist (capacitance only); the rest of the column (cells, precharge,
