@@ -279,6 +279,30 @@ def sequence_lines(accesses_path, expectations):
     return lines
 
 
+def compile_model(root, directory):
+    """The model bench's testbench, the column model and the sequencer, compiled by Icarus into directory."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    stdcell = [f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/{name}" for name in STDCELL_VERILOG]
+    compiled = os.path.join(directory, "model_tb.vvp")
+    result = run(["iverilog", "-g2012", "-s", "model_tb", "-o", compiled,
+                  os.path.join(root, "benches", "model_tb.sv"), os.path.join(root, "rtl", "column_model.sv"),
+                  os.path.join(root, "rtl", "sequencer.sv")] + stdcell, directory, minutes=5)
+    if result.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {result.stderr.strip()[-2000:]}")
+    return compiled
+
+
+def run_model(compiled, directory, params_path, sequence_path, tap, offset_ua=0.0, log="model.log"):
+    """The model's reads of a sequence (model_reads), at a tap and with an added offset."""
+    result = run(["vvp", "-n", compiled, f"+column_params={params_path}", f"+sequence={sequence_path}",
+                  f"+tap={tap}", f"+offset_ua={offset_ua}"], directory, minutes=5)
+    with open(os.path.join(directory, log), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "model_tb: done" not in result.stdout:
+        raise RuntimeError(f"the model run failed (see {log})")
+    return model_reads(result.stdout.splitlines())
+
+
 def main():
     root = os.getcwd()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
@@ -355,21 +379,8 @@ def main():
     reads = readcheck.read_expectations(os.path.join(root, "benches", "stimulus", "read.sp"))
     with open(sequence_path, "w") as handle:
         handle.write("\n".join(sequence_lines(os.path.join(root, "benches", "stimulus", "read.txt"), reads)) + "\n")
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    stdcell = [f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/{name}" for name in STDCELL_VERILOG]
-    compiled = os.path.join(directory, "model_tb.vvp")
-    result = run(["iverilog", "-g2012", "-s", "model_tb", "-o", compiled,
-                  os.path.join(root, "benches", "model_tb.sv"), os.path.join(root, "rtl", "column_model.sv"),
-                  os.path.join(root, "rtl", "sequencer.sv")] + stdcell, directory, minutes=5)
-    if result.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {result.stderr.strip()[-2000:]}")
-    result = run(["vvp", "-n", compiled, f"+column_params={params_path}", f"+sequence={sequence_path}",
-                  f"+tap={tap}"], directory, minutes=5)
-    with open(os.path.join(directory, "model.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "model_tb: done" not in result.stdout:
-        raise RuntimeError("the model run failed (see model.log)")
-    model = model_reads(result.stdout.splitlines())
+    compiled = compile_model(root, directory)
+    model = run_model(compiled, directory, params_path, sequence_path, tap)
 
     # the whole read on transistors
     with open(os.path.join(root, "benches", "read.sp")) as handle:

@@ -11,13 +11,13 @@ XDC vclamp 0 cap_cmim w=20u l=20u
 Von on 0 {vdd}
 Voff off 0 0
 
-* precharge off at 1 ns; wordline 9 (cell read) or the test currents at 1.2 ns; SAE from 4.2 to 6.2 ns
+* precharge off at 1 ns; wordline 9 (cell read) or the test currents at 1.2 ns; SAE from 4.2 to 9.2 ns
 Vpre pre_src 0 pwl 0 0 1n 0 1.05n {vdd}
 Rpre pre_src pre_n 200
 Vwl wl_src 0 pwl 0 0 1.2n 0 1.25n {(1-mode)*vdd}
 Xwb wl9 wl_src vdd 0 sg13g2_buf_8
 Xrl wl9 0 row_load
-Vgo go_src 0 pwl 0 0 4.2n 0 4.25n {mode*vdd} 6.2n {mode*vdd} 6.25n 0
+Vgo go_src 0 pwl 0 0 4.2n 0 4.25n {mode*vdd} 9.2n {mode*vdd} 9.25n 0
 Rgo go_src go 200
 Xgo sae_go go vdd 0 sg13g2_buf_4
 Ibl bl0 0 pwl 0 0 1.17n 0 1.23n {ibl}
@@ -51,31 +51,31 @@ XWQ dout 0 cparasitic c=5f
 
 .control
 save v(vdd) v(wl9) i(vz) i(vzb) v(sae) v(xla.a) v(xla.b) v(dout) v(done)
-tran 5p 7n
+tran 5p 10.5n
 wrdata sense_cell.txt v(vdd) v(wl9) i(vz) i(vzb)
 alterparam mode=1
 alterparam ibl=@ICELL@
 alterparam iblb=0
 reset
-tran 5p 7n
+tran 5p 10.5n
 wrdata sense_read0.txt v(vdd) v(sae) v(xla.a) v(xla.b) v(dout) v(done)
 alterparam ibl=0
 alterparam iblb=@ICELL@
 alterparam dout0=0
 reset
-tran 5p 7n
+tran 5p 10.5n
 wrdata sense_read1.txt v(vdd) v(sae) v(xla.a) v(xla.b) v(dout) v(done)
 alterparam ibl=@ICELL_MORE@
 alterparam iblb=@ICELL_LESS@
 alterparam dout0=1
 reset
-tran 5p 7n
+tran 5p 10.5n
 wrdata sense_small0.txt v(vdd) v(sae) v(xla.a) v(xla.b) v(dout) v(done)
 alterparam ibl=@ICELL_LESS@
 alterparam iblb=@ICELL_MORE@
 alterparam dout0=0
 reset
-tran 5p 7n
+tran 5p 10.5n
 wrdata sense_small1.txt v(vdd) v(sae) v(xla.a) v(xla.b) v(dout) v(done)
 .endc
 .end
