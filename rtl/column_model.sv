@@ -101,15 +101,21 @@ module column_analog (
     logic [15:0] wordline = '0;       // WL at the cells, 50 % crossings
     realtime     wordline_rise [16];
 
+    // The rise is slower than the fall: each edge of a request is numbered and takes effect only if no later edge
+    // has come before it, so a request that falls before its WL has risen gives no WL (instead of one stuck high).
     for (genvar r = 0; r < 16; r++) begin : wordline_delay
+        int edges = 0;
+        int edge_due = 0;
+
         always @(wl[r]) begin
-            if (wl[r] === 1'b1)
-                wordline[r] <= #(t_clk_wl) 1'b1;
-            else if (wl[r] === 1'b0)
-                wordline[r] <= #(sense_done === 1'b1 && done_time == $realtime ? t_wl_fall_done : t_wl_fall_clock) 1'b0;
+            edges++;
+            if (wl[r] === 1'b0)
+                edge_due <= #(sense_done === 1'b1 && done_time == $realtime ? t_wl_fall_done : t_wl_fall_clock) edges;
             else
-                wordline[r] <= #(t_clk_wl) 1'bx;
+                edge_due <= #(t_clk_wl) edges;
         end
+
+        always @(edge_due) if (edge_due == edges) wordline[r] = wl[r];
 
         always @(posedge wordline[r]) wordline_rise[r] = $realtime;
     end
@@ -154,13 +160,18 @@ module column_analog (
 
     // ---- Sense path ----------------------------------------------------------------------------------------------
 
+    // SAE follows sae_go through the chain when it rises and within t_sae_fall when it falls; as for the wordlines,
+    // a sae_go pulse shorter than the chain gives no SAE (the chain's foot follows sae_go, spice/delay_chain.sp).
     logic sae = 1'b0;
+    int   sae_edges = 0;
+    int   sae_edge_due = 0;
 
     always @(sae_go) begin
-        if (sae_go === 1'b1)      sae <= #(t_sense + t_tap[tap]) 1'b1;
-        else if (sae_go === 1'b0) sae <= #(t_sae_fall) 1'b0;
-        else                      sae <= #(t_sae_fall) 1'bx;
+        sae_edges++;
+        sae_edge_due <= #(sae_go === 1'b1 ? t_sense + t_tap[tap] : t_sae_fall) sae_edges;
     end
+
+    always @(sae_edge_due) if (sae_edge_due == sae_edges) sae = sae_go;
 
     // Cell current on the selected bitline at time t, through the conveyor's settling
     function automatic real conveyed_current_ua(input realtime since_wordline);
