@@ -26,7 +26,7 @@ STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2
 # they carry zero delay, so the lines are dropped.
 IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 
-.PHONY: all clean sequencer generated layout rules test test-sequencer test-netlist-spice test-python signoff check \
+.PHONY: all clean sequencer logic-sims generated layout rules test test-sequencer test-netlist-spice test-python signoff check \
         crossings offset-long
 
 all: sequencer generated
@@ -40,7 +40,8 @@ $(BUILD) $(BUILD)/sim:
 # ---- Sequencer --------------------------------------------------------------
 
 CLEAN += $(BUILD)/sequencer.sp $(BUILD)/sequencer.json $(BUILD)/sequencer_synth.v \
-         $(BUILD)/sequencer_synth.log $(BUILD)/sim/sequencer_*.vvp
+         $(BUILD)/sequencer_synth.log $(BUILD)/sim/sequencer_*.vvp $(BUILD)/sim/reset_*.vvp \
+         $(BUILD)/sim/sequencer_*.log $(BUILD)/sim/reset_*.log $(BUILD)/sim/logic_build.log
 
 sequencer: $(BUILD)/sequencer.sp $(BUILD)/sequencer_synth.v
 
@@ -50,16 +51,27 @@ $(BUILD)/sequencer_synth.v $(BUILD)/sequencer.json &: rtl/sequencer.sv scripts/s
 $(BUILD)/sequencer.sp: $(BUILD)/sequencer.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< --cells $(STDCELL_SPICE) -o $@
 
-# Bench on the RTL, then on the gate netlist; vvp exits non-zero on a failure.
-define sequencer_bench
-	$(IVERILOG) -g2012 -s sequencer_tb -o $(BUILD)/sim/sequencer_$(1).vvp \
-	    tests/sequencer_tb.sv $(2) $(STDCELL_VERILOG) 2>&1 | { grep -v '$(IVERILOG_NOISE)' || true; }
-	$(VVP) -n $(BUILD)/sim/sequencer_$(1).vvp +label=$(1)
-endef
+# Logic bench (tests/sequencer_tb.sv) and reset test (tests/reset_tb.sv), each on the RTL and on the gate
+# netlist, around the column model at the typical corner; benches/logic.py runs the same for signoff.
+COLUMN_PARAMS := tests/cases/model/column_params_tt.txt
+LOGIC_SIMS    := $(foreach bench,sequencer reset,$(foreach view,rtl gates,$(BUILD)/sim/$(bench)_$(view).vvp))
 
-test-sequencer: rtl/sequencer.sv $(BUILD)/sequencer_synth.v tests/sequencer_tb.sv | $(BUILD)/sim
-	$(call sequencer_bench,rtl,rtl/sequencer.sv)
-	$(call sequencer_bench,gates,$(BUILD)/sequencer_synth.v)
+logic-sims: $(LOGIC_SIMS)
+
+$(BUILD)/sim/%_rtl.vvp: tests/%_tb.sv rtl/sequencer.sv rtl/column_model.sv | $(BUILD)/sim
+	$(IVERILOG) -g2012 -s $*_tb -o $@ $^ $(STDCELL_VERILOG) 2>&1 | { grep -v '$(IVERILOG_NOISE)' || true; }
+
+$(BUILD)/sim/%_gates.vvp: tests/%_tb.sv $(BUILD)/sequencer_synth.v rtl/column_model.sv | $(BUILD)/sim
+	$(IVERILOG) -g2012 -s $*_tb -o $@ $^ $(STDCELL_VERILOG) 2>&1 | { grep -v '$(IVERILOG_NOISE)' || true; }
+
+# vvp exits non-zero on a failure.
+logic_run = $(VVP) -n $(BUILD)/sim/$(1)_$(2).vvp +label=$(2) +column_params=$(COLUMN_PARAMS)
+
+test-sequencer: $(LOGIC_SIMS)
+	$(call logic_run,sequencer,rtl)
+	$(call logic_run,sequencer,gates)
+	$(call logic_run,reset,rtl)
+	$(call logic_run,reset,gates)
 
 test-netlist-spice:
 	$(PYTHON) tests/test_netlist_spice.py

@@ -1,4 +1,9 @@
-// Self-checking bench of the sequencer around a 16 x 4 column model (RTL or gate netlist).
+// Self-checking bench of the sequencer (RTL or gate netlist) around the column model (column_analog in
+// rtl/column_model.sv, parameters from +column_params=FILE, the typical corner's in the Makefile).
+// A plan of clock cycles drives the requests: reset, the wake-up, every cell written and read back, reads of cells
+// never written and reads failed by the model's offset (cut at the next rise, late), resets mid-access, random
+// traffic. DOUT is checked after each read against a reference memory, and monitors check the order of the
+// sequencer's edges, the wake-up and the settled outputs of each phase.
 `timescale 1ns/1ps
 
 module sequencer_tb;
@@ -7,6 +12,15 @@ module sequencer_tb;
     localparam real SETUP  = 3.0;
     localparam real HOLD   = 0.3;
     localparam int  MAX_REPORTS = 40;
+    // The model's read at tt ends with DOUT about 3.6 ns after the clock rise; at the slow corner it runs past the
+    // fall (DOUT about 5.6 ns after the rise). The phase checks and the DOUT sample come 0.5 ns before the next
+    // edge; the run checks that the model's delays leave the reset in an access phase time to settle before then.
+    localparam real PHASE_CHECK_BEFORE = 0.5;
+    localparam real DOUT_SAMPLE_BEFORE = 0.5;
+    // Model offset that makes a read fail: against the cell's value, far beyond any cell current
+    localparam real FAIL_OFFSET_UA = 1.0e6;
+    localparam logic [1:0] TAP = 2'b01;   // the shipped tap (benches/tap.inc)
+    localparam real RESET_MARGIN = 0.2;     // after a write's flip, for a reset in an access phase
     // The sequencer's wake-up count (WAKE_RISES in rtl/sequencer.sv): conv_en rises at the second clock rise
     // after reset release, ready at the fall after WAKE_RISES more, and the first access taken is at rise WAKE_RISES + 3.
     localparam int  WAKE_RISES = 7;
@@ -19,8 +33,8 @@ module sequencer_tb;
     logic [3:0]  row    = '0;
     logic [1:0]  col    = '0;
     logic        din    = 1'b0;
-    logic        wl_far = 1'b0;
-    logic        sense_done = 1'b0;
+    wire         wl_far;
+    wire         sense_done;
     wire  [15:0] wl;
     wire         pre_n;
     wire  [3:0]  csel;
@@ -32,21 +46,15 @@ module sequencer_tb;
     wire         ready;
     wire         late;
 
+    wire         dout;
+    logic [1:0]  tap = TAP;
+
     sequencer dut (.*);
 
+    // The column: wordline delays, wl_far, cells, conveyors, delay chain and latch
+    column_analog column (.*);
+
     always #(PERIOD / 2) clk = ~clk;
-
-    // Far end of the wordlines
-    realtime far_delay = 0.2;
-
-    always @(wl) wl_far <= #(far_delay) (|wl);
-
-    // Sense latch: data 1 ns after sense start, cleared soon after sense start falls;
-    // withhold_done stands for a read that never completes (the bias asleep, a dead sense path).
-    bit withhold_done = 1'b0;
-
-    always @(posedge sae_go) if (!withhold_done) sense_done <= #(1.0) 1'b1;
-    always @(negedge sae_go) sense_done <= #(0.2) 1'b0;
 
     // Bookkeeping
     string label = "rtl";
@@ -54,6 +62,9 @@ module sequencer_tb;
     int    unknowns = 0;
     int    checks = 0;
     int    reads_checked = 0;
+    int    reads_failed = 0;
+    int    resets = 0;
+    realtime slowest_dout = 0.0;
     int    ready_rises = 0;
     int    cuts = 0;
     bit    checking = 1'b0;
@@ -64,18 +75,20 @@ module sequencer_tb;
     endfunction
 
     // Request of the current or coming access
+    // fails: a read that the column cannot complete (a cell never written, or the model's offset against it)
     typedef struct packed {
         logic       active;
         logic       we;
         logic [3:0] row;
         logic [1:0] col;
         logic       din;
+        logic       fails;
     } request_t;
 
     request_t current = '0;
     int       rises_since_reset = 0;
 
-    // A read whose sense_done never comes runs on through the precharge phase (overrun, with the read in
+    // A read that fails gets no sense_done and runs on through the precharge phase (overrun, with the read in
     // overrun_request) until the next rise cuts it; late is expected from that rise to the next sense_done or reset.
     request_t overrun_request = '0;
     bit       overrun = 1'b0;
@@ -86,6 +99,7 @@ module sequencer_tb;
     always @(posedge clk) rises_since_reset <= rst_n ? rises_since_reset + 1 : 0;
 
     always @(negedge rst_n) begin
+        resets++;
         current.active = 1'b0;
         rises_since_reset <= 0;
         late_expected = 1'b0;
@@ -95,29 +109,21 @@ module sequencer_tb;
         return rst_n && (rises_since_reset > WAKE_RISES + 2 || (rises_since_reset == WAKE_RISES + 2 && !clk));
     endfunction
 
-    // Column model and its expected contents
-    logic [3:0] cells    [16];
+    // Reference memory: what was last written to each cell, x until then
     logic [3:0] expected [16];
 
     function automatic logic column_parked(input int column);
         return csel[column] === 1'b0 && csel_n[column] === 1'b1;
     endfunction
 
+    // A write reaches only the requested cell.
     always @(wl or wd or wdb or csel or csel_n) begin
-        if (checking && wl != 0 && (wd === 1'b1 || wdb === 1'b1)) begin
-            for (int r = 0; r < 16; r++) begin
-                if (wl[r] === 1'b1) begin
-                    for (int c = 0; c < 4; c++) begin
-                        if (!column_parked(c)) begin
-                            cells[r][c] = (wd === 1'b1 && wdb !== 1'b1) ? 1'b0 :
-                                          (wdb === 1'b1 && wd !== 1'b1) ? 1'b1 : 1'bx;
-                            if (r != current.row || c != current.col)
-                                fail($sformatf("write reached row %0d column %0d", r, c));
-                        end
-                    end
-                end
-            end
-        end
+        if (checking && wl != 0 && (wd === 1'b1 || wdb === 1'b1))
+            for (int r = 0; r < 16; r++)
+                if (wl[r] === 1'b1)
+                    for (int c = 0; c < 4; c++)
+                        if (!column_parked(c) && (r != current.row || c != current.col))
+                            fail($sformatf("write reached row %0d column %0d", r, c));
     end
 
     // Unknown outputs
@@ -230,14 +236,34 @@ module sequencer_tb;
                 fail("sense start outside a read");
             if (wl_far !== 1'b1)
                 fail("sense start before wl_far");
-            if (expected[current.row][current.col] !== 1'bx) begin
+        end
+    end
+
+    realtime dout_change = 0.0;
+
+    always @(dout) dout_change = $realtime;
+
+    // DOUT after each read, sampled before the next rise: the value last written, x for a read that fails.
+    // A read that reset ends is not checked.
+    always @(posedge clk) begin : dout_check
+        request_t read;
+        logic     want;
+        int       resets_before;
+        realtime  rise;
+
+        read = current;
+        want = read.fails ? 1'bx : expected[read.row][read.col];
+        resets_before = resets;
+        rise = $realtime;
+        #(PERIOD - DOUT_SAMPLE_BEFORE);
+        if (checking && read.active && !read.we && resets == resets_before) begin
+            if (dout !== want)
+                fail($sformatf("read row %0d column %0d gave DOUT %b, expected %b", read.row, read.col, dout, want));
+            else if (want === 1'bx)
+                reads_failed++;
+            else
                 reads_checked++;
-                if (cells[current.row][current.col] !== expected[current.row][current.col])
-                    fail($sformatf("read row %0d column %0d gave %b, expected %b",
-                                   current.row, current.col,
-                                   cells[current.row][current.col],
-                                   expected[current.row][current.col]));
-            end
+            if (!read.fails && dout_change - rise > slowest_dout) slowest_dout = dout_change - rise;
         end
     end
 
@@ -278,12 +304,12 @@ module sequencer_tb;
     endfunction
 
     always @(posedge clk) begin
-        #(PERIOD / 2 - 1.0);
+        #(PERIOD / 2 - PHASE_CHECK_BEFORE);
         if (checking) check_outputs("access phase");
     end
 
     always @(negedge clk) begin
-        #(PERIOD / 2 - 1.0);
+        #(PERIOD / 2 - PHASE_CHECK_BEFORE);
         if (checking) check_outputs("precharge phase");
     end
 
@@ -334,7 +360,7 @@ module sequencer_tb;
         add_random(WAKE_RISES + 1);
     endfunction
 
-    // A read whose sense_done never comes: the next rise cuts it and drops that cycle's request
+    // A read failed by the model's offset: the next rise cuts it and drops that cycle's request
     // (a write of the complement to the next row, or no request), late stays up until the next
     // completed read, and the accesses after it run: a write and a read of the cell.
     function automatic void add_read_without_done(input logic [3:0] r, input logic [1:0] c, input logic data,
@@ -367,16 +393,25 @@ module sequencer_tb;
         din = $urandom;
     endfunction
 
+    // A read of a cell never written gets no decision either; the request of the cycle that cuts it
+    // (a write of that cell) is dropped, so the cell is still unwritten for the read after it.
+    function automatic void add_read_unwritten(input logic [3:0] r, input logic [1:0] c);
+        add(1'b1, 1'b0, r, c, $urandom);
+        add(1'b1, 1'b1, r, c, 1'b1);
+        add(1'b1, 1'b0, r, c, $urandom);
+        add(1'b1, 1'b1, r, c, 1'b0);
+    endfunction
+
+    real     base_offset_ua;
+    realtime reset_delay;
+
     initial begin
         void'($value$plusargs("label=%s", label));
         if ($test$plusargs("vcd")) begin
             $dumpfile({"sequencer_", label, ".vcd"});
             $dumpvars(0, sequencer_tb);
         end
-        for (int r = 0; r < 16; r++) begin
-            cells[r]    = 'x;
-            expected[r] = 'x;
-        end
+        for (int r = 0; r < 16; r++) expected[r] = 'x;
 
         // Requests during reset must be ignored, and so must those before ready: a read
         // requested in the first cycle after reset, then random requests while the bias wakes.
@@ -384,6 +419,9 @@ module sequencer_tb;
         add(1'b1, 1'b0, 0, 0, 1'b1);
         mark_last(1'b1, 1'b0);
         add_wake_up();
+
+        // Reads of a cell never written
+        add_read_unwritten(15, 3);
 
         // Every cell written, then read back
         for (int r = 0; r < 16; r++)
@@ -413,6 +451,12 @@ module sequencer_tb;
 
         // Run: request set up before the clock rise, scrambled after the hold time.
         #1.0 checking = 1'b1;
+        base_offset_ua = column.mismatch_offset_ua;
+        // Reset in an access phase comes once a write has flipped its cell, while a read still waits for SAE.
+        reset_delay = column.t_clk_wl + column.t_write + RESET_MARGIN;
+        if (reset_delay >= column.t_clk_wl + column.t_wl_far + column.t_sense + column.t_tap[TAP] || reset_delay < HOLD ||
+            reset_delay + column.t_wl_fall_clock + column.t_wl_far >= PERIOD / 2 - PHASE_CHECK_BEFORE)
+            fail("the model's delays leave no time for a reset between a write's flip and a read's SAE, settled by the phase check");
         for (int index = 0; index < steps; index++) begin
             step_t step;
             step = plan[index];
@@ -432,25 +476,27 @@ module sequencer_tb;
             din = step.data;
             // The request of the cycle after an overrunning read is dropped: the latches stayed shut.
             overrun_request = current;
-            overrun        = current.active && !current.we && withhold_done;
-            withhold_done  = step.no_done;
+            overrun        = current.active && !current.we && current.fails;
             current.active = step.access && rst_n && rises_since_reset >= WAKE_RISES + 2 && !overrun;
             current.we     = step.write;
             current.row    = step.row;
             current.col    = step.col;
             current.din    = step.data;
+            current.fails  = !step.write && (step.no_done || expected[step.row][step.col] === 1'bx);
             if (current.active && current.we) expected[current.row][current.col] = current.din;
+            // The offset counts against the value read (positive: against a 0).
+            column.mismatch_offset_ua = !step.no_done ? base_offset_ua :
+                                        expected[step.row][step.col] === 1'b1 ? -FAIL_OFFSET_UA : FAIL_OFFSET_UA;
             @(posedge clk);
             if (overrun) begin
                 late_expected = 1'b1;
                 cuts++;
                 overrun = 1'b0;
             end
-            far_delay = $urandom_range(300, 100) / 1000.0;
             #(HOLD);
             scramble();
             if (step.reset_mid_access) begin
-                #(2.0 - HOLD);
+                #(reset_delay - HOLD);
                 rst_n = 1'b0;
             end
         end
@@ -464,10 +510,13 @@ module sequencer_tb;
         if (reads_checked < 64) fail($sformatf("only %0d reads checked", reads_checked));
 
         if (ready_rises != 3) fail($sformatf("ready rose %0d times, expected 3 (start and two resets)", ready_rises));
-        if (cuts != 3) fail($sformatf("%0d reads cut, expected 3", cuts));
+        if (cuts != 5 || reads_failed != 5)
+            fail($sformatf("%0d reads cut and %0d failed, expected 5 (two of a cell never written, three by the offset)",
+                           cuts, reads_failed));
 
-        $display("sequencer_tb %s: %0d phase checks, %0d reads checked, %0d ready rises, %0d reads cut, %0d failures, %0d unknown outputs",
-                 label, checks, reads_checked, ready_rises, cuts, failures, unknowns);
+        $display("sequencer_tb %s: slowest read: DOUT %0.3f ns after the clock rise", label, slowest_dout);
+        $display("sequencer_tb %s: %0d phase checks, %0d reads checked, %0d reads failed, %0d ready rises, %0d reads cut, %0d failures, %0d unknown outputs",
+                 label, checks, reads_checked, reads_failed, ready_rises, cuts, failures, unknowns);
         if (failures != 0) $fatal(1, "sequencer_tb %s: FAIL", label);
         $display("sequencer_tb %s: PASS", label);
         $finish;
