@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Logic bench: the sequencer's self-checking bench around the column model (tests/sequencer_tb.sv) and its reset
+test (tests/reset_tb.sv), each on the RTL and on the gate netlist in Icarus; prints the bench's failures and the
+reset test's unknown outputs, summed over both views.
+
+Run by signoff as a command bench from the project's root. `make logic-sims` compiles the four simulations (and
+synthesises the gate netlist again if the RTL changed); each run's log goes to SIGNOFF_DIR (build/sim/ outside
+signoff). The gate netlist simulated must hold the same kit cells as the sequencer in SIGNOFF_NETLIST, the netlist
+that signoff judges. Exits non-zero when a build or a run fails to finish, its summary cannot be read or the two
+netlists differ.
+"""
+import collections
+import os
+import re
+import subprocess
+import sys
+
+COLUMN_PARAMS = "tests/cases/model/column_params_tt.txt"   # as in the Makefile
+GATE_NETLIST = "build/sequencer_synth.v"
+VIEWS = ("rtl", "gates")
+MINUTES = 10
+
+# summary lines: the count is the last number before its words
+BENCHES = {
+    "sequencer": re.compile(r"^sequencer_tb (\w+): .*, (\d+) failures, \d+ unknown outputs$"),
+    "reset": re.compile(r"^reset_tb (\w+): \d+ samples of \d+ outputs, (\d+) unknown outputs$"),
+}
+
+
+def summary_count(output, bench, label, returncode):
+    """The count on one run's summary line. The run must have printed exactly one summary, under its label, and
+    exited non-zero exactly when the count is not 0; otherwise ValueError."""
+    pattern = BENCHES[bench]
+    found = [match for match in map(pattern.match, output.splitlines()) if match]
+    if len(found) != 1:
+        raise ValueError(f"{bench} {label}: {len(found)} summary lines, expected 1")
+    if found[0].group(1) != label:
+        raise ValueError(f"{bench} {label}: summary of {found[0].group(1)}")
+    count = int(found[0].group(2))
+    if (count != 0) != (returncode != 0):
+        raise ValueError(f"{bench} {label}: count {count} but exit status {returncode}")
+    return count
+
+
+def spice_cells(text, subckt="sequencer"):
+    """Kit cells instantiated in one subcircuit of a SPICE netlist, by cell name; ValueError if it is missing."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells = collections.Counter()
+    inside = found = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == subckt:
+            inside = found = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("x"):
+            cells[words[-1]] += 1
+    if not found or inside:
+        raise ValueError(f"no whole subcircuit {subckt} in the netlist")
+    return cells
+
+
+def verilog_cells(text):
+    """Kit cells instantiated in a gate netlist written by Yosys, by cell name."""
+    return collections.Counter(re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\(", text, re.MULTILINE))
+
+
+def same_cells(spice_text, verilog_text):
+    """ValueError unless the two netlists hold the same kit cells."""
+    spice, verilog = spice_cells(spice_text), verilog_cells(verilog_text)
+    if not verilog or spice != verilog:
+        raise ValueError(f"the gate netlist simulated ({sum(verilog.values())} cells) is not the sequencer of the "
+                         f"netlist judged ({sum(spice.values())} cells)")
+
+
+def run(command, log_path):
+    result = subprocess.run(command, capture_output=True, text=True, timeout=MINUTES * 60)
+    with open(log_path, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    return result
+
+
+def main():
+    directory = os.environ.get("SIGNOFF_DIR", "build/sim")
+    build = run(["make", "-s", "--no-print-directory", "logic-sims"], os.path.join(directory, "logic_build.log"))
+    if build.returncode != 0:
+        raise RuntimeError("make logic-sims failed (see logic_build.log)")
+    if "SIGNOFF_NETLIST" in os.environ:
+        with open(os.environ["SIGNOFF_NETLIST"]) as spice, open(GATE_NETLIST) as verilog:
+            same_cells(spice.read(), verilog.read())
+    counts = {}
+    for bench in BENCHES:
+        counts[bench] = 0
+        for view in VIEWS:
+            result = run(["vvp", "-n", f"build/sim/{bench}_{view}.vvp", f"+label={view}",
+                          f"+column_params={COLUMN_PARAMS}"], os.path.join(directory, f"{bench}_{view}.log"))
+            counts[bench] += summary_count(result.stdout, bench, view, result.returncode)
+    print(f"failures = {counts['sequencer']}")
+    print(f"unknown_outputs = {counts['reset']}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, OSError, RuntimeError, subprocess.TimeoutExpired) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)
