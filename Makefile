@@ -26,7 +26,7 @@ STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2
 # they carry zero delay, so the lines are dropped.
 IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 
-.PHONY: all clean sequencer logic-sims generated layout rules test test-sequencer test-netlist-spice test-python signoff check \
+.PHONY: all clean sequencer logic-sims model-sweep datasheet-plots generated layout rules test test-sequencer test-netlist-spice test-python signoff check \
         crossings offset-long
 
 all: sequencer generated
@@ -130,3 +130,14 @@ crossings: sequencer
 # the offset over 200 fixed-seed mismatch samples at the slow cold corner
 offset-long: sequencer
 	signoff sim signoff/fieldreadpath.toml offset --corner ss_cold --samples 200 -j $(JOBS) --out $(BUILD)/offset_long
+
+# the column model over the delay taps and an offset sweep, at the corners of the last whole sign-off run
+# (its model bench wrote each corner's parameters); the table goes into doc/model_sweep.rst
+SIGNOFF_SPEC ?= $(BUILD)/signoff/fieldreadpath/spec
+model-sweep:
+	$(PYTHON) scripts/model_sweep.py $(SIGNOFF_SPEC) --csv $(BUILD)/model_sweep.csv
+
+# the datasheet's curves from the last whole sign-off run, the model sweep and the long offset run
+datasheet-plots: model-sweep
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_SPEC) --sweep $(BUILD)/model_sweep.csv \
+	    --offset $(BUILD)/offset_long/spec/offset --out doc/datasheet

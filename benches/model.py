@@ -361,7 +361,7 @@ def main():
     # wordline path in place
     deck = body(root, "wordline.sp") + "\n" + cell_states("xdut.xarr", lambda column, row: 0)
     bench.deck("wordline", "model block: wordline path", deck,
-               includes=["spice/array.sp", "spice/readpath.sp", "build/sequencer.sp"])
+               includes=["spice/array.sp", "spice/readpath.sp"])
     bench.spice("wordline", ["wordline_waves.txt"])
     for name, value in wordline_delays(bench.waves("wordline_waves.txt", 7)).items():
         parameters[name] = value * 1e9
@@ -385,7 +385,9 @@ def main():
     # the whole read on transistors
     with open(os.path.join(root, "benches", "read.sp")) as handle:
         read_lines = handle.read().split("\n")[1:]
-    read_body = "\n".join(line for line in read_lines if not line.startswith(".include spice/conveyor_pair.sp"))
+    # the cells come from SIGNOFF_NETLIST
+    read_body = "\n".join(line for line in read_lines
+                          if line.strip() not in (".include spice/conveyor_pair.sp", ".include build/sequencer.sp"))
     bench.deck("read", "whole read on transistors", read_body)
     bench.spice("read", ["read_waves.txt"])
     transistor = readcheck.check(*readcheck.read_waves(os.path.join(directory, "read_waves.txt")), reads, vdd)

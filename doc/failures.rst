@@ -296,3 +296,21 @@ mirror ideal, or the J sources, it stayed (60.2 and 59.4 mV). The replica sets Y
 and was drawn at a quarter of a conveyor. It is now half a conveyor (M2r 60u, M1r 60u, J1r 37u, its sink 11.4u),
 at the same current densities: 55.9 mV extracted (42.7 to 54.6 mV), the bias's settle time 34.2 ns at sf_hot and
 39.8 ns at ss_cold (59.5 and 55.9 ns before, from the replica's doubled current into Y), rx unchanged.
+
+Column model: a latch window too short at the slow corner
+---------------------------------------------------------
+The model bench's sense block first held SAE high for 2 ns. At ss_cold the delay chain takes 1.2 ns and the latch's
+decision and DOUT another 1.4 ns, so SAE fell before the small-margin reads had decided and the bench stopped
+with no DONE fall. SAE now stays high for 5 ns in those runs.
+
+Column model: an unknown far-end wordline at start
+--------------------------------------------------
+The model's wl_far was driven only on a change of the wordlines, so it stayed unknown until the first access, and
+through the sequencer's read-back gates every output went unknown and every read returned x. wl_far now starts at 0.
+
+Column model: a sense start shorter than the delay chain
+---------------------------------------------------------
+A reset in a read's access phase dropped sae_go 0.2 ns after it rose. The model scheduled SAE's rise after its
+fall, so SAE stayed high with sae_go low, and the next read got no decision (found by the logic bench). Each edge
+of sae_go and of each wordline is now numbered, and a later edge cancels a pending one, as the delay chain's foot
+follows sae_go in the circuit.
