@@ -95,7 +95,7 @@ def plot_timing(spec, out, corner="tt"):
     fig.savefig(out, dpi=100)
 
 
-def plot_sweep(sweep_csv, out_taps, out_offset):
+def plot_sweep(sweep_csv, out_taps, out_offset, transistor=None):
     with open(sweep_csv) as handle:
         rows = list(csv.DictReader(handle))
     corners = [corner for corner in CORNERS if any(row["corner"] == corner for row in rows)]
@@ -109,6 +109,8 @@ def plot_sweep(sweep_csv, out_taps, out_offset):
                 clock.append(float(row["clk_dout_ns"]))
         line, = axis.plot(taps, access, marker="o", ms=3, label=f"{corner} WL-DOUT")
         axis.plot(taps, clock, marker="s", ms=3, ls="--", color=line.get_color())
+    if transistor:
+        axis.plot([4] * len(transistor), list(transistor.values()), "kx", ms=5, label="read bench, WL-DOUT")
     axis.axhline(3.5, color="k", lw=0.6, ls=":")
     axis.set_xlabel("delay-chain stages (tap 00, 01, 10, 11)", fontsize=7)
     axis.set_ylabel("ns", fontsize=7)
@@ -176,7 +178,9 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     plot_timing(args.spec, os.path.join(args.out, "read_timing.png"))
     plot_budget(args.spec, os.path.join(args.out, "read_budget.png"))
-    plot_sweep(args.sweep, os.path.join(args.out, "access_taps.png"), os.path.join(args.out, "offset_failures.png"))
+    transistor = {row["where"]: float(row["value"]) for row in values(args.spec).get("read_access", [])}
+    plot_sweep(args.sweep, os.path.join(args.out, "access_taps.png"), os.path.join(args.out, "offset_failures.png"),
+               transistor)
     count, mean, sigma = plot_offset(args.offset, os.path.join(args.out, "offset_histogram.png"))
     print(f"offset: {count} samples, mean {mean:.2f} uA, sigma {sigma:.2f} uA")
     print(characteristics(args.spec))

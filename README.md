@@ -34,12 +34,14 @@ Its main figure is read access, wordline to latched data, of at most 3.5 ns at t
 | delay_chain | spice/delay_chain.sp | 8 inverters, taps after 2, 4, 6, 8 on static pins; the shipped tap, TAP1 TAP0 = 01 (4 stages), is set for every bench in benches/tap.inc |
 | row_load | spice/row_load.sp | the rest of a wordline: 246 access gates and 190 um of wire |
 | sequencer | rtl/sequencer.sv | read and write sequencer, synthesised to sg13g2 cells and netlisted to SPICE; holds requests off until `ready`, cuts an overrunning read at the next clock rise and flags it on `late` |
+| column model | rtl/column_model.sv | real-number model of the column around the sequencer's RTL, for chip simulations; its parameters come per corner from the model bench (benches/model.py) |
 | readpath | spice/readpath.sp | the top level |
 | sense core layout | layout/sense_core.py | klayout.db script drawing conveyor_pair and latch from the kit's PCells (common centroid, mirror-image sides); writes build/gds/ and doc/sense_core_layout.png |
 | layout rules | layout/rules.py | the project's check of LU.b and the wide-metal spacing rules on the drawn GDS |
 
-doc/design_review.rst keeps the reviews of the plan and of the first circuit, doc/failures.rst the design failures met on the way,
-doc/crossings.rst the runs at the crossings and doc/offset_long.rst the long offset run.
+doc/datasheet.md is the datasheet. doc/design_review.rst keeps the reviews of the plan and of the first circuit,
+doc/failures.rst the design failures met on the way, doc/crossings.rst the runs at the crossings,
+doc/offset_long.rst the long offset run and doc/model_sweep.rst the column model over taps and offsets.
 
 ## Sequencer ports and wake-up
 
@@ -132,7 +134,7 @@ Everything that is not met or not built yet is listed in signoff/pending.
 ## Set-up
 
 The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`
-(default /opt/pdk), Python 3 with NumPy, pytest and KLayout's module (klayout.db), and `signoff`, the sign-off command of this workplace.
+(default /opt/pdk), Python 3 with NumPy, pytest, Matplotlib (the datasheet's plots) and KLayout's module (klayout.db), and `signoff`, the sign-off command of this workplace.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means that every failing
 item is listed in signoff/pending.
 
