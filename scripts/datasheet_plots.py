@@ -43,6 +43,17 @@ def values(spec):
     return rows
 
 
+def finish(fig, axis, out, xlabel, ylabel, title, legend=True):
+    axis.set_xlabel(xlabel, fontsize=7)
+    axis.set_ylabel(ylabel, fontsize=7)
+    axis.set_title(title, fontsize=9)
+    if legend:
+        axis.legend(fontsize=6)
+    axis.tick_params(labelsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=100)
+
+
 def plot_budget(spec, out):
     parts = {}
     for corner in CORNERS:
@@ -55,12 +66,7 @@ def plot_budget(spec, out):
         heights = np.array([parts[corner][index] for corner in CORNERS])
         axis.bar(CORNERS, heights, bottom=bottom, label=label)
         bottom += heights
-    axis.set_ylabel("ns")
-    axis.set_title("Slowest read, CLK to DOUT (read bench)", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.tick_params(labelsize=7)
-    fig.tight_layout()
-    fig.savefig(out, dpi=100)
+    finish(fig, axis, out, "corner", "ns", "Slowest read, CLK to DOUT (read bench)")
     return parts
 
 
@@ -112,26 +118,16 @@ def plot_sweep(sweep_csv, out_taps, out_offset, transistor=None):
     if transistor:
         axis.plot([4] * len(transistor), list(transistor.values()), "kx", ms=5, label="read bench, WL-DOUT")
     axis.axhline(3.5, color="k", lw=0.6, ls=":")
-    axis.set_xlabel("delay-chain stages (tap 00, 01, 10, 11)", fontsize=7)
-    axis.set_ylabel("ns", fontsize=7)
-    axis.set_title("Access (solid) and CLK to DOUT (dashed), model", fontsize=9)
-    axis.legend(fontsize=6)
-    axis.tick_params(labelsize=7)
-    fig.tight_layout()
-    fig.savefig(out_taps, dpi=100)
+    finish(fig, axis, out_taps, "delay-chain stages (tap 00, 01, 10, 11)", "ns",
+           "Access (solid) and CLK to DOUT (dashed), model")
 
     fig, axis = plt.subplots(figsize=SMALL)
     for corner in corners:
         points = sorted((float(row["offset_ua"]), int(row["errors"])) for row in rows
                         if row["corner"] == corner and row["tap"] == "1")
         axis.step([p[0] for p in points], [p[1] for p in points], where="post", label=corner)
-    axis.set_xlabel("offset added at the latch, either sign, uA", fontsize=7)
-    axis.set_ylabel("reads failed of 4", fontsize=7)
-    axis.set_title("Read failures against offset, tap 01, model", fontsize=9)
-    axis.legend(fontsize=6)
-    axis.tick_params(labelsize=7)
-    fig.tight_layout()
-    fig.savefig(out_offset, dpi=100)
+    finish(fig, axis, out_offset, "offset added at the latch, either sign, uA", "reads failed of 4",
+           "Read failures against offset, tap 01, model")
 
 
 def plot_offset(offset_folder, out):
@@ -146,12 +142,8 @@ def plot_offset(offset_folder, out):
     samples = np.array(samples)
     fig, axis = plt.subplots(figsize=SMALL)
     axis.hist(samples, bins=24)
-    axis.set_xlabel("input-referred offset, uA", fontsize=7)
-    axis.set_ylabel("samples", fontsize=7)
-    axis.set_title(f"Offset, {len(samples)} samples at ss_cold: sigma {samples.std(ddof=1):.2f} uA", fontsize=9)
-    axis.tick_params(labelsize=7)
-    fig.tight_layout()
-    fig.savefig(out, dpi=100)
+    finish(fig, axis, out, "input-referred offset, uA", "samples",
+           f"Offset, {len(samples)} samples at ss_cold: sigma {samples.std(ddof=1):.2f} uA", legend=False)
     return len(samples), float(samples.mean()), float(samples.std(ddof=1))
 
 
