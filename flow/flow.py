@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Sequencer through the stock ORFS flow on ihp-sg13g2, then its own checks and timing at the slow and fast corners.
+
+Prints three figures, one per line:
+  flow.violations     the detailed router's DRC count, antenna violations (check_antennas), nets with no
+                      routing, cells with a supply pin on no net, kept cells changed or missing, and the kit's
+                      KLayout DRC (minimal deck) on the final GDS without its density rules, which the chip's
+                      fill meets
+  flow.setup_slack_ns worst setup slack over the slow and the fast corner
+  flow.hold_slack_ns  worst hold slack over the slow and the fast corner
+Each corner is timed in its own openroad session with only its Liberty loaded, on the final database and its
+parasitics, with the committed SDC (5 % derate). Any failed step or unreadable report exits non-zero.
+"""
+import argparse
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from xml.etree import ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW = ROOT / "flow"
+PLATFORM = "ihp-sg13g2"
+DESIGN = "sequencer"
+STDCELL_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+CORNER_LIBS = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+
+
+class FlowError(Exception):
+    pass
+
+
+# ---- report parsing ---------------------------------------------------------------------------------
+
+def parse_drc_report(text):
+    """Violations in a detailed router DRC report: one 'violation type:' line each, its details indented below;
+    an empty report is clean."""
+    count = 0
+    for line in text.splitlines():
+        if not line.strip() or line[0] in " \t":
+            continue
+        if not line.startswith("violation type:"):
+            raise FlowError(f"DRC report: unexpected line '{line.strip()}'")
+        count += 1
+    return count
+
+
+def router_drc(out):
+    report = out / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt"
+    if not report.is_file():
+        raise FlowError(f"no {report}")
+    return parse_drc_report(report.read_text())
+
+
+def parse_figures(text, names):
+    """'name value' lines from the check and timing sessions; every name once, every value a finite number."""
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"flow_figure (\w+) (\S+)", line.strip())
+        if not match:
+            continue
+        name, raw = match.groups()
+        if name in values:
+            raise FlowError(f"figure {name} given twice")
+        try:
+            value = float(raw)
+        except ValueError:
+            raise FlowError(f"figure {name}: '{raw}' is not a number") from None
+        # OpenSTA reports an unconstrained design's slack as about 1e30
+        if value != value or abs(value) >= 1e20:
+            raise FlowError(f"figure {name}: {raw} (nothing timed)")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FlowError(f"figures missing: {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def parse_lyrdb(text):
+    """Items of a KLayout report database, split into (rule violations, density items). Density and coverage
+    rules are measured over the chip or 800 um windows, which the chip's fill sets, not a 110 um block."""
+    try:
+        database = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowError(f"KLayout DRC report: {error}") from None
+    if database.tag != "report-database" or database.find("items") is None:
+        raise FlowError("KLayout DRC report has no items")
+    descriptions = {category.findtext("name"): category.findtext("description") or ""
+                    for category in database.iter("category") if category.find("name") is not None}
+    violations = 0
+    density = 0
+    for item in database.find("items").iter("item"):
+        name = (item.findtext("category") or "").strip("'")
+        if name not in descriptions:
+            raise FlowError(f"KLayout DRC item of unknown rule '{name}'")
+        multiplicity = int(item.findtext("multiplicity") or 1)
+        if re.search(r"density|coverage", descriptions[name], re.IGNORECASE):
+            density += multiplicity
+        else:
+            violations += multiplicity
+    return violations, density
+
+
+def worst_over_corners(corners):
+    """Worst setup and hold slack over corners: {corner: {'setup': s, 'hold': h}}."""
+    if not corners:
+        raise FlowError("no corner timed")
+    setup = min(values["setup"] for values in corners.values())
+    hold = min(values["hold"] for values in corners.values())
+    return setup, hold
+
+
+def format_figures(violations, setup, hold):
+    return "\n".join([f"flow.violations = {violations:d}",
+                      f"flow.setup_slack_ns = {setup:.4f}",
+                      f"flow.hold_slack_ns = {hold:.4f}"])
+
+
+# ---- steps ------------------------------------------------------------------------------------------
+
+def run(command, log, **options):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, **options)
+    if result.returncode != 0:
+        raise FlowError(f"{Path(command[0]).name} failed (exit {result.returncode}), see {log}")
+
+
+def kept_cells(out):
+    """The RTL's (* keep *) instances and their masters, from the elaborated design before any synthesis."""
+    liberty = Path(os.environ["PDK_ROOT"]) / STDCELL_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    elaborated = out / "elaborated.json"
+    script = (f"read_liberty -lib {liberty}; read_slang --threads 1 {ROOT / 'rtl/sequencer.sv'}; "
+              f"hierarchy -check -top {DESIGN}; write_json {elaborated}")
+    run(["yosys", "-q", "-p", script], out / "elaborate.log")
+    cells = json.loads(elaborated.read_text())["modules"][DESIGN]["cells"]
+    kept = sorted((name, cell["type"]) for name, cell in cells.items() if "keep" in cell.get("attributes", {}))
+    if not kept:
+        raise FlowError("no kept cells in the RTL")
+    path = out / "kept_cells.txt"
+    path.write_text("".join(f"{name} {master}\n" for name, master in kept))
+    return path
+
+
+def orfs(out, kept, cores):
+    # A whole run each time: ORFS's make would keep stages whose hooks or SDC changed.
+    for stage_folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(out / stage_folder, ignore_errors=True)
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+               f"WORK_HOME={out}", f"NUM_CORES={cores}", f"FLOW_KEPT_CELLS={kept}"]
+    run(command, out / "orfs.log", cwd=out)
+    results = out / "results" / PLATFORM / DESIGN / "base"
+    for name in ("6_final.odb", "6_final.gds", "6_final.spef"):
+        if not (results / name).is_file():
+            raise FlowError(f"flow left no {name}")
+    return results
+
+
+def openroad(script, log, environment):
+    run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], log,
+        env={**os.environ, **environment}, cwd=ROOT)
+    return Path(log).read_text()
+
+
+def klayout_drc(out, gds):
+    deck = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM / "drc" / "sg13g2_minimal.lydrc"
+    report = out / "klayout_drc.lyrdb"
+    report.unlink(missing_ok=True)
+    run(["klayout", "-b", "-zz", "-r", str(deck), "-rd", f"in_gds={gds}", "-rd", f"report_file={report}"],
+        out / "klayout_drc.log")
+    if not report.is_file():
+        raise FlowError(f"KLayout DRC wrote no {report.name}")
+    return parse_lyrdb(report.read_text())
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    default_out = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "flow")
+    parser.add_argument("--out", default=default_out, help="run folder (default: $SIGNOFF_DIR or build/flow)")
+    arguments = parser.parse_args()
+
+    out = Path(arguments.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    cores = os.environ.get("NUM_CORES", "2")
+    start = time.monotonic()
+
+    kept = kept_cells(out)
+    results = orfs(out, kept, cores)
+
+    router_violations = router_drc(out)
+
+    environment = {"FLOW_DIR": str(FLOW), "FLOW_RESULTS": str(results), "FLOW_KEPT_CELLS": str(kept)}
+    checks = parse_figures(openroad(FLOW / "checks.tcl", out / "checks.log", environment),
+                           ["antenna_violations", "unrouted_nets", "unpowered_cells", "kept_changed"])
+    layout_drc, layout_density = klayout_drc(out, results / "6_final.gds")
+
+    corners = {}
+    for corner, liberty in CORNER_LIBS.items():
+        corner_environment = {**environment, "FLOW_CORNER": corner,
+                              "FLOW_LIBERTY": str(Path(os.environ["PDK_ROOT"]) / STDCELL_LIB / liberty)}
+        figures = parse_figures(openroad(FLOW / "sta.tcl", out / f"sta_{corner}.log", corner_environment),
+                                ["loop_cut_arcs", "setup", "hold"])
+        if figures.pop("loop_cut_arcs"):
+            raise FlowError(f"{corner}: the timer cut loops of its own, see sta_{corner}.log")
+        corners[corner] = figures
+    setup, hold = worst_over_corners(corners)
+
+    violations = router_violations + layout_drc + int(sum(checks.values()))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"flow: router DRC {router_violations}, KLayout DRC {layout_drc}, antenna {checks['antenna_violations']:.0f}, "
+          f"unrouted {checks['unrouted_nets']:.0f}, unpowered {checks['unpowered_cells']:.0f}, "
+          f"kept changed {checks['kept_changed']:.0f}; "
+          f"density items left to the chip's fill {layout_density}", file=sys.stderr)
+    for corner, values in corners.items():
+        print(f"flow: {corner} setup {values['setup']:.3f} ns, hold {values['hold']:.3f} ns", file=sys.stderr)
+    print(f"flow: {time.monotonic() - start:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU", file=sys.stderr)
+    print(format_figures(violations, setup, hold))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, OSError, KeyError, ValueError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)
