@@ -26,7 +26,7 @@ STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2
 # they carry zero delay, so the lines are dropped.
 IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 
-.PHONY: all clean sequencer generated layout rules test test-sequencer test-netlist-spice test-python signoff check \
+.PHONY: all clean sequencer generated layout rules flow test test-sequencer test-netlist-spice test-python signoff check \
         crossings offset-long
 
 all: sequencer generated
@@ -90,6 +90,14 @@ $(SENSE_CORE_GDS) &: layout/sense_core.py spice/conveyor_pair.sp spice/ccii.sp s
 # on the drawn sense core; the `layout` target writes the GDS files.
 rules: layout
 	$(PYTHON) layout/rules.py $(SENSE_CORE_GDS)
+
+# ---- Sequencer through the stock OpenROAD flow --------------------------------------
+# ORFS run, its checks and the slow and fast corners' timing; NUM_CORES (default 2) bounds the flow
+
+CLEAN += $(BUILD)/flow
+
+flow:
+	$(PYTHON) flow/flow.py --out $(BUILD)/flow
 
 # ---- Tests and sign-off ---------------------------------------------------------
 
