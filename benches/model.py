@@ -128,7 +128,7 @@ def wordline_delays(waves):
     waves: time, vdd, clk, WL, wl_far, sae_go, DONE, the written cell's node (written from 0 to 1)."""
     time, vdd, clk, wordline, wl_far, sae_go, done, cell = waves
     half = vdd[0] / 2
-    write_rise = required(crossing(time, clk, half, 41e-9, rising=True), "the write's clock rise")
+    write_rise = required(crossing(time, clk, half, 23.5e-9, rising=True), "the write's clock rise")
     write_wl = required(crossing(time, wordline, half, write_rise, rising=True), "the write's WL rise")
     flip = required(crossing(time, cell, half, write_rise, rising=True), "the written cell's flip")
     write_fall = required(crossing(time, clk, half, write_wl, rising=False), "the write's clock fall")

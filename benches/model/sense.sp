@@ -51,7 +51,7 @@ XWQ dout 0 cparasitic c=5f
 
 .control
 save v(vdd) v(wl9) i(vz) i(vzb) v(sae) v(xla.a) v(xla.b) v(dout) v(done)
-tran 5p 10.5n
+tran 5p 7n
 wrdata sense_cell.txt v(vdd) v(wl9) i(vz) i(vzb)
 alterparam mode=1
 alterparam ibl=@ICELL@
