@@ -64,12 +64,15 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
 
 ## Results
 
-All figures come from `.ci/run` on a clean clone of commit 132bb42 with an empty HOME, 2026-12-25:
-`signoff run signoff/fieldreadpath.toml` ended SIGNOFF OPEN (17 of 23 rows met; the six open rows are not built
-yet and are listed in signoff/pending) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS. CPU time of
-the whole run: 137.2 core-minutes (user), 29.5 minutes of wall time on 8 cores shared with another run. The same
-`.ci/run` on commit ed39ec5 (only documents and the pending list changed) gave the same table, in 120.6
-core-minutes and 16.5 minutes of wall time on 8 cores alone.
+The datasheet (doc/datasheet.md) has every figure with its minimum, typical and maximum over the corners, the
+timing diagram, access against tap, the offset histogram and the read-time budget.
+
+All figures below come from `.ci/run` on a clean clone of commit c7046b9 with an empty HOME, on 8 cores with
+nothing else running, 2026-12-25: `signoff run signoff/fieldreadpath.toml` ended SIGNOFF PASS (23 of 23 rows met,
+the three planted faults caught) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS. The unit tests (158),
+the sequencer's bench on RTL and gates and the layout rules passed. CPU time of the whole run: 144.3
+core-minutes (user), 19.6 minutes of wall time. The column bench (50 core-minutes over five corners), the read
+bench (30, with its 10 mismatch samples), the offset (26) and the model bench (24) take most of it.
 
 Netlists: the sense core (conveyor pair and latch) is drawn (layout/sense_core.py) and every bench that
 instantiates it simulates its extracted netlist (capacitance only); the rest of the column (cells, precharge,
@@ -98,12 +101,28 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 | read_bits_mc (project row, D6: 10 samples) | 0 bits wrong | 0 in every sample | ss_cold | as above |
 | first_read (project row, D3: wordlines raised for the 9 requests made before ready) | 0 | 0 at all five corners | every corner | as above |
 | read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.65 mW | tt | power bench; extracted sense core |
-| model_access, logic_bench, logic_reset, flow_* | | not built yet | | |
+| model_access (column model's access against the transistors') | <= 10 % | 1.17 % (0.58 to 1.17) | ff_hot | model bench: block runs and the whole read, extracted sense core |
+| logic_bench (sequencer's bench around the column model, RTL and gates) | 0 failures | 0 | | Icarus |
+| logic_reset (unknown outputs after reset, RTL and gates) | 0 | 0 | | Icarus |
+| flow_violations (router DRC, antennas, opens, supplies, kept cells, KLayout DRC) | 0 | 0 | | stock ORFS flow, flow/flow.py |
+| flow_setup_slack (slow and fast corners, 5 % derate) | >= 0 ns | 0.000 ns, the request latches' time borrowing; next worst 0.12 ns | slow | as above |
+| flow_hold_slack | >= 0 ns | 0.125 ns | fast | as above |
 
 The sense core's configuration: DRC in the kit's KLayout deck 0 errors on both cells, LVS match on both, the
-project's own rules (layout/rules.py: LU.b and the wide-metal spacing rules) 0 violations. Both planted faults
-were caught: M1 at a third of its width fails conveyor_inner_gain, and a substrate tie cut short fails the
-project's LU.b check.
+project's own rules (layout/rules.py: LU.b and the wide-metal spacing rules) 0 violations. The four planted faults
+were caught: M1 at a third of its width fails conveyor_inner_gain; the conveyors' bias reference at ten units
+instead of eight fails conveyor_rx (553 ohm at sf_hot) and slows the model's conveyor (tau_conveyor 0.52 to
+0.62 ns at sf_hot, run by hand on the redrawn core); precharge coming back before wl_far fails the logic bench;
+and a substrate tie cut short fails the project's LU.b check.
+
+### Column model
+
+rtl/column_model.sv holds the sequencer's RTL and a model of the analog column whose parameters come, at each
+corner, from the model bench's block runs (cell current at the clamp, delay chain at each tap, the sense path with
+a cell read and with test currents, and the wordline path in place). The model bench then runs the model on the read
+bench's sequence in Icarus and the whole read on transistors at the same corner: the model's access is within
+1.2 % at every corner. The datasheet's column-model section gives its equations and how to load a corner.
+`make model-sweep` runs it over taps and offsets (doc/model_sweep.rst).
 
 ### Read-time budget
 
@@ -125,16 +144,18 @@ by layout/sense_core.py: matched devices in common centroid with dummies, each c
 mirror image, the latch as two mirror-image halves, short local wiring. Extracted wiring capacitance of the drawn
 core is about 9 fF on each latch node and 20 fF on each data line (doc/failures.rst, "Sense core layout").
 
-Outside CI: the crossings (doc/crossings.rst, schematic, every row met) and 200 offset samples at ss_cold
+Outside CI: the crossings (doc/crossings.rst, schematic, every row met), 200 offset samples at ss_cold
 (doc/offset_long.rst: sigma 2.94 uA, every sample ran; blocks of 30 samples range from 2.72 to 3.24 uA, so the
-offset row is the design's least margin).
+offset row is the design's least margin) and the column model over taps and offsets (doc/model_sweep.rst).
 
-Everything that is not met or not built yet is listed in signoff/pending.
+Everything that is not met or not built yet would be listed in signoff/pending; it is empty.
 
 ## Set-up
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`
-(default /opt/pdk), Python 3 with NumPy, pytest, Matplotlib (the datasheet's plots) and KLayout's module (klayout.db), and `signoff`, the sign-off command of this workplace.
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` (default /opt/orfs/flow) and KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),
+Python 3 with NumPy, pytest, Matplotlib (the datasheet's plots) and KLayout's module (klayout.db), and `signoff`,
+the sign-off command of this workplace.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means that every failing
 item is listed in signoff/pending.
 
@@ -144,13 +165,23 @@ conveyor pair and latch are the drawn ones, extracted, so `make layout` must hav
 
     make sequencer layout && signoff sim signoff/fieldreadpath.toml read --corner tt --samples 0 -j 1
 
+The model bench (block runs, the model in Icarus and the whole read on transistors, about 5 CPU minutes a corner):
+
+    make sequencer layout && signoff sim signoff/fieldreadpath.toml model --corner tt --samples 0 -j 1
+
+The sequencer's logic bench and reset test around the column model: `make test-sequencer`. The sequencer through
+the stock OpenROAD flow, with its checks and timing at the slow and fast corners (about a minute): `make flow`.
+
 The sense core alone (DRC, LVS, extraction and the core's offset over 30 samples):
 `signoff run signoff/sense_core.toml`. The project's own layout rules: `make rules`.
 
-The tests: unit tests (measurements, generators, the rule script), the sequencer's bench in Icarus on RTL and gates,
-the layout and its rules, and `signoff run` on every configuration in signoff/:
+The tests: unit tests (measurements, generators, the rule script, the flow's and the model's report readers), the
+sequencer's bench in Icarus on RTL and gates, the layout and its rules, and `signoff run` on every configuration in
+signoff/:
 
     make check
 
-Longer runs outside CI, with their results in doc/: `make crossings` (doc/crossings.rst) and `make offset-long`
-(200 offset samples at ss_cold, doc/offset_long.rst).
+Longer runs outside CI, with their results in doc/: `make crossings` (doc/crossings.rst), `make offset-long`
+(200 offset samples at ss_cold, doc/offset_long.rst), `make model-sweep` (the column model over taps and offsets
+at the corners of the last whole sign-off run, doc/model_sweep.rst) and `make datasheet-plots` (the datasheet's
+curves from that run).

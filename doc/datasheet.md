@@ -73,21 +73,69 @@ reset is released (100 ns at 100 MHz).
 
 A read that has not decided by the next clock rise is cut there. It returns no data (DOUT keeps the previous value
 in the circuit, and is unknown in the model), the request of the cycle that the rise starts is dropped, and LATE is
-raised. With the shipped tap no read is cut at any corner.
+raised. With the shipped tap no read is cut at any corner (LATE stays low in the read bench).
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+Every figure is the least, typical (tt) and greatest over the five corners, from the run named under Sources.
+"Extracted" means that the bench simulates the drawn sense core (conveyor pair and latch) from its extracted
+netlist; the rest of the column is schematic with estimated wire loads. "Schematic" means that the bench uses
+schematics only.
+
+| parameter | min | typ | max | limit | unit | source |
+|---|---|---|---|---|---|---|
+| read access, WL 50 % to DOUT 50 %, tap 01 | 1.51 (fs_cold) | 1.96 | 2.95 (ss_cold) | at most 3.5 | ns | read bench, extracted |
+| CLK to DOUT, tap 01 | 2.86 (ff_hot) | 3.65 | 5.64 (ss_cold) | | ns | read bench, extracted |
+| selected bitline's largest distance from VCLAMP during a read | 18.3 (ss_cold) | 23.8 | 43.8 (ff_hot) | at most 60 | mV | read bench, extracted |
+| the same, mean + 3 sigma of 10 mismatch samples at ff_hot | | | 55.9 | at most 60 | mV | excursion bench, extracted |
+| input-referred offset of the sense path, sigma of 30 samples at ss_cold | | | 2.89 | at most 3 | uA | offset bench, extracted |
+| six sigma of the offset over the cell's read current, ss_cold | | | 0.102 | at most 0.167 | | offset bench, extracted |
+| cell read current at the clamp level | 28.5 (ss_cold) | 51.7 | 77.9 (fs_cold) | | uA | model bench's cell block, schematic |
+| conveyor bias J over the cell's read current | 2.88 (sf_hot) | 2.89 | 2.94 | at least 1 | | bias bench, schematic |
+| the same, 30 mismatch samples at ff_hot | 2.65 | | 3.21 | at least 1 | | bias bench, schematic |
+| conveyor X input resistance at the read bias | 147 (fs_cold) | 217 | 374 (sf_hot) | 0 to 400 | ohm | rx bench, extracted conveyor pair |
+| conveyor loop phase margin, data line alone and with a bitline | 69.9 (sf_hot) | 74.6 | 88.8 | at least 45 | deg | loop bench, schematic |
+| conveyor inner loop gain | 0.548 | 0.592 | 0.659 (ff_hot) | at most 0.7 | | loop bench, schematic |
+| bias error 100 ns after enable | 0.36 | 0.58 | 1.01 (ff_hot) | at most 2 | % | startup bench, schematic |
+| read power, back-to-back reads at 100 MHz, all supplies and VCLAMP | | 1.65 | | at most 1.7 | mW | power bench, tt, extracted |
+| wake-up, conv_en to READY | | 7 | | | clock cycles | sequencer (RTL and gates) |
+| bits read wrong: written pattern, both values, first read after reset | 0 | 0 | 0 | 0 | | column and read benches, extracted, every corner |
+| bits read wrong, 10 mismatch samples at ss_cold | | | 0 | 0 | | read bench, extracted |
+| model access time against the transistors | 0.58 (ss_cold) | 1.05 | 1.17 (ff_hot) | at most 10 | % | model bench, extracted |
+
+The sense core alone (the drawn conveyor pair and latch, signoff/sense_core.toml) has an offset sigma of 2.71 uA
+over 30 samples at ss_cold. The bias settles within 2 % of its final value 22.1 to 39.8 ns after enable (fs_cold to
+ss_cold), which the seven-cycle wake-up covers at 100 MHz.
 
 ## Read access against tap and corner
 
-ACCESS_SECTION
+Access grows with the delay-chain tap, because SAE comes later, and the offset that a read tolerates grows with it,
+because the conveyed current has settled further. The shipped tap, 01, meets the 3.5 ns access at every corner with
+the offset margin below. Tap 11 misses 3.5 ns at ss_cold. Figures from the column model with each corner's
+parameters (`make model-sweep`, doc/model_sweep.rst); the crosses are the read bench on transistors at tap 01.
+
+| corner | tap 00 | tap 01 | tap 10 | tap 11 | tap 01 on transistors |
+|---|---|---|---|---|---|
+| tt | 1.62 / 3.30 | 1.94 / 3.62 | 2.28 / 3.96 | 2.47 / 4.15 | 1.96 / 3.65 |
+| ss_cold | 2.55 / 5.24 | 2.93 / 5.61 | 3.32 / 6.00 | 3.53 / 6.21 | 2.95 / 5.64 |
+| ff_hot | 1.28 / 2.51 | 1.60 / 2.83 | 1.92 / 3.15 | 2.12 / 3.35 | 1.62 / 2.86 |
+| sf_hot | 2.18 / 4.28 | 2.62 / 4.73 | 3.06 / 5.17 | 3.34 / 5.45 | 2.65 / 4.76 |
+| fs_cold | 1.26 / 2.60 | 1.50 / 2.84 | 1.75 / 3.10 | 1.88 / 3.23 | 1.51 / 2.87 |
+
+Each entry is access (WL to DOUT) / CLK to DOUT in ns.
 
 ![access against tap](datasheet/access_taps.png)
 
 ## Offset
 
-OFFSET_SECTION
+The latch compares two currents, so its offset is a current, referred to the bitline. Over 200 mismatch samples at
+ss_cold (doc/offset_long.rst) the sigma is 2.94 uA, the mean -0.35 uA and the largest offset 7.9 uA, against a read
+current of 28.5 uA at that corner. The offset is the design's least margin: its one-sided 95 % upper bound over
+those samples is 3.21 uA against the specification's 3 uA.
+
+The column model shows how much offset a read can take. An offset of either sign was added at the latch
+(`+offset_ua=`) and the read bench's sequence run at each corner. With tap 01 the reads hold up to 26 uA at
+ss_cold and sf_hot, 48 uA at tt and at least 60 uA at ff_hot and fs_cold, against a six-sigma offset of 17.7 uA.
 
 ![offset histogram](datasheet/offset_histogram.png)
 
@@ -95,7 +143,19 @@ OFFSET_SECTION
 
 ## Read-time budget
 
-BUDGET_SECTION
+Each read bench splits its slowest read at WL's 50 % rise, SAE's 50 % rise and the latch's decision (|A - B| = VDD/2),
+with tap 01.
+
+| corner | CLK to WL | WL to SAE | SAE to decision | decision to DOUT | access (WL to DOUT) | CLK to DOUT |
+|---|---|---|---|---|---|---|
+| tt | 1.68 | 1.17 | 0.20 | 0.60 | 1.96 | 3.65 |
+| ss_cold | 2.69 | 1.60 | 0.30 | 1.05 | 2.95 | 5.64 |
+| ff_hot | 1.23 | 1.02 | 0.18 | 0.42 | 1.62 | 2.86 |
+| sf_hot | 2.11 | 1.58 | 0.33 | 0.74 | 2.65 | 4.76 |
+| fs_cold | 1.35 | 0.89 | 0.13 | 0.49 | 1.51 | 2.87 |
+
+All times in ns. At ss_cold and sf_hot the read outlasts the clock's high phase and ends on DONE; the sequencer
+holds the wordline until then.
 
 ![budget](datasheet/read_budget.png)
 
@@ -122,7 +182,19 @@ sequencer with its wordline drivers and row loads in place. It writes `column_pa
 a corner with `+column_params=FILE`. tests/cases/model/column_params_tt.txt is the typical corner's file, and
 serves the sequencer's logic bench.
 
-MODEL_SECTION
+The model bench compares the model with the whole column on transistors at each corner, on the read bench's
+sequence (a write and a read of each value on row 9):
+
+| corner | cell current, uA | tau_conveyor, ns | t_latch, ns | tau_latch, ns | model access, ns | transistors, ns | error |
+|---|---|---|---|---|---|---|---|
+| tt | 51.7 | 0.31 | 0.20 | 0.098 | 1.943 | 1.964 | 1.05 % |
+| ss_cold | 28.5 | 0.36 | 0.33 | 0.203 | 2.929 | 2.946 | 0.58 % |
+| ff_hot | 70.0 | 0.32 | 0.18 | 0.074 | 1.599 | 1.618 | 1.17 % |
+| sf_hot | 30.7 | 0.52 | 0.32 | 0.136 | 2.620 | 2.650 | 1.14 % |
+| fs_cold | 77.9 | 0.21 | 0.14 | 0.070 | 1.496 | 1.508 | 0.79 % |
+
+The model is built for timing. It has no noise, leakage or read disturb, and it takes the write's flip time from
+one write of a 1. The bias's wake-up is not modelled: the sequencer's READY covers it.
 
 ## Layout
 
@@ -136,4 +208,11 @@ with estimated wire loads.
 
 ## Sources
 
-RUNS_SECTION
+- Electrical characteristics, budget, read timing diagram, model agreement and the transistor access times: the CI run of commit c7046b9
+  (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), `signoff run signoff/fieldreadpath.toml` and
+  `signoff run signoff/sense_core.toml`, both SIGNOFF PASS. The curves were drawn from its spec folder by
+  `make datasheet-plots` (scripts/datasheet_plots.py).
+- Access against tap and the offset sweep: the column model with the parameter files that the model bench wrote in
+  that run (`make model-sweep`, scripts/model_sweep.py); model figures, not simulations of transistors.
+- Offset histogram: `make offset-long`, 200 samples at ss_cold on the extracted sense core (doc/offset_long.rst).
+- Layout: `make layout` (layout/sense_core.py).
