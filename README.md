@@ -115,6 +115,10 @@ instead of eight fails conveyor_rx (553 ohm at sf_hot) and slows the model's con
 0.62 ns at sf_hot, run by hand on the redrawn core); precharge coming back before wl_far fails the logic bench;
 and a substrate tie cut short fails the project's LU.b check.
 
+`signoff run --release` on a clean clone of commit 39ada79 (the datasheet's commit, pending list empty), 2026-12-25:
+SIGNOFF PASS for signoff/fieldreadpath.toml (23 of 23 rows, 3 faults) and for signoff/sense_core.toml. The
+stretch row read_access_stretch is printed as missed (2.95 ns against 2.5 ns at ss_cold) and gates nothing.
+
 ### Column model
 
 rtl/column_model.sv holds the sequencer's RTL and a model of the analog column whose parameters come, at each
