@@ -19,6 +19,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import readcheck  # noqa: E402
+from readcheck import crossing  # noqa: E402
 from gen_array import COLUMNS, ROWS, cell_name  # noqa: E402
 from gen_stimulus import parse_accesses, pin_levels  # noqa: E402
 
@@ -30,25 +31,13 @@ NGSPICE_MINUTES = 20
 # the small-margin runs of the sense block put an eighth of the cell current between the bitlines
 SMALL_MARGIN = 1.0 / 8.0
 
+# the columns of each block run's wrdata file, after its time
+TAP_WAVES = ("vdd", "go0", "sae0", "go1", "sae1", "go2", "sae2", "go3", "sae3")
+LATCH_WAVES = ("vdd", "sae", "a", "b", "dout", "done")
+WORDLINE_WAVES = ("vdd", "clk", "wl", "wl_far", "sae_go", "done", "cell")
+
 
 # ---- measurements ---------------------------------------------------------------------------------------------
-
-def crossing(time, wave, level, start, stop=None, rising=None):
-    """First time in [start, stop] where wave crosses level (in the given direction), interpolated; None if none."""
-    stop = time[-1] if stop is None else stop
-    inside = np.nonzero((time >= start) & (time <= stop))[0]
-    if len(inside) < 2:
-        return None
-    above = wave[inside] > level
-    changes = np.nonzero(above[1:] != above[:-1])[0]
-    if rising is not None:
-        changes = [k for k in changes if above[k + 1] == rising]
-    if len(changes) == 0:
-        return None
-    k = inside[changes[0]]
-    t0, t1, v0, v1 = time[k], time[k + 1], wave[k], wave[k + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def required(value, what):
     if value is None:
@@ -226,11 +215,8 @@ class Bench:
             raise RuntimeError(f"ngspice run {name} failed (see {name}.log){': no ' + ', '.join(missing) if missing else ''}")
         return result.stdout
 
-    def waves(self, path, count):
-        data = np.loadtxt(os.path.join(self.dir, path), ndmin=2)
-        if data.shape[1] != 2 * count or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-            raise ValueError(f"{path}: expected {2 * count} finite columns, got {data.shape}")
-        return (data[:, 0],) + tuple(data[:, 2 * k + 1] for k in range(count))
+    def waves(self, path, names):
+        return readcheck.load_wrdata(os.path.join(self.dir, path), names)
 
 
 def body(root, name):
@@ -324,7 +310,7 @@ def main():
     # delay chain
     bench.deck("taps", "model block: delay chain", body(root, "taps.sp"))
     bench.spice("taps", ["taps_waves.txt"])
-    taps, sae_fall = tap_delays(bench.waves("taps_waves.txt", 9))
+    taps, sae_fall = tap_delays(bench.waves("taps_waves.txt", TAP_WAVES))
     for tap, delay in enumerate(taps):
         parameters[f"t_tap{tap}_ns"] = delay * 1e9
     parameters["t_sae_fall_ns"] = sae_fall * 1e9
@@ -339,16 +325,16 @@ def main():
                includes=["spice/array.sp"])
     outputs = ["sense_cell.txt", "sense_read0.txt", "sense_read1.txt", "sense_small0.txt", "sense_small1.txt"]
     bench.spice("sense", outputs)
-    time, vdd_wave, wordline, i_z, i_zb = bench.waves("sense_cell.txt", 4)
+    time, vdd_wave, wordline, i_z, i_zb = bench.waves("sense_cell.txt", ("vdd", "wl", "i_z", "i_zb"))
     dead, tau, change = conveyor_settling(time, wordline, i_z - i_zb, vdd_wave[0], 1.15e-9, time[-1])
     if not 0.5 * current < change < 1.5 * current:
         raise ValueError(f"the conveyors pass {change * 1e6:.2f} uA of a {i_cell_ua:.2f} uA cell current")
     parameters["t_conveyor_ns"] = dead * 1e9
     parameters["tau_conveyor_ns"] = tau * 1e9
-    read0 = latch_timing(bench.waves("sense_read0.txt", 6), 0)
-    read1 = latch_timing(bench.waves("sense_read1.txt", 6), 1)
-    small0 = latch_timing(bench.waves("sense_small0.txt", 6), 0)
-    small1 = latch_timing(bench.waves("sense_small1.txt", 6), 1)
+    read0 = latch_timing(bench.waves("sense_read0.txt", LATCH_WAVES), 0)
+    read1 = latch_timing(bench.waves("sense_read1.txt", LATCH_WAVES), 1)
+    small0 = latch_timing(bench.waves("sense_small0.txt", LATCH_WAVES), 0)
+    small1 = latch_timing(bench.waves("sense_small1.txt", LATCH_WAVES), 1)
     t_latch, tau_latch, offset = fit_latch(read0[0], small0[0], small1[0])
     parameters["t_latch_ns"] = t_latch * 1e9
     parameters["tau_latch_ns"] = tau_latch * 1e9
@@ -363,7 +349,7 @@ def main():
     bench.deck("wordline", "model block: wordline path", deck,
                includes=["spice/array.sp", "spice/readpath.sp"])
     bench.spice("wordline", ["wordline_waves.txt"])
-    for name, value in wordline_delays(bench.waves("wordline_waves.txt", 7)).items():
+    for name, value in wordline_delays(bench.waves("wordline_waves.txt", WORDLINE_WAVES)).items():
         parameters[name] = value * 1e9
 
     params_path = os.path.join(directory, "column_params.txt")

@@ -99,13 +99,17 @@ def budget(waves, read, vdd):
     return wl_rise - clk_rise, sae_rise - wl_rise, decision - sae_rise, data_at - decision
 
 
-def crossing(time, wave, level, start, stop):
-    """First time in [start, stop] where wave crosses level, interpolated; None if it does not."""
+def crossing(time, wave, level, start, stop=None, rising=None):
+    """First time in [start, stop] (stop: the end) where wave crosses level, interpolated, upwards only or downwards
+    only if rising is True or False; None if it does not."""
+    stop = time[-1] if stop is None else stop
     inside = np.nonzero((time >= start) & (time <= stop))[0]
     if len(inside) < 2:
         return None
     above = wave[inside] > level
     changes = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        changes = [k for k in changes if above[k + 1] == rising]
     if len(changes) == 0:
         return None
     k = inside[changes[0]]
