@@ -85,15 +85,17 @@ generated:
 	$(PYTHON) scripts/gen_stimulus.py --first-cycle 1 benches/stimulus/read.txt benches/stimulus/read.sp
 
 # ---- Sense core layout ------------------------------------------------------
-# conveyor_pair and latch from the kit's PCells; the GDS stays in build/, the picture is committed
+# conveyor_pair and latch from the kit's PCells, and the resistance of their supply wiring; the GDS
+# stays in build/, the picture is committed
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SENSE_CORE_GDS := $(BUILD)/gds/conveyor_pair.gds $(BUILD)/gds/latch.gds
-CLEAN += $(SENSE_CORE_GDS)
+SENSE_CORE_SUPPLY := $(BUILD)/gds/conveyor_pair_supply.sp $(BUILD)/gds/latch_supply.sp
+CLEAN += $(SENSE_CORE_GDS) $(SENSE_CORE_SUPPLY)
 
-layout: $(SENSE_CORE_GDS)
+layout: $(SENSE_CORE_GDS) $(SENSE_CORE_SUPPLY)
 
-$(SENSE_CORE_GDS) &: layout/sense_core.py spice/conveyor_pair.sp spice/ccii.sp spice/conveyor_bias.sp spice/latch.sp
+$(SENSE_CORE_GDS) $(SENSE_CORE_SUPPLY) &: layout/sense_core.py spice/conveyor_pair.sp spice/ccii.sp spice/conveyor_bias.sp spice/latch.sp
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) layout/sense_core.py --out $(BUILD)/gds --png doc/sense_core_layout.png
 
 # ---- Layout rules -----------------------------------------------------------------

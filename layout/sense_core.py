@@ -1,38 +1,25 @@
 #!/usr/bin/env python3
 """Sense core layout: the conveyor pair (two ccii and their conveyor_bias) and the latch.
 
-Each cell is two rows of transistors, NMOS below and PMOS above (mirrored), facing one wiring
-channel between them. Every device, or each half of a matched device, is one multi-finger PCell
-of the kit whose fingers share diffusion, strapped on the spot: its gate poly joined along the far
-side to one contact left of the device; source strips on the row's rail (VSS for NMOS, VDD for
-PMOS; a device with only its drain there is turned round) carried straight out of the far side onto
-the tie strip; the other source strips joined by a Metal1 bar on the channel side, the drain strips
-by a Metal2 bar over their channel-side ends. Each remaining terminal goes into the channel on one
-short vertical wire (Metal2 from the NMOS row, Metal4 from the PMOS row) that stops at its own
-net's Metal3 track, and a track runs only between the pins it joins. A net with one pin (a port on
-one terminal) has no track: its label sits on the pin. Tracks share heights where their spans do
-not overlap; the nets with more PMOS than NMOS pins fill the channel from the top and the others
-from the bottom, and each goes to the free height that costs least in run beside other tracks,
-vertical wire and channel height (assign_tracks).
+Each cell is a row of NMOS below and a row of PMOS above (mirrored), facing one wiring channel. A
+device, or a group of matched devices, is drawn from the kit's multi-finger PCells. The gate poly is
+joined along the far side to a contact beside the first strip. Strips on the row's supply run out of
+the far side onto a wide Metal2 rail, two vias each. The other strips reach Metal2 bars on the channel
+side, one bar a net, and each bar and gate has one pin wire into the channel (Metal2 from the NMOS
+row, Metal4 from the PMOS row) that stops at its net's Metal3 track.
 
-Matched devices are drawn as mirror images. The conveyor pair is conveyor A, the bias, then
-conveyor B, the mirror image of A about the centre of the two; each conveyor's devices lie
-together, the ones on nets shared with the bias (Y, G, ND, EN) at its inner end; the Z mirror is
-M3b, M5, M3b (two halves of M3b about M5, common centroid). The latch is its A half and the B half
-as A's mirror image, the split XEQ and the cross-coupled pair (gate contacts facing each other) at
-the centre, the DONE gate beyond the A end and the output buffer beyond the B end. Every group of
-matched devices has a shorted dummy at each end. Twin nets (DL/DLB, XA.S/XB.S, A/B, ...) share a
-track height, so their wiring is the same shape; A and B, whose spans overlap at the centre, lie
-on neighbouring heights with an empty height on either side, their vertical wires reaching across
-both heights, and SAE runs on Metal5 over the PMOS row, so that both see the same couplings.
-Substrate and well ties are strips along the outer edges; the bias device XMs, whose bulk is its
-source, sits in an NWell island of its own, the main well split around it.
+Matched devices are typed as patterns of finger pairs, one letter a drain strip (a word of letters is
+one PCell, d a dummy): each device then has as many fingers pointing each way. The J sources of both
+conveyors and the bias reference are one group at the centre of the pair, whose source strips sit on a
+rail of their own fed straight from the VDD port; M2a/M2b, M3a/M4 and M3b/M5 are common-centroid
+groups within each conveyor; conveyor B is conveyor A's mirror image. The latch's cross-coupled NMOS
+and PMOS pairs are one-finger PCells in the rows A B B A | B A A B, and its B half is the mirror image
+of the A half with every net exchanged for its twin, down to twisted pairs of tracks. The script checks
+the centroids and finger directions of every matched group that it placed, and stops where they differ.
 
-The first drawing, one PCell per finger with every net on a Metal3 track along the whole row,
-carried up to 200 fF of wiring on a conveyor node and 63 fF on each latch node, and the latch no
-longer regenerated in time (doc/failures.rst, "Sense core layout").
-
-Sizes come from the spice netlists, so a resize redraws.
+Placement and track heights are typed below, and sizes come from the netlists, so a resize redraws.
+Next to each CELL.gds the script writes CELL_supply.sp, the resistance of the supply wiring that it
+drew, at the kit's worst-case sheet and via resistance; extraction is capacitance only.
 
     python3 layout/sense_core.py [--out build/gds] [--png doc/sense_core_layout.png]
 """
@@ -50,34 +37,40 @@ sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
 }
 
 # Wiring rules used below (um): vias 0.19 with 0.05 end caps, metals 0.2 wide and 0.21 apart
-# (Metal1 0.18), Metal1 0.09 um2 and Metal2..4 0.144 um2 of area at least.
+# (Metal1 0.18; 0.24 beside a line wider than 0.39), Metal1 0.09 um2 and Metal2..4 0.144 um2 at least.
 VIA = 0.19
+VIA_SPACE = 0.22
 WIRE = 0.20
 PAD_W = 0.29          # Metal1 pad around a via: 0.05 on two sides
-PAD_H = 0.35          # gate pad: tall enough for Metal1's minimum area
-STACK_H = 0.72        # Metal2/Metal3 pads of a via stack: 0.2 wide needs 0.72 for 0.144 um2
+PAD_H = 0.35          # strip and gate pads: tall enough for Metal1's minimum area
+STACK_H = 0.72        # Metal2..4 pads of a via stack: 0.2 wide needs 0.72 for 0.144 um2
 CAP = 0.145           # wire end past a via centre: half a via and its 0.05 end cap
-TRACK_PITCH = 0.42    # Metal3 tracks: 0.2 wide, 0.21 apart; vias on neighbours 0.22 apart
-TRACK_SPACE = 0.30    # between two tracks' ends on one height
 GATE_OFFSET = 0.51    # gate contact left of the first strip: two 0.2 wires 0.21 apart, with margin
-SBAR = 0.20           # source bar this far past the active's channel edge (Metal1 0.18 from the drains)
-PIN_REACH = 0.60      # every pin's vertical wire ends this far past the active's channel edge
-FIRST_TRACK = 0.60    # lowest track above the NMOS face: where the NMOS pins end
-TOP_CLEAR = 1.10      # highest track to the PMOS face: the PMOS pins' Metal2 and Metal3 stay clear
-UNIT_GAP = 0.30       # between devices' outlines (two facing PMOS actives: their pSD merges)
-LATCH_GAP = 0.70      # the latch's devices further apart: its wires are mostly the vertical pieces,
-                      # which couple less to their neighbours' this way (facing pSD 0.34 apart)
-GROUP_GAP = 0.80
-TAP_GAP = 0.80        # tie strip to the nearest device outline (pSD of the tie to NMOS active)
+BAR0 = 0.35           # first channel-side bar above the active
+BAR_PITCH = 0.60
+TRACK_PITCH = 0.42    # Metal3 tracks: 0.2 wide, 0.21 apart
+TRACK_SPACE = 0.30    # between two tracks' ends on one height
+UNIT_GAP = 0.30       # between PCells (two facing PMOS actives: their pSD merges)
+GROUP_GAP = 0.50
+RAIL_W = 2.2          # Metal2 supply rails, the tie strip under their outer part
+RAIL_SPACE = 0.30     # rail to the gate wiring on the far side (0.24 beside a wide line)
+STRAP_W = 0.60        # Metal2 strap from a follower's drain bar to the VDD rail
 ISLAND_GAP = 3.5      # an NWell on another net: 1.8 um from the main well, with the enclosures
-TIE_X = 1.1           # a well's tie wire this far left of the first device
+
+# Worst-case resistances, "SG13G2 Process Specification" (Rev. 1.2): section 2.13 (sheet
+# resistance, maximum), section 2.14 (via resistance, maximum). Ohm per square and per via.
+SHEET = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103}
+R_VIA = 20.0
+
+STRIP_W = 0.16        # the PCells' Metal1 strips
+
 
 def snap(v, grid=0.005):
     return round(round(v / grid) * grid, 4)
@@ -126,20 +119,17 @@ class Mos:
 
 
 def flatten(subckts, top):
-    """The top cell's transistors with hierarchical names (XA.XJ) and nets (XA.S, or a port's net)."""
-    devices = []
+    """The top cell's transistors by hierarchical name (XA.XJ), with nets (XA.S, or a port's net)."""
+    devices = {}
 
     def walk(cell, prefix, netmap):
-        ports, elements = subckts[cell]
-        for inst, nodes, model, params in elements:
+        for inst, nodes, model, params in subckts[cell][1]:
             nets = [netmap.get(n, prefix + n) for n in nodes]
             if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                devices.append(Mos(prefix + inst, model[-4:], *nets,
-                                   value(params["w"]) * 1e6, value(params["l"]) * 1e6,
-                                   int(params.get("ng", 1))))
+                devices[prefix + inst] = Mos(prefix + inst, model[-4:], *nets, value(params["w"]) * 1e6,
+                                             value(params["l"]) * 1e6, int(params.get("ng", 1)))
             elif model in subckts:
-                sub_ports = subckts[model][0]
-                walk(model, prefix + inst + ".", dict(zip(sub_ports, nets)))
+                walk(model, prefix + inst + ".", dict(zip(subckts[model][0], nets)))
             else:
                 raise ValueError(f"{cell}: no subcircuit or kit device {model} for {inst}")
 
@@ -148,40 +138,93 @@ def flatten(subckts, top):
     return ports, devices
 
 
-
-# ---- Devices -------------------------------------------------------------------------------
-
-class Dev:
-    """One PCell: a whole device, a part of one, or a dummy; w is its total width over ng fingers."""
-
-    def __init__(self, kind, w, l, ng, g, s, d, owner, flip=False, dummy=False):
-        self.kind, self.w, self.l, self.ng = kind, snap(w), l, ng
-        self.g, self.s, self.d, self.owner = g, s, d, owner
-        self.flip = flip            # drawn mirrored left to right: the gate contact on the right
-        self.dummy = dummy          # all three terminals on one rail, joined in Metal1
-
-    def nets(self):
-        return (self.s,) if self.dummy else (self.g, self.s, self.d)
+def cell_netlist(top, files):
+    return flatten(read_subckts([os.path.join(ROOT, "spice", f) for f in files]), top)
 
 
-def whole(mos, ng=None):
-    """The device as one PCell, in its own fingers or in ng of them."""
-    return Dev(mos.kind, mos.w, mos.l, ng or mos.ng, mos.g, mos.s, mos.d, mos.name)
+# ---- Units and groups ------------------------------------------------------------------------
+
+class Unit:
+    """One PCell of nf equal fingers; strip k carries strips[k] (nf + 1 strips), finger k (between
+    strips k and k + 1) belongs to owners[k]. flip draws it mirrored left to right."""
+
+    def __init__(self, kind, wf, l, gate, strips, owners, dummy=False):
+        self.kind, self.wf, self.l, self.gate = kind, snap(wf), l, gate
+        self.strips, self.owners, self.dummy = strips, owners, dummy
+        self.nf = len(owners)
+        self.flip = False
+        self.x = 0.0
 
 
-def part(mos, n):
-    """One of n equal parts of the device (n divides its fingers, or each part is one finger)."""
-    ng = mos.ng // n if mos.ng % n == 0 else 1
-    return Dev(mos.kind, mos.w / n, mos.l, ng, mos.g, mos.s, mos.d, mos.name)
+class Group:
+    """Units side by side that share a gate net and one set of channel-side bars.
+
+    pins: the strip of a bar's net that takes its channel pin, "first" or "last" in the group's order."""
+
+    def __init__(self, units, pins=None):
+        self.units, self.pins = units, dict(pins or {})
 
 
-def dummy(like, rail):
-    """A one-finger dummy of like's finger, shorted to the rail."""
-    return Dev(like.kind, like.w / like.ng, like.l, 1, rail, rail, rail, "dummy", dummy=True)
+def mos_unit(mos, rail, nf=None):
+    """A device, or nf of its fingers, as one PCell; a terminal on the row's rail on the even strips."""
+    nf = nf or mos.ng
+    common, own = (mos.d, mos.s) if mos.d == rail and mos.s != rail else (mos.s, mos.d)
+    strips = [common if k % 2 == 0 else own for k in range(nf + 1)]
+    return Unit(mos.kind, mos.w / mos.ng, mos.l, mos.g, strips, [mos.name] * nf)
 
+
+def dummy_unit(like, rail):
+    """A one-finger dummy of like's finger, every terminal on the row's rail."""
+    return Unit(like.kind, like.wf, like.l, rail, [rail, rail], ["dummy"], dummy=True)
+
+
+def whole(mos, rail, pins=None):
+    return Group([mos_unit(mos, rail)], pins)
+
+
+def pattern(devs, text, rail, pins=None):
+    """A matched group typed as a pattern, for example "d ABBA d".
+
+    Each letter is one drain strip of the device devs[letter] between two of its fingers, which
+    therefore point opposite ways. A word of letters is one PCell, whose devices share its gate and
+    its other strips; the space between two words is one finger pair left out, so that the strips
+    of the whole group keep one pitch. d is a one-finger dummy on the row's rail."""
+    units, count = [], {}
+    for word in text.split():
+        if word == "d":
+            units.append(None)
+            continue
+        mos = [devs[c] for c in word]
+        first = mos[0]
+        if any((m.kind, m.g, m.s, m.l, m.w / m.ng) != (first.kind, first.g, first.s, first.l, first.w / first.ng)
+               for m in mos):
+            raise ValueError(f"pattern {text!r}: its devices differ in kind, gate, source or finger")
+        strips = [first.s]
+        for m in mos:
+            strips += [m.d, first.s]
+            count[m.name] = count.get(m.name, 0) + 2
+        units.append(Unit(first.kind, first.w / first.ng, first.l, first.g, strips,
+                          [m.name for m in mos for _ in (0, 1)]))
+        units[-1].word = True
+    like = next(u for u in units if u)
+    for m in devs.values():
+        if m.name in count and count[m.name] != m.ng:
+            raise ValueError(f"pattern {text!r} draws {count[m.name]} fingers of {m.name}, the netlist {m.ng}")
+    return Group([u or dummy_unit(like, rail) for u in units], pins)
+
+
+def singles(devs, text, rail):
+    """A matched group of one-finger PCells, one per letter of devs, each its own group (with a gate of
+    its own); d is a one-finger dummy on the rail."""
+    groups = [Group([mos_unit(devs[c], rail, nf=1)]) if c != "d" else None for c in text.split()]
+    like = next(g for g in groups if g).units[0]
+    return [g or Group([dummy_unit(like, rail)]) for g in groups]
+
+
+# ---- PCells ---------------------------------------------------------------------------------
 
 class PcellCache:
-    """One PCell variant per size; its outline and terminal strips read from its own shapes."""
+    """One PCell variant per size, and its strips, poly and outline read from its own shapes."""
 
     def __init__(self, layout):
         self.ly, self.cache, self.geo = layout, {}, {}
@@ -189,160 +232,99 @@ class PcellCache:
     def get(self, name, **params):
         key = (name,) + tuple(sorted(params.items()))
         if key not in self.cache:
-            cell = self.ly.create_cell(name, "SG13_dev", params)
-            self.cache[key] = cell
+            self.cache[key] = self.ly.create_cell(name, "SG13_dev", params)
         return self.cache[key]
 
     def boxes(self, cell, layer):
-        li = self.ly.layer(*LAYERS[layer])
-        region = db.Region(cell.begin_shapes_rec(li)).merged()
+        region = db.Region(cell.begin_shapes_rec(self.ly.layer(*LAYERS[layer]))).merged()
         return sorted((p.bbox().to_dtype(self.ly.dbu) for p in region.each()), key=lambda b: b.left)
 
+    def geometry(self, u):
+        """The unit's PCell facing up (channel side at the active's top): strips, gate contact, span."""
+        key = (u.kind, u.wf, u.l, u.nf)
+        if key not in self.geo:
+            pc = self.get(u.kind, w=f"{snap(u.wf * u.nf):g}u", l=f"{u.l:g}u", ng=u.nf)
+            strips = self.boxes(pc, "Metal1")
+            polys = self.boxes(pc, "GatPoly")
+            act = db.Region(pc.begin_shapes_rec(self.ly.layer(*LAYERS["Activ"]))).bbox().to_dtype(self.ly.dbu)
+            if len(strips) != u.nf + 1 or len(polys) != u.nf:
+                raise ValueError(f"unexpected PCell {key}")
+            gx = snap(strips[0].center().x - GATE_OFFSET)
+            pb = min(p.bottom for p in polys)
+            self.geo[key] = {"cell": pc, "strips": strips, "polys": polys, "top": act.top, "pb": pb,
+                             "gate": (gx, snap(pb - 0.15)), "span": (gx - 0.15, act.right)}
+        return self.geo[key]
 
-def geometry(cells, dev):
-    """The device's PCell facing up (channel side at the active's top) and where its straps go.
-
-    Strips 0, 2, 4 ... are the source, 1, 3 ... the drain. The gate poly is joined below the active
-    to one contact left of the first strip; the pins (G, S, D) are the tops of three Metal2 wires
-    PIN_REACH above the active, the S and D ones on neighbouring strips in the device's middle."""
-    key = (dev.kind, dev.w, dev.l, dev.ng, dev.dummy)
-    if key in cells.geo:
-        return cells.geo[key]
-    pc = cells.get(dev.kind, w=f"{dev.w:g}u", l=f"{dev.l:g}u", ng=dev.ng)
-    strips = cells.boxes(pc, "Metal1")
-    polys = cells.boxes(pc, "GatPoly")
-    act = db.Region(pc.begin_shapes_rec(cells.ly.layer(*LAYERS["Activ"]))).bbox().to_dtype(cells.ly.dbu)
-    assert len(strips) == dev.ng + 1 and len(polys) == dev.ng, f"unexpected PCell {key}"
-    top = act.top
-    src, drn = strips[0::2], strips[1::2]
-    k = (len(drn) - 1) // 2
-    gx = snap(strips[0].center().x - GATE_OFFSET)
-    pb = min(p.bottom for p in polys)
-    gy = snap(pb - 0.15)
-    y_e = snap(top + PIN_REACH)
-    geo = {"cell": pc, "strips": strips, "src": src, "drn": drn, "polys": polys, "top": top,
-           "pb": pb, "gate": (gx, gy), "sx": snap(src[k].center().x), "dx": snap(drn[k].center().x),
-           "y_e": y_e, "span": (gx - 0.15, act.right), "bottom": min(gy - PAD_H / 2, pb - 0.30)}
-    cells.geo[key] = geo
-    return geo
+    def width(self, u):
+        left, right = self.geometry(u)["span"]
+        return right - left
 
 
-def tied(dev, rail):
-    """Which strips go to the row's tie strip on the far side: (source, drain)."""
-    if rail is None:
-        return False, False
-    return dev.dummy or dev.s == rail, dev.dummy or dev.d == rail
+def strip_x(cells, u, k):
+    """Strip k's centre from the unit's left edge, unflipped."""
+    geo = cells.geometry(u)
+    return geo["strips"][k].center().x - geo["span"][0]
 
 
-def local_pins(geo, dev, rail):
-    """The device's pins (net, x) at y_e in its own coordinates: the terminals not on the rail."""
-    s_far, d_far = tied(dev, rail)
-    pins = []
-    if not dev.dummy:
-        pins.append((dev.g, geo["gate"][0]))
-    if not s_far:
-        pins.append((dev.s, geo["sx"]))
-    if not d_far:
-        pins.append((dev.d, geo["dx"]))
-    return pins
-
-
-def draw_dev(cv, geo, dev, trans, rail=None, far_y=None):
-    """The PCell and its straps; returns its pins (net, x, y) in the cell.
-
-    Strips on the row's rail run straight out of the far side onto the tie strip at far_y."""
-    cv.cell.insert(db.DCellInstArray(geo["cell"].cell_index(), trans))
-    gx, gy = geo["gate"]
-    top, pb, y_e = geo["top"], geo["pb"], geo["y_e"]
-    src, drn = geo["src"], geo["drn"]
-    s_far, d_far = tied(dev, rail)
-    # gate: poly bar along the far side, one contact and its Metal1 pad
-    cv.box("GatPoly", gx - 0.15, pb - 0.30, geo["polys"][-1].right, pb, trans)
-    cv.box("Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08, trans)
-    cv.box("Metal1", gx - PAD_W / 2, gy - PAD_H / 2, gx + PAD_W / 2, gy + PAD_H / 2, trans)
-    if s_far or d_far:
-        y_far = (trans.inverted() * db.DPoint(0, far_y)).y
-        for b in (src if s_far else []) + (drn if d_far else []):
-            cv.box("Metal1", b.left, y_far, b.right, b.bottom + 0.01, trans)
-    if not s_far:
-        # source: strips carried past the active into one Metal1 bar
-        sx = geo["sx"]
-        ys = top + SBAR + 0.15
-        for b in src:
-            cv.box("Metal1", b.left, b.top - 0.01, b.right, top + SBAR + 0.01, trans)
-        cv.box("Metal1", min(src[0].left, sx - PAD_W / 2), top + SBAR,
-               max(src[-1].right, sx + PAD_W / 2), top + SBAR + 0.30, trans)
-        cv.via("Via1", sx, ys, trans)
-        # 0.27 wide: this short piece alone has Metal2's minimum area
-        cv.box("Metal2", sx - 0.135, ys - CAP, sx + 0.135, y_e + CAP, trans)
-    if dev.dummy:
-        # the gate pad joined to the first strip: gate, source and drain on the rail
-        s0 = src[0]
-        cv.box("Metal1", gx - PAD_W / 2, gy - PAD_H / 2, s0.right, s0.bottom + 0.10, trans)
-    else:
-        cv.via("Via1", gx, gy, trans)
-        cv.box("Metal2", gx - WIRE / 2, gy - CAP, gx + WIRE / 2, y_e + CAP, trans)
-    if not d_far:
-        # drain: a via on each strip's channel end, joined by a Metal2 bar
-        yd = top - CAP
-        for b in drn:
-            cx = b.center().x
-            cv.box("Metal1", cx - PAD_W / 2, top - PAD_H, cx + PAD_W / 2, top, trans)
-            cv.via("Via1", cx, yd, trans)
-        cv.box("Metal2", drn[0].center().x - CAP, yd - WIRE / 2, drn[-1].center().x + CAP, yd + WIRE / 2, trans)
-        dx = geo["dx"]
-        cv.box("Metal2", dx - WIRE / 2, yd - WIRE / 2, dx + WIRE / 2, y_e + CAP, trans)
-    out = []
-    for net, x in local_pins(geo, dev, rail):
-        p = trans * db.DPoint(x, y_e)
-        out.append((net, snap(p.x), snap(p.y)))
-    return out
-
-
-def width(cells, dev):
-    left, right = geometry(cells, dev)["span"]
-    return right - left
-
-
-def lay(cells, items, x, leftward=False, gap=UNIT_GAP):
-    """Devices (and float gaps) one after the other from x, rightward or leftward, gap apart.
-
-    Returns [(dev, x_left)] and the far end. Leftward, the first item is the one nearest x."""
-    out = []
+def place(cells, items, x, gap=GROUP_GAP, unit_gap=UNIT_GAP):
+    """Groups (and float gaps) left to right from x; returns the end. Words of a pattern that follow
+    each other are two strip pitches apart, strip to strip."""
     for it in items:
         if isinstance(it, float):
-            x += -it if leftward else it
+            x += it
             continue
-        w = width(cells, it)
-        if leftward:
-            out.append((it, x - w))
-            x -= w + gap
-        else:
-            out.append((it, x))
-            x += w + gap
-    return out, x
+        prev = None
+        for u in it.units:
+            if prev is not None and getattr(u, "word", False):
+                pitch = strip_x(cells, prev, 1) - strip_x(cells, prev, 0)
+                x = prev.x + strip_x(cells, prev, prev.nf) + 2 * pitch - strip_x(cells, u, 0)
+            u.x = snap(x)
+            x += cells.width(u) + unit_gap
+            prev = u if getattr(u, "word", False) else None
+        x += gap - unit_gap
+    return x - gap
 
 
-def mirror(cells, placed, twins, xc):
-    """The mirror image about x = xc of placed devices, each replaced by its twin."""
+def end_left(cells, items, x):
+    """Places items so that the last ends at x."""
+    place(cells, items, x - place(cells, items, 0.0))
+
+
+def centre(cells, g, xc):
+    """Shifts a placed group so that the middle of its outermost device strips lies on xc."""
+    real = [u for u in g.units if not u.dummy]
+    lo = real[0].x + strip_x(cells, real[0], 0)
+    hi = real[-1].x + strip_x(cells, real[-1], real[-1].nf)
+    shift = xc - (lo + hi) / 2
+    for u in g.units:
+        u.x = snap(u.x + shift)
+
+
+def mirror(cells, groups, xc, twin_dev, twin_net):
+    """The mirror image about x = xc of placed groups, on the twin devices and nets."""
     out = []
-    for (dev, x), tw in zip(placed, twins):
-        if (tw.kind, tw.w, tw.l, tw.ng, tw.dummy) != (dev.kind, dev.w, dev.l, dev.ng, dev.dummy):
-            raise ValueError(f"{tw.owner} is no mirror image of {dev.owner}")
-        tw.flip = not dev.flip
-        out.append((tw, snap(2 * xc - x - width(cells, dev))))
+    for g in groups:
+        units = []
+        for u in g.units:
+            t = Unit(u.kind, u.wf, u.l, twin_net(u.gate), [twin_net(n) for n in u.strips],
+                     [o if o == "dummy" else twin_dev(o) for o in u.owners], u.dummy)
+            t.flip = not u.flip
+            t.x = snap(2 * xc - u.x - cells.width(u))
+            units.append(t)
+        out.append(Group(units, g.pins))
     return out
 
 
-def row_trans(geo, dev, x, y_face, pmos):
+def unit_trans(cells, u, y_face, pmos):
     """NMOS faces up with its active's top on y_face; PMOS is mirrored and faces down."""
+    geo = cells.geometry(u)
     left, right = geo["span"]
-    dx = x + right if dev.flip else x - left
+    dx = u.x + right if u.flip else u.x - left
     dy = y_face + geo["top"] if pmos else y_face - geo["top"]
-    return db.DCplxTrans(1.0, 180.0 if dev.flip else 0.0, pmos != dev.flip, db.DVector(dx, dy))
+    return db.DCplxTrans(1.0, 180.0 if u.flip else 0.0, pmos != u.flip, db.DVector(dx, dy))
 
 
-# ---- Drawing -------------------------------------------------------------------------------
+# ---- Drawing ---------------------------------------------------------------------------------
 
 class Canvas:
     def __init__(self, layout, cell):
@@ -351,9 +333,7 @@ class Canvas:
 
     def box(self, layer, x1, y1, x2, y2, trans=None):
         b = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        if trans is not None:
-            b = trans * b
-        self.cell.shapes(self.idx[layer]).insert(b)
+        self.cell.shapes(self.idx[layer]).insert(trans * b if trans is not None else b)
 
     def via(self, layer, x, y, trans=None):
         self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2, trans)
@@ -361,433 +341,647 @@ class Canvas:
     def text(self, layer, name, x, y):
         self.cell.shapes(self.idx[layer]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
-
-def channel_tracks(spans, pairs, quiet, upper, pins):
-    """Track height per net: the nets with more PMOS than NMOS pins (upper) packed down from the
-    top of the channel, the others up from the bottom, so that the vertical wires stay short."""
-    lower = {n: iv for n, iv in spans.items() if n not in upper}
-    high = {n: iv for n, iv in spans.items() if n in upper}
-    low_t, nl = assign_tracks(lower, pairs, quiet, pins)
-    high_t, nh = assign_tracks(high, pairs, quiet, pins)
-    out = dict(low_t)
-    out.update({n: nl + nh - 1 - t for n, t in high_t.items()})
-    return out
+    def stack(self, x, y):
+        """Via2 and Via3 on a PMOS pin's Metal2, their Metal3 pad reaching up, away from the channel."""
+        self.via("Via2", x, y)
+        self.via("Via3", x, y)
+        self.box("Metal3", x - WIRE / 2, y - CAP, x + WIRE / 2, y - CAP + STACK_H)
 
 
-# Costs that choose a track's height (fF, roughly): coupling per um run beside another track,
-# vertical wire per pin and height, and a new height (every wire across the channel grows).
-COUPLE_FF_UM = 0.07
-STUB_FF = 0.042
-NEW_HEIGHT_FF = 1.0
+class Network:
+    """Resistors of the drawn supply wiring, and the device fingers on it (tap lines)."""
+
+    def __init__(self):
+        self.res, self.taps, self.count = [], [], 0
+
+    def node(self, prefix):
+        self.count += 1
+        return f"{prefix}{self.count}"
+
+    def add(self, a, b, ohms):
+        self.res.append((a, b, ohms))
+
+    def ladder(self, layer, width, points, name):
+        """A wire along x; points (x, node, ohms) join it at x through ohms, (x, node, None) is the wire
+        itself at x. Returns the wire's node at each x."""
+        xs = sorted(set(snap(x) for x, _, _ in points))
+        at = {x: self.node(name) for x in xs}
+        named = set()
+        for x, node, ohms in points:
+            if ohms is None and snap(x) not in named:
+                at[snap(x)] = node
+                named.add(snap(x))
+        for x, node, ohms in points:
+            if node != at[snap(x)]:
+                # a second wire node at one x (a feed under the port) is the same point
+                self.add(at[snap(x)], node, ohms if ohms is not None else 1e-3)
+        for a, b in zip(xs, xs[1:]):
+            self.add(at[a], at[b], SHEET[layer] * (b - a) / width)
+        return at
+
+    def write(self, path, cell):
+        with open(path, "w") as f:
+            f.write(f"* {cell}: resistance of the drawn supply wiring, written by layout/sense_core.py from what it\n"
+                    "* drew, at the worst-case sheet and via resistance; '*tap NODE TERMINAL KIND D G S W L' is a\n"
+                    "* finger whose drain or source (TERMINAL) lies on the wiring at NODE; VDD and VSS are the ports\n")
+            for tap in self.taps:
+                f.write("*tap " + " ".join(str(v) for v in tap) + "\n")
+            for k, (a, b, ohms) in enumerate(self.res):
+                f.write(f"R{k + 1} {a} {b} {ohms:.6g}\n")
 
 
-def assign_tracks(spans, pairs, quiet=(), pins=None):
-    """Track index per net, from 0 outwards, and the number of heights taken.
+class Drawing:
+    """One cell being drawn: its rows, pins into the channel, supply wiring and placed fingers."""
 
-    Twins share a height, or take neighbouring ones where their spans overlap. The quiet nets (a
-    twin pair or a single net) are placed first, and the heights beside them stay empty along their
-    span, so that they couple to no other track. The others go, longest first, to the free height
-    that costs least: run beside other tracks, vertical wire length (pins), a new height."""
-    heights = []                                # per height: [(left, right, is_track)]
-    pins = pins or {}
+    def __init__(self, layout, cells, name, devs):
+        self.ly, self.cells, self.devs = layout, cells, devs
+        self.top = layout.create_cell(name)
+        self.cv = Canvas(layout, self.top)
+        self.pins = []              # (net, x, y, kind): "n"/"p" a bar's pin, "gaten"/"gatep" a gate contact
+        self.fingers = []           # (owner, x, direction) of every placed finger
+        self.rail_strips = {}       # row -> [(x, node, ohms)]: strips joined to the row's rail
+        self.straps = []            # (x, y, node): bars of VDD on the NMOS row, strapped to the VDD rail
+        self.net = Network()
 
-    def free(t, iv):
-        if t < 0:
-            return True
-        while len(heights) <= t:
-            heights.append([])
-        return all(iv[1] + TRACK_SPACE <= a or b + TRACK_SPACE <= iv[0] for a, b, _ in heights[t])
-
-    def take(t, iv, real=True):
-        if t >= 0:
-            free(t, iv)
-            heights[t].append((iv[0], iv[1], real))
-
-    def beside(t, iv):
-        run = 0.0
-        for u in (t - 1, t + 1):
-            if 0 <= u < len(heights):
-                run += sum(max(0.0, min(iv[1], b) - max(iv[0], a)) for a, b, real in heights[u] if real)
-        return run
-
-    twin = {**dict(pairs), **{b: a for a, b in pairs}}
-    groups, seen = [], set()
-    order = [n for n in quiet if n in spans] + sorted(spans, key=lambda n: (spans[n][0] - spans[n][1], n))
-    for net in order:
-        if net in seen:
-            continue
-        g = [net] + ([twin[net]] if twin.get(net) in spans else [])
-        seen.update(g)
-        groups.append(g)
-    track = {}
-    for g in groups:
-        ivs = [spans[n] for n in g]
-        span = (min(a for a, _ in ivs), max(b for _, b in ivs))
-        guard = g[0] in quiet
-        apart = len(ivs) == 1 or ivs[0][1] + TRACK_SPACE <= ivs[1][0] or ivs[1][1] + TRACK_SPACE <= ivs[0][0]
-        if guard:
-            # a pair on neighbouring heights starts one height in, so that the empty height
-            # outside it keeps the nearer one from the pins' pads at the channel's edge as well
-            t = 0 if apart else 1
-            while True:
-                if apart and all(free(t, iv) for iv in ivs) and free(t - 1, span) and free(t + 1, span):
-                    for n in g:
-                        take(t, spans[n])
-                        track[n] = t
-                    take(t - 1, span, False)
-                    take(t + 1, span, False)
-                    break
-                # twins that overlap: neighbouring heights, with an empty height on each side
-                around = (t - 1, t + 2)
-                if not apart and free(t, ivs[0]) and free(t + 1, ivs[1]) and all(free(u, span) for u in around):
-                    take(t, ivs[0])
-                    take(t + 1, ivs[1])
-                    track[g[0]], track[g[1]] = t, t + 1
-                    for u in around:
-                        take(u, span, False)
-                    break
-                t += 1
-            continue
-        best = None
-        top = len(heights)
-        for t in range(top + 2):
-            if apart:
-                if not all(free(t, iv) for iv in ivs):
+    def tap_fingers(self, u, k, node):
+        """Tap lines for the fingers beside strip k of unit u that have their drain or source there."""
+        for f in (k - 1, k):
+            if 0 <= f < u.nf:
+                m = self.devs[u.owners[f]]
+                if m.d in ("VDD", "VSS") and m.s in ("VDD", "VSS"):
                     continue
-                cost = sum(COUPLE_FF_UM * beside(t, iv) + STUB_FF * t * pins.get(n, 1) for n, iv in zip(g, ivs))
-                need = t
+                term = "s" if u.strips[k] == m.s else "d"
+                self.net.taps.append((node, term, m.kind, m.d, m.g, m.s, f"{u.wf:g}", f"{u.l:g}"))
+
+    def draw_group(self, g, row, y_face, rail, rail_via_y):
+        """A group's PCells, gate wiring, strips on the rail and channel-side bars; pins into the channel.
+
+        The gate poly of each PCell is joined on the far side to one contact beside its first strip; a
+        group of several PCells joins those contacts with a Metal2 bus, and the first contact's wire
+        takes the gate into the channel. Strips on the row's rail run out of the far side to two vias
+        in the rail. The other strips reach bars on the channel side, one Metal2 bar a net, the longest
+        nearest the active; each bar has one channel pin."""
+        cv, cells, pmos = self.cv, self.cells, row == "p"
+        sign = -1 if pmos else 1
+        strips_of, gates = {}, []
+        for u in g.units:
+            geo = cells.geometry(u)
+            t = unit_trans(cells, u, y_face, pmos)
+            inv = t.inverted()
+            self.top.insert(db.DCellInstArray(geo["cell"].cell_index(), t))
+            gx, gy = geo["gate"]
+            pb = geo["pb"]
+            cv.box("GatPoly", gx - 0.15, pb - 0.30, geo["polys"][-1].right, pb, t)
+            cv.box("Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08, t)
+            cv.box("Metal1", gx - PAD_W / 2, gy - PAD_H / 2, gx + PAD_W / 2, gy + PAD_H / 2, t)
+            if u.dummy:
+                s0 = geo["strips"][0]
+                cv.box("Metal1", gx - PAD_W / 2, gy - PAD_H / 2, s0.right, s0.bottom + 0.10, t)
             else:
-                if not (free(t, ivs[0]) and free(t + 1, ivs[1])):
-                    continue
-                cost = (COUPLE_FF_UM * (beside(t, ivs[0]) + beside(t + 1, ivs[1]))
-                        + STUB_FF * (t * pins.get(g[0], 1) + (t + 1) * pins.get(g[1], 1)))
-                need = t + 1
-            cost += NEW_HEIGHT_FF * max(0, need + 1 - top)
-            if best is None or cost < best[0]:
-                best = (cost, t)
-        t = best[1]
-        if apart:
-            for n in g:
-                take(t, spans[n])
-                track[n] = t
-        else:
-            take(t, ivs[0])
-            take(t + 1, ivs[1])
-            track[g[0]], track[g[1]] = t, t + 1
-    # the heights in use, the empty ones beside quiet tracks included
-    return track, max([t + 1 for t, h in enumerate(heights) if h] + [0])
-
-
-def draw_cell(layout, cells, name, ports, nrow, prow, pairs, islands=(), right_ports=(), quiet=(), over=()):
-    """Both rows, the channel's tracks and vertical wires, ties, wells and port labels.
-
-    nrow, prow: [(dev, x_left)], or (("tap", net), x_left) for an island's own well tie.
-    islands: (x_from, x_to) of PMOS stretches in NWells of their own.
-    right_ports: ports labelled at their rightmost pin (the mirrored side's), the others at their leftmost.
-    quiet: nets with empty heights beside their tracks (channel_tracks).
-    over: nets with PMOS pins only, wired on Metal5 over the PMOS row instead of in the channel."""
-    top = layout.create_cell(name)
-    cv = Canvas(layout, top)
-
-    def extent(row):
-        xs = []
-        for dev, x in row:
-            w = 1.0 if isinstance(dev, tuple) else width(cells, dev)
-            xs += [x, x + w]
-        return min(xs), max(xs)
-
-    nx0, nx1 = extent(nrow)
-    px0, px1 = extent(prow)
-    x0 = min(nx0, px0)
-    x_tie = snap(x0 - TIE_X)
-    # stretches of the main well: the PMOS row less the islands
-    cuts = sorted(islands)
-    segments, a = [], x0
-    for i0, i1 in cuts:
-        segments.append((a, i0 - ISLAND_GAP))
-        a = i1 + ISLAND_GAP + 1.0 + TIE_X
-    segments.append((a, px1))
-
-    # a device with its drain on the row's rail is drawn the other way round: source on the rail
-    in_island = lambda x: any(i0 <= x <= i1 for i0, i1 in cuts)
-    rails = {}
-    for row, rail in ((nrow, "VSS"), (prow, "VDD")):
-        for dev, x in row:
-            if isinstance(dev, tuple):
-                continue
-            r = None if (rail == "VDD" and in_island(x)) else rail
-            rails[id(dev)] = r
-            if r and dev.d == r and dev.s != r:
-                dev.s, dev.d = dev.d, dev.s
-
-    # pin x positions first (they do not depend on the rows' heights), then tracks
-    def pins_of(row, y_face, pmos, draw, far_y=None):
-        pins, lo, hi = [], y_face, y_face
-        for dev, x in row:
-            if isinstance(dev, tuple):          # an island's well tie, inside the PMOS row
-                net = dev[1]
-                ty = y_face + 0.6
-                cx, cy = x + 0.5, ty + 0.5
-                if draw:
-                    tap = cells.get("ntap1", w="1u", l="1u")
-                    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(x, ty))))
-                    cv.box("Metal1", cx - PAD_W / 2, cy - PAD_H / 2, cx + PAD_W / 2, cy + PAD_H / 2)
-                    cv.via("Via1", cx, cy)
-                    cv.box("Metal2", cx - WIRE / 2, cy - STACK_H / 2, cx + WIRE / 2, cy + STACK_H / 2)
-                pins.append((net, cx, cy))
-                hi = max(hi, ty + 1.0)
-                continue
-            geo = geometry(cells, dev)
-            trans = row_trans(geo, dev, x, y_face, pmos)
-            rail = rails[id(dev)]
-            if draw:
-                pins += draw_dev(cv, geo, dev, trans, rail, far_y)
+                cv.via("Via1", gx, gy, t)
+                gates.append(t * db.DPoint(gx, gy))
+            xs = [snap((t * db.DPoint(b.center().x, 0)).x) for b in geo["strips"]]
+            for k, owner in enumerate(u.owners):
+                m = self.devs.get(owner)
+                if m and m.s != m.d:
+                    s, d = (xs[k], xs[k + 1]) if u.strips[k] == m.s else (xs[k + 1], xs[k])
+                    self.fingers.append((owner, snap((s + d) / 2), 1 if d > s else -1))
+            yv = [(inv * db.DPoint(0, rail_via_y - sign * n * (VIA + VIA_SPACE))).y for n in (0, 1)]
+            for k, (net, b) in enumerate(zip(u.strips, geo["strips"])):
+                if net == rail or u.dummy:
+                    cx = b.center().x
+                    cv.box("Metal1", b.left, b.bottom - 0.3, b.right, b.bottom + 0.01, t)
+                    cv.box("Metal1", cx - PAD_W / 2, min(yv) - CAP, cx + PAD_W / 2, b.bottom - 0.3, t)
+                    cv.box("Metal1", cx - PAD_W / 2, min(yv) - CAP, cx + PAD_W / 2, max(yv) + CAP, t)
+                    for y in yv:
+                        cv.via("Via1", cx, y, t)
+                    if not u.dummy:
+                        node = self.net.node("t")
+                        ohms = SHEET["Metal1"] * (0.3 / STRIP_W + (b.bottom - 0.3 - max(yv)) / PAD_W) + R_VIA / 2
+                        self.rail_strips.setdefault(row, []).append((xs[k], node, ohms))
+                        self.tap_fingers(u, k, node)
+                else:
+                    strips_of.setdefault(net, []).append((u, t, b, xs[k], k))
+        if len(gates) > 1:
+            cv.box("Metal2", min(p.x for p in gates) - CAP, gates[0].y - WIRE / 2,
+                   max(p.x for p in gates) + CAP, gates[0].y + WIRE / 2)
+        if gates:
+            first = gates[-1] if g.units[0].flip else gates[0]
+            gate = next(u.gate for u in g.units if not u.dummy)
+            self.pins.append((gate, snap(first.x), snap(first.y), "gate" + row))
+        spans = {n: (min(s[3] for s in v), max(s[3] for s in v)) for n, v in strips_of.items()}
+        # the longest bar nearest the active; between equal ones, the group's order, which a mirror image keeps
+        first = {n: min(g.units.index(u) * 1000 + k for u, _, _, _, k in v) for n, v in strips_of.items()}
+        order = sorted(spans, key=lambda n: (spans[n][0] - spans[n][1], first[n]))
+        for k, net in enumerate(order):
+            for u, t, b, x, _ in strips_of[net]:
+                ly = self.cells.geometry(u)["top"] + BAR0 + k * BAR_PITCH
+                cx = b.center().x
+                cv.box("Metal1", b.left, b.top - 0.01, b.right, ly, t)
+                cv.box("Metal1", cx - PAD_W / 2, ly - PAD_H / 2, cx + PAD_W / 2, ly + PAD_H / 2, t)
+                cv.via("Via1", cx, ly, t)
+            y = snap(y_face + sign * (BAR0 + k * BAR_PITCH))
+            lo, hi = spans[net]
+            if hi - lo < STACK_H:
+                # a short bar as a square pad, for Metal2's minimum area
+                cv.box("Metal2", (lo + hi) / 2 - 0.195, y - 0.195, (lo + hi) / 2 + 0.195, y + 0.195)
+            cv.box("Metal2", lo - CAP, y - WIRE / 2, hi + CAP, y + WIRE / 2)
+            which = g.pins.get(net, "first")
+            x = lo if (which == "first") != g.units[0].flip else hi
+            if not pmos and any(a - 0.5 < x < b + 0.5 for a, b in (spans[n] for n in order[k + 1:])):
+                raise ValueError(f"{net}: its pin at x = {x} would cross a bar further out")
+            if net in ("VDD", "VSS"):
+                if pmos or net == "VSS":
+                    raise ValueError(f"{net} on the channel side of the {row} row")
+                points = []
+                for u, t, b, xs_, sk in strips_of[net]:
+                    node = self.net.node("t")
+                    ohms = SHEET["Metal1"] * abs(y - (t * db.DPoint(0, b.top)).y) / STRIP_W + R_VIA
+                    points.append((xs_, node, ohms))
+                    self.tap_fingers(u, sk, node)
+                end = self.net.node("s")
+                points.append((x, end, 1e-3))
+                self.net.ladder("Metal2", WIRE, points, "b")
+                self.straps.append((x, y, end))
             else:
-                for net, px in local_pins(geo, dev, rail):
-                    pins.append((net, snap((trans * db.DPoint(px, geo["y_e"])).x), 0))
-            far = (trans * db.DPoint(0, geo["bottom"] - 0.2)).y
-            lo, hi = min(lo, far), max(hi, far)
-        return pins, lo, hi
+                self.pins.append((net, x, y, row))
 
-    npins, nlo, _ = pins_of(nrow, 0.0, False, False)
-    ppins, _, _ = pins_of(prow, 0.0, True, False)
-    tie_n = [("VSS", x_tie)]
-    tie_p = [("VDD", snap(s0 - TIE_X)) for s0, _ in segments]
-    spans, npin = {}, {}
-    for net, x, *_ in npins + ppins + tie_n + tie_p:
-        a, b = spans.get(net, (x, x))
-        spans[net] = (min(a, x), max(b, x))
-        npin[net] = npin.get(net, 0) + 1
-    # a net with one pin (a port on one terminal) needs no track: its label goes on the pin
-    spans = {n: iv for n, iv in spans.items() if npin[n] > 1 and n not in over}
-    if any(n in over for n, *_ in npins):
-        raise ValueError(f"{name}: a net wired over the PMOS row has NMOS pins")
-    for net, (a, b) in list(spans.items()):
-        a, b = a - CAP, b + CAP
-        if b - a < STACK_H:
-            c = (a + b) / 2
-            a, b = c - STACK_H / 2, c + STACK_H / 2
-        spans[net] = (snap(a), snap(b))
-    count = {}
-    for net, *_ in npins + tie_n:
-        count[net] = count.get(net, 0) - 1
-    for net, *_ in ppins + tie_p:
-        count[net] = count.get(net, 0) + 1
-    upper = {n for n, c in count.items() if c > 0}
-    track = channel_tracks(spans, pairs, quiet, upper, npin)
-    ntracks = max(track.values()) + 1
-    track_y = {n: snap(FIRST_TRACK + t * TRACK_PITCH) for n, t in track.items()}
-    y_pface = snap(FIRST_TRACK + (ntracks - 1) * TRACK_PITCH + TOP_CLEAR)
-    _, _, phi = pins_of(prow, y_pface, True, False)
-    py0 = snap(nlo - TAP_GAP - 0.78)
-    ny0 = snap(phi + TAP_GAP)
+    def channel(self, tracks, y0, ports, xc, over=(), same_span=()):
+        """Metal3 tracks at typed heights from y0 up, and each pin's vertical wire to its net's track.
 
-    npins, _, _ = pins_of(nrow, 0.0, False, True, py0 + 0.39)
-    ppins, _, _ = pins_of(prow, y_pface, True, True, ny0 + 0.5)
+        NMOS pins reach their track on Metal2 going up, PMOS pins on Metal4 going down. "P/Q" on one
+        height and "Q/P" on a higher one is a twisted pair: P's pins left of the centre xc and Q's right
+        of it on the first, the others on the second, so that each net's wiring is its twin's mirror
+        image; one net changes height near the centre on Metal2, the other on Metal4, and the next pair
+        up the other way round. A port with a single pin has no track: its label sits on the pin. The nets over the PMOS
+        row (over) run on Metal5; the nets of a same_span group get tracks of one length, the union of
+        their spans (a twisted piece keeps its own end at the centre)."""
+        cv = self.cv
+        height, twists = {}, []
+        for t, line in enumerate(tracks):
+            for item in line.split():
+                left, _, right = item.partition("/")
+                for net, side in ((left, "L"), (right, "R")) if right else ((left, ""),):
+                    if (net, side) in height:
+                        raise ValueError(f"{net} has two tracks")
+                    height[(net, side)] = snap(y0 + t * TRACK_PITCH)
+                lower = [u for u in range(t) if f"{right}/{left}" in tracks[u].split()]
+                if right and lower:
+                    twists.append((right, left, snap(y0 + lower[0] * TRACK_PITCH), snap(y0 + t * TRACK_PITCH)))
+        twists.sort(key=lambda tw: tw[2])
+        pins_of = {}
+        for net, x, y, kind in self.pins:
+            pins_of.setdefault(net, []).append((x, y, kind))
+        if ("VDD", "") in height:
+            for x, y, _ in self.straps:
+                pins_of.setdefault("VDD", []).append((x, None, "strap"))
+        for net in over:
+            self.over(net, pins_of.pop(net, []))
+        # jogs: (x of p's Metal2, q's Metal4 from x1 over to x2); odd pairs are the mirror image
+        # jogs: a Metal2 wire at x2 between the heights, and on Metal4 a wire up at x4 and over to x_far
+        jog, paths = {}, []
+        for k, (p, q, y_low, y_high) in enumerate(twists):
+            s = -1 if k % 2 == 0 else 1
+            x2, x4, x_far = xc - 0.3 * s, xc + 0.3 * s, xc - 0.9 * s
+            metal2, metal4 = (p, q) if s > 0 else (q, p)
+            jog[(metal2, "L")] = jog[(metal2, "R")] = x2
+            jog[(metal4, "L")], jog[(metal4, "R")] = (x_far, x4) if s > 0 else (x4, x_far)
+            paths.append((x2, x4, x_far, y_low, y_high))
+        pieces = {}
+        for net, pins in pins_of.items():
+            if (net, "") in height:
+                pieces[(net, "")] = pins
+            elif (net, "L") in jog:
+                pieces[(net, "L")] = [p for p in pins if p[0] < xc] + [(jog[(net, "L")], None, "jog")]
+                pieces[(net, "R")] = [p for p in pins if p[0] > xc] + [(jog[(net, "R")], None, "jog")]
+            elif len(pins) == 1 and net in ports:
+                x, y, kind = pins[0]
+                if kind.startswith("gate"):
+                    cv.box("Metal2", x - WIRE / 2, y - CAP, x + WIRE / 2,
+                           y - CAP + STACK_H * (1 if kind == "gaten" else -1))
+            else:
+                raise ValueError(f"{net} has {len(pins)} pins and no track: {pins}")
+        spans = {key: (min(x for x, _, _ in pins) - CAP, max(x for x, _, _ in pins) + CAP)
+                 for key, pins in pieces.items()}
+        for key in height:
+            if key not in spans:
+                raise ValueError(f"the track of {key[0]} joins no pins")
+        for group in same_span:
+            for side in ("", "L", "R"):
+                keys = [(n, side) for n in group if (n, side) in spans]
+                if keys:
+                    a, b = min(spans[k][0] for k in keys), max(spans[k][1] for k in keys)
+                    for k in keys:
+                        spans[k] = (a if side != "R" else spans[k][0], b if side != "L" else spans[k][1])
+        for key, (a, b) in spans.items():
+            if b - a < STACK_H:
+                a, b = (a + b - STACK_H) / 2, (a + b + STACK_H) / 2
+            spans[key] = (snap(a), snap(b))
+        by_height = {}
+        for key, y in height.items():
+            by_height.setdefault(y, []).append(key)
+        for y, keys in by_height.items():
+            keys.sort(key=lambda k: spans[k][0])
+            for k1, k2 in zip(keys, keys[1:]):
+                if spans[k1][1] + TRACK_SPACE > spans[k2][0]:
+                    raise ValueError(f"the tracks of {k1[0]} {spans[k1]} and {k2[0]} {spans[k2]} overlap at y = {y}")
+        for key, (a, b) in spans.items():
+            ty = height[key]
+            cv.box("Metal3", a, ty - WIRE / 2, b, ty + WIRE / 2)
+            for x, y, kind in pieces[key]:
+                if kind == "strap":
+                    cv.via("Via2", x, ty)
+                elif kind in ("n", "gaten"):
+                    top = max(ty + CAP, y + STACK_H - CAP)
+                    cv.box("Metal2", x - WIRE / 2, y - CAP, x + WIRE / 2, top)
+                    cv.via("Via2", x, ty)
+                elif kind in ("p", "gatep"):
+                    if kind == "gatep":
+                        cv.box("Metal2", x - WIRE / 2, self.y_pin_p - CAP, x + WIRE / 2, y + CAP)
+                        y = self.y_pin_p
+                    cv.stack(x, y)
+                    bottom = min(ty - CAP, y + CAP - STACK_H)
+                    cv.box("Metal4", x - WIRE / 2, bottom, x + WIRE / 2, y + CAP)
+                    cv.via("Via3", x, ty)
+        for x2, x4, x_far, y_low, y_high in paths:
+            cv.via("Via2", x2, y_low)
+            cv.via("Via2", x2, y_high)
+            cv.box("Metal2", x2 - WIRE / 2, y_low - 0.15, x2 + WIRE / 2, y_high + 0.15)
+            cv.via("Via3", x4, y_low)
+            cv.via("Via3", x_far, y_high)
+            cv.box("Metal4", x4 - CAP, y_low - WIRE / 2, x4 + CAP, y_low + WIRE / 2)
+            cv.box("Metal4", x4 - WIRE / 2, y_low - WIRE / 2, x4 + WIRE / 2, y_high + WIRE / 2)
+            cv.box("Metal4", min(x4, x_far) - CAP, y_high - WIRE / 2, max(x4, x_far) + CAP, y_high + WIRE / 2)
+        return {net: span for (net, _), span in spans.items()}
 
-    # substrate tie along the bottom, wired up to VSS's track on the left
-    ptap = cells.get("ptap1", w=f"{snap(nx1 - x_tie + 1.0):g}u", l="0.78u")
-    top.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(db.DVector(x_tie - 0.6, py0))))
-    cy = py0 + 0.39
-    cv.via("Via1", x_tie, cy)
-    cv.box("Metal2", x_tie - WIRE / 2, cy - STACK_H / 2, x_tie + WIRE / 2, cy + STACK_H / 2)
-    npins.append(("VSS", x_tie, cy))
-    # well ties along the top, one strip and one wire to VDD per stretch of the main well
-    for s0, s1 in segments:
-        xt = snap(s0 - TIE_X)
-        ntap = cells.get("ntap1", w=f"{snap(s1 - xt + 1.0):g}u", l="1u")
-        top.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(db.DVector(xt - 0.6, ny0))))
-        cy = ny0 + 0.5
-        cv.via("Via1", xt, cy)
-        cv.box("Metal2", xt - WIRE / 2, cy - STACK_H / 2, xt + WIRE / 2, cy + STACK_H / 2)
-        ppins.append(("VDD", xt, cy))
-        cv.box("NWell", xt - 0.9, y_pface - 0.5, s1 + 0.5, ny0 + 1.24)
-    for i0, i1 in cuts:
-        cv.box("NWell", i0 - 0.2, y_pface - 0.5, i1 + 0.5, phi + 0.3)
-
-    # Twins on neighbouring heights: each one's vertical wires reach across the other's height
-    # too, so that both have the same wire lengths whichever of them lies higher.
-    reach = {}
-    twin = {**dict(pairs), **{b: a for a, b in pairs}}
-    for net, t in track.items():
-        other = twin.get(net)
-        if other in track and abs(track[other] - t) == 1:
-            reach[net] = (min(track_y[net], track_y[other]), max(track_y[net], track_y[other]))
-    # NMOS pins: Metal2 up to the track; PMOS pins: a via stack, Metal4 down to the track
-    for net, x, y in npins:
-        if net not in track_y:
-            continue
-        ty = track_y[net]
-        top_y = reach.get(net, (ty, ty))[1]
-        if top_y > y:
-            cv.box("Metal2", x - WIRE / 2, y - CAP, x + WIRE / 2, top_y + CAP)
-        cv.via("Via2", x, ty)
-    for net, x, y in ppins:
-        if net not in track_y:
-            continue
-        ty = reach.get(net, (track_y[net],))[0]
-        cv.via("Via3", x, track_y[net])
-        # the stack's Metal3 pad reaches away from the channel, so the tracks can come close
-        cv.box("Metal3", x - WIRE / 2, y - CAP, x + WIRE / 2, y - CAP + STACK_H)
-        cv.via("Via2", x, y)
-        cv.via("Via3", x, y)
-        cv.box("Metal4", x - WIRE / 2, ty - CAP, x + WIRE / 2, max(y + CAP, ty - CAP + STACK_H))
-    for net, (a, b) in spans.items():
-        ty = track_y[net]
-        cv.box("Metal3", a, ty - WIRE / 2, b, ty + WIRE / 2)
-    # nets over the PMOS row: Metal4 up from each pin's stack to one Metal5 track over the devices
-    y5 = snap(y_pface + 0.6)
-    for k, net in enumerate(over):
-        xs = [x for n, x, _ in ppins if n == net]
-        ty = snap(y5 + k * TRACK_PITCH)
-        for x, y in [(x, y) for n, x, y in ppins if n == net]:
-            cv.box("Metal3", x - WIRE / 2, y - CAP, x + WIRE / 2, y - CAP + STACK_H)
+    def over(self, net, pins):
+        """A net of PMOS gates wired on Metal5 above the PMOS row's far side: a stack on each gate contact."""
+        cv = self.cv
+        if not pins or any(kind != "gatep" for _, _, kind in pins):
+            raise ValueError(f"{net}: only PMOS gates can be wired over the PMOS row")
+        y5 = snap(max(y for _, y, _ in pins) + 0.6)
+        for x, y, _ in pins:
+            for layer in ("Metal2", "Metal3"):
+                cv.box(layer, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
             cv.via("Via2", x, y)
             cv.via("Via3", x, y)
-            cv.box("Metal4", x - WIRE / 2, y - CAP, x + WIRE / 2, ty + CAP)
-            cv.via("Via4", x, ty)
-        cv.box("Metal5", min(xs) - CAP, ty - WIRE / 2, max(xs) + CAP, ty + WIRE / 2)
+            cv.box("Metal4", x - WIRE / 2, y - 0.195, x + WIRE / 2, y5 + CAP)
+            cv.via("Via4", x, y5)
+        xs = [x for x, _, _ in pins]
+        cv.box("Metal5", min(xs) - CAP, y5 - WIRE / 2, max(xs) + CAP, y5 + WIRE / 2)
+        self.over_pins = getattr(self, "over_pins", []) + [(net, x, y) for x, y, _ in pins]
 
-    # ports: labelled on the Metal2 of one of their pins
-    for p in ports:
-        cands = [(x, y) for n, x, y in npins + ppins if n == p]
+    def label(self, net, x, y, layer="Metal2"):
+        self.cv.box(f"{layer}.pin", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        self.cv.text(f"{layer}.text", net, x, y)
+
+
+def far_side(cells, u, y_face, pmos):
+    """The far-side extent of a unit (its gate contact's wiring and poly bar), in the cell."""
+    geo = cells.geometry(u)
+    gx, gy = geo["gate"]
+    low = min(gy - CAP, geo["pb"] - 0.30)
+    return snap(y_face + (geo["top"] - low) if pmos else y_face - (geo["top"] - low))
+
+
+def via_array(cv, layer, x0, x1, y0, y1):
+    """Vias of layer filling a box, on a 0.41 um pitch; returns how many."""
+    pitch = VIA + VIA_SPACE
+    nx = max(1, int((x1 - x0 - VIA - 0.1) / pitch) + 1)
+    ny = max(1, int((y1 - y0 - VIA - 0.1) / pitch) + 1)
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    for i in range(nx):
+        for j in range(ny):
+            cv.via(layer, snap(cx + (i - (nx - 1) / 2) * pitch), snap(cy + (j - (ny - 1) / 2) * pitch))
+    return nx * ny
+
+
+class Tie:
+    """A well island's own tie, 1 um square, in the PMOS row beside its device."""
+
+    def __init__(self, net):
+        self.net, self.x = net, 0.0
+
+
+def place_row(cells, items, x):
+    """Groups, ties and float gaps left to right from x; returns the end."""
+    for it in items:
+        if isinstance(it, float):
+            x += it
+        elif isinstance(it, Tie):
+            it.x = snap(x)
+            x += 1.0 + GROUP_GAP
+        else:
+            x = place(cells, [it], x) + GROUP_GAP
+    return x - GROUP_GAP
+
+
+def groups_of(items):
+    return [it for it in items if isinstance(it, Group)]
+
+
+def extent(cells, items):
+    xs = []
+    for it in items:
+        if isinstance(it, Tie):
+            xs += [it.x, it.x + 1.0]
+        elif isinstance(it, Group):
+            for u in it.units:
+                xs += [u.x, u.x + cells.width(u)]
+    return min(xs), max(xs)
+
+
+def draw_cell(layout, cells, name, devs, spec):
+    """Both rows, the channel, rails, ties, wells, straps, labels and the supply network."""
+    d = Drawing(layout, cells, name, devs)
+    cv = d.cv
+    nrow, prow = spec["nrow"], spec["prow"]
+    x0 = min(extent(cells, nrow)[0], extent(cells, prow)[0]) - 1.0
+    x1 = max(extent(cells, nrow)[1], extent(cells, prow)[1]) + 1.0
+    xc = spec.get("centre", (x0 + x1) / 2)
+
+    # NMOS row, active tops on y = 0, VSS rail below
+    n_units = [u for g in groups_of(nrow) for u in g.units]
+    n_edge = snap(min(far_side(cells, u, 0.0, False) for u in n_units) - RAIL_SPACE)
+    for g in groups_of(nrow):
+        d.draw_group(g, "n", 0.0, "VSS", n_edge - 0.30)
+
+    # channel height from the typed tracks and the PMOS bars
+    bars_p = max(len({n for u in g.units for n in u.strips if n != "VDD" and not u.dummy}) for g in groups_of(prow))
+    bar_n = max([y for _, _, y, k in d.pins if k == "n"] + [BAR0])
+    y0 = snap(bar_n + 0.45)
+    d.y_pin_p = snap(y0 + (len(spec["tracks"]) - 1) * TRACK_PITCH + 0.60)
+    y_pface = snap(d.y_pin_p + BAR0 + bars_p * BAR_PITCH)
+
+    # PMOS row, mirrored, VDD rail above
+    p_units = [u for g in groups_of(prow) for u in g.units]
+    p_edge = snap(max(far_side(cells, u, y_pface, True) for u in p_units) + RAIL_SPACE)
+    for g in groups_of(prow):
+        d.draw_group(g, "p", y_pface, "VDD", p_edge + 0.30)
+    row_top = max(far_side(cells, u, y_pface, True) for u in p_units)
+    for tie in [it for it in prow if isinstance(it, Tie)]:
+        ty = snap(y_pface + 0.3)
+        cx, cy = tie.x + 0.5, ty + 0.5
+        layout_tie = cells.get("ntap1", w="1u", l="1u")
+        d.top.insert(db.DCellInstArray(layout_tie.cell_index(), db.DTrans(db.DVector(tie.x, ty))))
+        cv.box("Metal1", cx - PAD_W / 2, cy - PAD_H / 2, cx + PAD_W / 2, cy + PAD_H / 2)
+        cv.via("Via1", cx, cy)
+        cv.box("Metal2", cx - WIRE / 2, cy - CAP, cx + WIRE / 2, cy - CAP + STACK_H)
+        d.pins.append((tie.net, cx, cy, "p"))
+
+    d.channel(spec["tracks"], y0, spec["ports"], xc, spec.get("over", ()), spec.get("same_span", ()))
+
+    # rails: Metal2, the tie strip under their outer part, the tie joined to its rail at the centre
+    n_rail = (snap(n_edge - RAIL_W), n_edge)
+    cv.box("Metal2", x0, n_rail[0], x1, n_rail[1])
+    ptap = cells.get("ptap1", w=f"{snap(x1 - x0 - 0.4):g}u", l="0.78u")
+    py = snap(n_rail[0] + 0.15)
+    d.top.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(db.DVector(x0 + 0.2, py))))
+    via_array(cv, "Via1", xc - 1.0, xc + 1.0, py + 0.09, py + 0.69)
+    p_rail = (p_edge, snap(p_edge + RAIL_W))
+    ny = snap(p_rail[1] - 1.1)
+    cuts = sorted(spec.get("islands", []))
+    stretches, a = [], x0
+    for i0, i1 in cuts:
+        stretches.append((a, i0 - ISLAND_GAP + 0.5))
+        a = i1 + ISLAND_GAP - 0.5
+    stretches.append((a, x1))
+    for s0, s1 in stretches:
+        ntap = cells.get("ntap1", w=f"{snap(s1 - s0 - 0.4):g}u", l="1u")
+        d.top.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(db.DVector(s0 + 0.2, ny))))
+        cv.box("NWell", s0 - 0.1, y_pface - 0.5, s1 + 0.1, ny + 1.24)
+        via_array(cv, "Via1", (s0 + s1) / 2 - 0.6, (s0 + s1) / 2 + 0.6, ny + 0.03, ny + 0.97)
+    for i0, i1 in cuts:
+        cv.box("NWell", i0, y_pface - 0.5, i1, row_top + 0.2)
+
+    # the VDD rail in pieces, each fed from the port on a Metal3 bar over the centre
+    splits = spec.get("vdd_split", [])
+    edges = [x0] + [e for a, b in splits for e in (a - 0.6, a, b, b + 0.6)] + [x1]
+    pieces = [(edges[k], edges[k + 1]) for k in range(0, len(edges), 2)]
+    for a, b in pieces:
+        cv.box("Metal2", a, p_rail[0], b, p_rail[1])
+    feeds = []
+    if splits:
+        bar = (pieces[0][1] - 1.5, pieces[-1][0] + 1.5)
+        cv.box("Metal3", bar[0], p_rail[0], bar[1], p_rail[1])
+        for a, b in pieces:
+            fx = b - 0.75 if b <= xc else a + 0.75 if a >= xc else xc
+            n = via_array(cv, "Via2", fx - 0.6, fx + 0.6, p_rail[0] + 0.2, p_rail[1] - 0.2)
+            feeds.append((a, b, fx, n))
+        d.label("VDD", xc, (p_rail[0] + p_rail[1]) / 2, "Metal3")
+    else:
+        d.label("VDD", xc, (p_rail[0] + p_rail[1]) / 2)
+    d.label("VSS", xc, (n_rail[0] + n_rail[1]) / 2)
+
+    # straps from the NMOS row's VDD bars to the rail
+    for x, y, node in d.straps:
+        cv.box("Metal2", x - STRAP_W / 2, y - WIRE / 2, x + STRAP_W / 2, p_rail[0] + 0.5)
+
+    # supply network
+    net = d.net
+    net.ladder("Metal2", RAIL_W, d.rail_strips.get("n", []) + [(xc, "VSS", None)], "vss")
+    if feeds:
+        net.ladder("Metal3", RAIL_W, [(xc, "VDD", None)] + [(fx, f"feed{k}", None) for k, (_, _, fx, _) in enumerate(feeds)],
+                   "pin")
+    for k, (a, b) in enumerate(pieces):
+        points = [p for p in d.rail_strips.get("p", []) if a <= p[0] <= b]
+        points += [(x, node, SHEET["Metal2"] * (p_rail[0] + 0.5 - y) / STRAP_W)
+                   for x, y, node in d.straps if a <= x <= b]
+        if feeds:
+            fx, n = feeds[k][2], feeds[k][3]
+            points.append((fx, f"feed{k}", R_VIA / n))
+        else:
+            points.append((xc, "VDD", None))
+        net.ladder("Metal2", RAIL_W, points, f"vdd{k}_")
+
+    # labels of the other ports, on one of their pins
+    for port in spec["ports"]:
+        if port in ("VDD", "VSS"):
+            continue
+        cands = [(x, y) for n, x, y, _ in d.pins if n == port] + [(x, y) for n, x, y in getattr(d, "over_pins", []) if n == port]
         if not cands:
-            raise ValueError(f"{name}: port {p} has no pin")
-        x, y = max(cands) if p in right_ports else min(cands)
-        cv.box("Metal2.pin", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
-        cv.text("Metal2.text", p, x, y)
-    return top
+            raise ValueError(f"{name}: port {port} has no pin")
+        x, y = max(cands) if port in spec.get("right_ports", ()) else min(cands)
+        d.label(port, x, y)
+    check_matching(d.fingers, spec["matched"], spec.get("balanced", ()))
+    return d
 
 
-# ---- The two cells -------------------------------------------------------------------------
+def check_matching(fingers, matched, balanced=()):
+    """Each matched set of devices shares one centroid, and each of their fingers (and those of the
+    balanced devices) points as often one way as the other; stops on the first that does not."""
+    where = {}
+    for owner, x, direction in fingers:
+        where.setdefault(owner, []).append((x, direction))
+    for names in matched:
+        centres = {}
+        for n in names:
+            if n not in where:
+                raise ValueError(f"matched device {n} is not placed")
+            centres[n] = sum(x for x, _ in where[n]) / len(where[n])
+        if max(centres.values()) - min(centres.values()) > 0.002:
+            raise ValueError("centroids differ: " + ", ".join(f"{n} {c:.4f}" for n, c in centres.items()))
+    for n in sorted(set(n for names in matched for n in names) | set(balanced)):
+        if n not in where:
+            raise ValueError(f"device {n} is not placed")
+        if sum(direction for _, direction in where[n]):
+            ways = sum(1 for _, direction in where[n] if direction > 0)
+            raise ValueError(f"{n}: {ways} fingers point one way, {len(where[n]) - ways} the other")
 
-def conveyor_side(by, p):
-    """One conveyor's rows, in the order drawn from the cell's outer edge inwards.
 
-    The devices on nets shared with the bias and the other conveyor (Y, G, ND, EN) sit at the inner
-    end, their gate contacts facing inwards, so those nets' tracks stay short; the Z mirror lies
-    under M2b (DB), M3a and M4 under M2a (DA), M1 under XJ."""
-    m = {n: by[p + n] for n in ("XJ", "XM1", "XM2a", "XM2b", "XM3a", "XM4", "XMis", "XM3b", "XM5",
-                                "XMoff", "XMwr")}
-    j, m1, m2a, m2b = whole(m["XJ"]), whole(m["XM1"]), whole(m["XM2a"]), whole(m["XM2b"])
-    for d in (j, m1, m2a, m2b):
-        d.flip = True
-    m3b, m5 = part(m["XM3b"], 2), whole(m["XM5"])
-    nmos = [dummy(m3b, "VSS"), m3b, m5, part(m["XM3b"], 2), dummy(m3b, "VSS"), GROUP_GAP,
-            whole(m["XM3a"]), whole(m["XM4"]), whole(m["XMwr"]), GROUP_GAP,
-            dummy(m1, "VSS"), m1, dummy(m1, "VSS"), GROUP_GAP, whole(m["XMis"])]
-    pmos = [dummy(m2b, "VDD"), m2b, m2a, dummy(m2a, "VDD"), GROUP_GAP,
-            dummy(j, "VDD"), j, dummy(j, "VDD"), GROUP_GAP, whole(m["XMoff"])]
-    return nmos, pmos
-
+# ---- The conveyor pair ----------------------------------------------------------------------
 
 def conveyor_pair(layout, cells):
-    subckts = read_subckts([os.path.join(ROOT, "spice", f) for f in
-                            ("conveyor_pair.sp", "ccii.sp", "conveyor_bias.sp")])
-    ports, devs = flatten(subckts, "conveyor_pair")
-    by = {d.name: d for d in devs}
+    """Conveyor A, the bias and conveyor B, the mirror image of A, about the bias's centre.
+
+    The J sources of both conveyors and the bias reference (M) are one interdigitated group at the
+    centre, whose source strips have a rail of their own fed straight from the VDD port. Within each
+    conveyor the ratioed devices are common-centroid groups, M2a/M2b above the Z mirror's M3b/M5 and
+    the X loop's M3a/M4. Each follower M1 takes its drain current from the VDD rail on a strap. The
+    bias's PMOS devices that are not in the J group lie above the followers."""
+    ports, devs = cell_netlist("conveyor_pair", ("conveyor_pair.sp", "ccii.sp", "conveyor_bias.sp"))
+    a = {k[3:]: v for k, v in devs.items() if k.startswith("XA.")}
+    b = {k[6:]: v for k, v in devs.items() if k.startswith("XBIAS.")}
+
+    # conveyor A, from the cell's outer edge inwards
+    nrow_a = [whole(a["XM1"], "VSS", {"XA.S": "last", "VDD": "first"}),
+              whole(a["XMwr"], "VSS"), whole(a["XMis"], "VSS"),
+              pattern({"A": a["XM3a"], "B": a["XM4"]}, "d BBABABB d", "VSS"),
+              pattern({"A": a["XM3b"], "B": a["XM5"]}, "d ABBA d", "VSS")]
+    prow_a = [whole(a["XMoff"], "VDD"),
+              pattern({"A": a["XM2a"], "B": a["XM2b"]}, "d BABBBBABBABBBBAB d", "VDD", {"DL": "last"})]
+    # the bias: the J group and the island of XMs at the centre, the rest above the followers
+    jgroup = pattern({"A": a["XJ"], "B": devs["XB.XJ"], "M": b["XMref"]},
+                     "d MMMBABAAM MBBABAMMM d", "VDD", {"DLB": "last", "XBIAS.D": "last"})
+    pleft = [whole(b[n], "VDD") for n in ("XM2r", "XJ1r")]
+    pright = [whole(b[n], "VDD") for n in ("XIp", "XGoff", "XMpn", "XCc1")]
+    island, tie = whole(b["XMs"], "VDD"), Tie("XBIAS.D")
+    nbias = [whole(b[n], "VSS") for n in ("XCy1", "XM1r", "XMnr", "XMnd", "XMnip", "XMstart", "XIn", "XYoff",
+                                          "XS1a", "XS1b", "XS2a", "XS2b", "XS3a", "XS3b", "XS4a", "XS4b", "XCy2")]
+
     x0 = 3.0
-    bias = [d for d in devs if d.name.startswith("XBIAS.")]
-    b = {d.name[len("XBIAS."):]: d for d in bias}
-    island = [d for d in bias if d.kind == "pmos" and d.b != "VDD"]
-    nbias = [whole(b[n]) for n in ("XIn", "XMstart", "XMnip", "XS1a", "XS1b", "XS2a", "XS2b", "XS3a",
-                                   "XS3b", "XS4a", "XS4b", "XMnd", "XMnr", "XM1r", "XYoff")]
-    # Y's decoupling at the two ends of the bias
-    nbias = [whole(b["XCy1"])] + nbias + [whole(b["XCy2"])]
-    pbias = [whole(b[n]) for n in ("XIp", "XGoff", "XMref", "XCc1", "XMpn", "XJ1r", "XM2r")]
-    drawn = {d.owner for d in nbias + pbias} | {d.name for d in island}
-    missing = [d.name for d in bias if d.name not in drawn]
-    if missing:
-        raise ValueError(f"conveyor_pair: bias devices not placed: {missing}")
-    na, pa = conveyor_side(by, "XA.")
-    nb, pb = conveyor_side(by, "XB.")
-    na_at, na_end = lay(cells, na, x0)
-    pa_at, pa_end = lay(cells, pa, x0)
-    xb0 = max(na_end, pa_end) + GROUP_GAP
-    # the bias between the conveyors; XMs (bulk on its source D) in an NWell island of its own
-    nb_at, nb_end = lay(cells, nbias, xb0)
-    pb_at, pb_end = lay(cells, pbias, xb0)
-    isl_x0 = pb_end + ISLAND_GAP
-    isl_at, isl_end = lay(cells, [whole(d) for d in island], isl_x0)
-    tap_x = isl_end + 0.2
-    isl_x1 = tap_x + 1.0
-    bias_end = max(nb_end, isl_x1 + ISLAND_GAP + TIE_X + 1.0)
-    # B's outline is A's mirror image, GROUP_GAP right of the bias
-    a_end = max(na_end, pa_end) - UNIT_GAP
-    xc = (a_end + bias_end + GROUP_GAP) / 2
-    nrow = na_at + nb_at + mirror(cells, na_at, [d for d in nb if not isinstance(d, float)], xc)
-    prow = (pa_at + pb_at + isl_at + [(("tap", island[0].b), tap_x)]
-            + mirror(cells, pa_at, [d for d in pb if not isinstance(d, float)], xc))
-    pairs = [("DL", "DLB"), ("Z", "ZB"), ("XA.S", "XB.S"), ("XA.DB", "XB.DB"), ("DA", "DAB"), ("WD", "WDB")]
-    return dict(ports=ports, nrow=nrow, prow=prow, pairs=pairs, islands=[(isl_x0, isl_x1)],
-                right_ports={"DLB", "ZB", "WDB"}, quiet=["XA.S", "Y", "G"])
+    end_n = place_row(cells, nrow_a, x0)
+    place_row(cells, prow_a, end_n - place_row(cells, prow_a, 0.0))
+    strap_x = nrow_a[0].units[0].x + strip_x(cells, nrow_a[0].units[0], 1) + STRAP_W / 2 + 0.6
+    place(cells, pleft, strap_x)
+    w_jgroup = place(cells, [jgroup], 0.0)
+    w_island = place_row(cells, [island, 0.2, tie], 0.0)
+    w_nbias = place(cells, nbias, 0.0)
+    xc = snap(end_n + GROUP_GAP + max(w_nbias / 2, w_jgroup / 2 + GROUP_GAP + 2 * ISLAND_GAP + w_island))
+    place(cells, [jgroup], xc - w_jgroup / 2)
+    centre(cells, jgroup, xc)
+    j_end = jgroup.units[-1].x + cells.width(jgroup.units[-1])
+    end_isl = place_row(cells, [island, 0.2, tie], j_end + GROUP_GAP + ISLAND_GAP)
+    place(cells, nbias, xc - w_nbias / 2)
+    place(cells, pright, 2 * xc - strap_x - place(cells, pright, 0.0))
+
+    # conveyor B, the mirror image of A
+    twin_dev = lambda n: "XB." + n[3:] if n.startswith("XA.") else n
+    nets = {}
+    for name, m in devs.items():
+        if name.startswith("XA."):
+            t = devs[twin_dev(name)]
+            for na, nb in ((m.d, t.d), (m.g, t.g), (m.s, t.s)):
+                if nets.setdefault(na, nb) != nb:
+                    raise ValueError(f"conveyor B is no mirror image of A at {name}")
+    twin_net = lambda n: nets.get(n, n)
+    nrow_b = mirror(cells, groups_of(nrow_a), xc, twin_dev, twin_net)
+    prow_b = mirror(cells, groups_of(prow_a), xc, twin_dev, twin_net)
+
+    jx = (jgroup.units[0].x - 0.6, j_end + 0.6)
+    return dict(ports=ports, devs=devs, centre=xc,
+                nrow=groups_of(nrow_a) + nbias + nrow_b,
+                prow=pleft + groups_of(prow_a) + [jgroup, island, tie] + prow_b + pright,
+                islands=[(island.units[0].x - 0.5, end_isl + 0.5)], vdd_split=[jx],
+                tracks=TRACKS_PAIR,
+                matched=[("XA.XJ", "XB.XJ", "XBIAS.XMref"), ("XA.XM2a", "XA.XM2b"), ("XB.XM2a", "XB.XM2b"),
+                         ("XA.XM3a", "XA.XM4"), ("XB.XM3a", "XB.XM4"), ("XA.XM3b", "XA.XM5"), ("XB.XM3b", "XB.XM5")],
+                balanced=("XA.XM1", "XB.XM1"), right_ports={"DLB", "ZB", "WDB"})
 
 
-# The latch's two sides, device for device (XEQ joins them and is its own twin), and their nets.
-LATCH_TWINS = {"XRA": "XRB", "XNA": "XNB", "XPA": "XPB", "XSAP": "XSBP", "XSAN": "XSBN",
-               "XN2P1": "XN1P1", "XN2P2": "XN1P2", "XN2N1": "XN1N1", "XN2N2": "XN1N2"}
-LATCH_NETS = [("A", "B"), ("Z", "ZB"), ("S", "R"), ("N2", "N1"), ("QN", "QO")]
-DONE_N, DONE_P = ("XDNN1", "XDNN2", "XDIN"), ("XDNP1", "XDNP2", "XDIP")
+TRACKS_PAIR = [
+    "Y",
+    "XA.S XB.S",
+    "DA DAB",
+    "XA.DB XB.DB",
+    "DL DLB",
+    "ND",
+    "EN",
+    "G",
+    "XBIAS.D",
+    "XBIAS.SR",
+    "XBIAS.ENB",
+    "VDD",
+    "XBIAS.S1 XBIAS.S2 XBIAS.S3 XBIAS.S4",
+]
+
+
+# ---- The latch ------------------------------------------------------------------------------
+
+# the latch's two sides, device for device (XEQ joins them and is its own twin)
+LATCH_TWINS = {"XRA": "XRB", "XNA": "XNB", "XPA": "XPB", "XSAP": "XSBP", "XSAN": "XSBN", "XEQ": "XEQ"}
+# the logic after the detectors, beyond the B half: the NOR SR latch, DONE and the output buffer
+LOGIC_N = ("XN2N1", "XN2N2", "XN1N2", "XN1N1", "XDNN1", "XDNN2", "XDIN", "XO1N", "XO2N")
+LOGIC_P = ("XN2P1", "XN2P2", "XN1P2", "XN1P1", "XDNP1", "XDNP2", "XDIP", "XO1P", "XO2P")
+CENTRE_GAP = 1.5          # each side of the centre, kept free for the twisted pairs' jogs
+LOGIC_GAP = 3.0           # B half to the logic: the B half's outer end sees as little of it as the A half's
+                          # sees of the cell's edge
 
 
 def latch(layout, cells):
-    """The A half and its mirror image, the DONE gate beyond the A end and the output buffer beyond the B end.
+    """The A half and its mirror image about the centre, then the logic beyond the B half.
 
-    The A half holds the SR latch's N2 side, whose gate input S comes from the A side's detector;
-    the cross-coupled pair and XEQ sit at the centre."""
-    subckts = read_subckts([os.path.join(ROOT, "spice", "latch.sp")])
-    ports, devs = flatten(subckts, "latch")
-    by = {d.name: d for d in devs}
+    The cross-coupled NMOS and PMOS pairs are one-finger PCells in the rows A B B A | B A A B at the
+    centre, each PMOS finger above its NMOS twin; A's and B's fingers then share one centroid, point
+    as often each way, and each half is the other's mirror image with A and B exchanged. Each half
+    holds its reset device, half of XEQ and its detector; the detectors' outputs S and R go to the SR
+    latch, DONE and the output buffer, which lie together beyond the B half, so that no net of the
+    logic but S runs over the cross-coupled pairs."""
+    ports, devs = cell_netlist("latch", ("latch.sp",))
+    m = devs
+    ncross = singles({"A": m["XNA"], "B": m["XNB"]}, "d A B B A", "VSS")
+    pcross = singles({"A": m["XPA"], "B": m["XPB"]}, "d A B B A", "VDD")
+    nhalf = [whole(m["XSAN"], "VSS")] + ncross
+    phalf = [whole(m[n], "VDD") for n in ("XSAP", "XRA")] + [Group([mos_unit(m["XEQ"], "VDD", nf=1)])] + pcross
+    xc = 100.0
+    end_left(cells, nhalf, xc - CENTRE_GAP)
+    for gp, gn in zip(pcross, ncross):
+        up, un = gp.units[0], gn.units[0]
+        up.x = snap(un.x + strip_x(cells, un, 0) - strip_x(cells, up, 0))
+    end_left(cells, phalf[:-len(pcross)], pcross[0].units[0].x - GROUP_GAP)
+
     twins = {**LATCH_TWINS, **{b: a for a, b in LATCH_TWINS.items()}}
-    swap = {**dict(LATCH_NETS), **{b: a for a, b in LATCH_NETS}}
+    nets = {}
+    for a, b in twins.items():
+        if a != "XEQ":
+            for na, nb in ((m[a].d, m[b].d), (m[a].g, m[b].g), (m[a].s, m[b].s)):
+                if nets.setdefault(na, nb) != nb:
+                    raise ValueError(f"latch: {b} is no mirror image of {a}")
+    twin_net = lambda n: nets.get(n, n)
+    nmirror = mirror(cells, nhalf, xc, lambda n: twins.get(n, n), twin_net)
+    pmirror = mirror(cells, phalf, xc, lambda n: twins.get(n, n), twin_net)
 
-    def twin(d):
-        nets = [swap.get(n, n) for n in (d.g, d.s, d.d)]
-        owner = twins.get(d.owner, d.owner)
-        if not d.dummy and owner != d.owner:
-            o = by[owner]
-            if [o.g, o.s, o.d] != nets or (o.w, o.l, o.ng) != (by[d.owner].w, by[d.owner].l, by[d.owner].ng):
-                raise ValueError(f"latch: {owner} is no mirror image of {d.owner}")
-        return Dev(d.kind, d.w, d.l, d.ng, *nets, owner, dummy=d.dummy)
-
-    def two(name):
-        """A 2 um device in two 1 um fingers, like the rest of its row."""
-        return whole(by[name], 2 if by[name].w > 1.5 else None)
-
-    xna, xpa = two("XNA"), whole(by["XPA"])
-    xna.flip = xpa.flip = True                  # gate contacts (on the other side's node) at the centre
-    # centre outwards
-    nhalf = [xna, dummy(xna, "VSS"), whole(by["XSAN"]), whole(by["XN2N2"]), whole(by["XN2N1"])]
-    phalf = [part(by["XEQ"], 2), xpa, dummy(xpa, "VDD"), two("XRA"), whole(by["XSAP"]),
-             whole(by["XN2P2"]), whole(by["XN2P1"])]
-    x_mid = 0.0
-    n_at, n_end = lay(cells, nhalf, x_mid - GROUP_GAP / 2, leftward=True, gap=LATCH_GAP)
-    p_at, p_end = lay(cells, phalf, x_mid - GROUP_GAP / 2, leftward=True, gap=LATCH_GAP)
-    nrow = n_at + mirror(cells, n_at, [twin(d) for d in nhalf], x_mid)
-    prow = p_at + mirror(cells, p_at, [twin(d) for d in phalf], x_mid)
-    left = min(n_end, p_end) - GROUP_GAP + LATCH_GAP
-    right = 2 * x_mid - left
-    # the DONE gate and its inverter beyond the A end, the output buffer (QO) beyond the B end
-    dn, _ = lay(cells, [whole(by[n]) for n in DONE_N], left, leftward=True, gap=LATCH_GAP)
-    dp, _ = lay(cells, [whole(by[n]) for n in DONE_P], left, leftward=True, gap=LATCH_GAP)
-    on, _ = lay(cells, [whole(by[n]) for n in ("XO1N", "XO2N")], right, gap=LATCH_GAP)
-    op, _ = lay(cells, [whole(by[n]) for n in ("XO1P",)] + [two("XO2P")], right, gap=LATCH_GAP)
-    nrow, prow = dn + nrow + on, dp + prow + op
-    placed = {d.owner for d, _ in nrow + prow}
-    missing = [d.name for d in devs if d.name not in placed]
+    logic_n = [whole(m[n], "VSS") for n in LOGIC_N]
+    logic_p = [whole(m[n], "VDD") for n in LOGIC_P]
+    right = max(u.x + cells.width(u) for g in nmirror + pmirror for u in g.units) + LOGIC_GAP
+    place(cells, logic_n, right)
+    place(cells, logic_p, right)
+    groups = nhalf + phalf + nmirror + pmirror + logic_n + logic_p
+    shift = 3.0 - min(u.x for g in groups for u in g.units)
+    for g in groups:
+        for u in g.units:
+            u.x = snap(u.x + shift)
+    placed = {o for g in groups for u in g.units for o in u.owners}
+    missing = sorted(set(devs) - placed)
     if missing:
         raise ValueError(f"latch: devices not placed: {missing}")
-    # shift so that the cell starts where the conveyor pair does
-    shift = 3.0 - min(x for _, x in nrow + prow)
-    nrow = [(d, snap(x + shift)) for d, x in nrow]
-    prow = [(d, snap(x + shift)) for d, x in prow]
-    # QN, QO and R cross the latch, so they are no twins on the channel: QO (the longest) gets
-    # empty heights beside it, the others go where they run beside the least
-    pairs = [p for p in LATCH_NETS if p not in (("QN", "QO"), ("S", "R"))]
-    # SAE over the PMOS row on Metal5: A and B lie on neighbouring heights, and a track beside
-    # them would couple more to the nearer one, where SAE's edge would put a different charge
-    return dict(ports=ports, nrow=nrow, prow=prow, pairs=pairs, right_ports={"ZB"},
-                quiet=["A", "QO"], over=["SAE"])
+    return dict(ports=ports, devs=devs, centre=xc + shift,
+                nrow=nhalf + nmirror + logic_n, prow=phalf + pmirror + logic_p,
+                tracks=TRACKS_LATCH, over=("SAE",), same_span=[("S", "R")],
+                matched=[("XNA", "XNB"), ("XPA", "XPB")], balanced=("XRA", "XRB"), right_ports={"ZB"})
+
+
+TRACKS_LATCH = ["Z/ZB QN DONEB QB1", "ZB/Z N2 N1 DN1 DONE DOUT", "QO", "A/B", "", "B/A", "", "S/R", "R/S"]
 
 
 def write(name, maker, outdir):
@@ -795,14 +989,13 @@ def write(name, maker, outdir):
     layout.dbu = 0.001
     cells = PcellCache(layout)
     spec = maker(layout, cells)
-    top = draw_cell(layout, cells, name, spec["ports"], spec["nrow"], spec["prow"], spec["pairs"],
-                    spec.get("islands", ()), spec.get("right_ports", ()), spec.get("quiet", ()),
-                    spec.get("over", ()))
+    d = draw_cell(layout, cells, name, spec["devs"], spec)
     path = os.path.join(outdir, f"{name}.gds")
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False     # plain cells: the GDS reads the same without the kit's library
     layout.write(path, opts)
-    return layout, top, path
+    d.net.write(os.path.join(outdir, f"{name}_supply.sp"), name)
+    return d, path
 
 
 def picture(paths, png, pixels=1400):
@@ -832,24 +1025,23 @@ def picture(paths, png, pixels=1400):
     view.max_hier()
     view.zoom_fit()
     box = top.dbbox()
-    height = int(pixels * box.height() / box.width()) + 20
-    view.save_image(png, pixels, height)
+    view.save_image(png, pixels, int(pixels * box.height() / box.width()) + 20)
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[1])
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds"))
     ap.add_argument("--png", default=None)
     args = ap.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
-    done = {}
+    paths = []
     for name, maker in (("conveyor_pair", conveyor_pair), ("latch", latch)):
-        layout, top, path = write(name, maker, args.out)
-        b = top.dbbox()
+        d, path = write(name, maker, args.out)
+        b = d.top.dbbox()
         print(f"{path}: {b.width():.2f} x {b.height():.2f} um")
-        done[name] = (layout, top)
+        paths.append(path)
     if args.png:
-        picture([os.path.join(args.out, f"{name}.gds") for name in done], args.png)
+        picture(paths, args.png)
         print(f"{args.png}: {os.path.getsize(args.png) // 1024} kB")
 
 

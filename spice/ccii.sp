@@ -2,25 +2,27 @@
 * XM2 is M2's source, tied to X by the pair; a port of its own so the loop can be broken there
 * DA (M3a's diode) and G4 (M4's gate) are tied by the pair; ports of their own so the inner loop can be broken
 .subckt ccii X XM2 DA G4 Y Z EN WR BIAS BIASN VDD VSS
-* bias current J, mirrored from the bias core (5 units of 8u/0.5u); long enough to match the other conveyor
-XJ X BIAS VDD VDD sg13_lv_pmos w=40u l=0.5u ng=5
+* bias current J, mirrored from the bias core (5 units of 8u/0.5u); long enough to match the other conveyor,
+* 4u fingers in pairs for the common-centroid group with the other conveyor's J and the bias reference
+XJ X BIAS VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10
 * source follower, carries N*a*I2 + Is = 0.925 J; 60u keeps it in weak inversion, where gm1 per amp
 * is largest: the inner loop gain N*a*gm2/gm1 falls as gm1 grows
 XM1 VDD Y S VSS sg13_lv_nmos w=60u l=1u ng=12
 * M2 split a = 1/4: M2a closes the fast X loop, M2b feeds the matched Z mirror; 120u in all keeps
-* M2 in weak inversion, for gm2 (rx) and for M4's headroom at ss_cold
-XM2a DA S XM2 VDD sg13_lv_pmos w=30u l=0.3u ng=6
-XM2b DB S XM2 VDD sg13_lv_pmos w=90u l=0.3u ng=18
-* X loop mirror, N = 2.5
-XM3a DA DA VSS VSS sg13_lv_nmos w=2u l=0.5u
-XM4 S G4 VSS VSS sg13_lv_nmos w=5u l=0.5u ng=2
+* M2 in weak inversion, for gm2 (rx) and for M4's headroom at ss_cold; 3.75u fingers, so that M2a has an
+* even number of finger pairs for its common-centroid group with M2b
+XM2a DA S XM2 VDD sg13_lv_pmos w=30u l=0.3u ng=8
+XM2b DB S XM2 VDD sg13_lv_pmos w=90u l=0.3u ng=24
+* X loop mirror, N = 2.5, from equal 0.5u fingers (2 and 5 pairs)
+XM3a DA DA VSS VSS sg13_lv_nmos w=2u l=0.5u ng=4
+XM4 S G4 VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10
 * standing sink Is = 0.3 J from the bias (XMnd's 4u carries J/2): keeps S near its level whenever M2 is
 * cut off (a write on this line), and its share of M1's current sets the inner loop gain to about
 * 0.625/(0.625 + 0.3) = 0.68 in weak inversion
 XMis S BIASN VSS VSS sg13_lv_nmos w=2.4u l=1u
-* Z mirror, 1:1, sized for matching
-XM3b DB DB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XM5 Z DB VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+* Z mirror, 1:1, sized for matching; 2u fingers, two pairs each
+XM3b DB DB VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+XM5 Z DB VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 * off in reset: S high cuts M2, M3, M4, M5
 XMoff S EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * write on this line: X is pulled to ground, so M2 and M4 stop and S would float up; hold S low

@@ -14,8 +14,8 @@ XS3b S3 VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XS4a D VDD S4 VSS sg13_lv_nmos w=0.15u l=0.13u
 XS4b S4 VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 
-* reference: 8 units against J's 5, so J = 2.5 x one stack
-XMref D G VDD VDD sg13_lv_pmos w=64u l=0.5u ng=8
+* reference: 8 units against J's 5, so J = 2.5 x one stack; 4u fingers as J's, in J's group
+XMref D G VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
 * holds D at the clamp level: common gate from D into G, gate from the Y replica
 XMs G SR D D sg13_lv_pmos w=7.5u l=0.3u
 * Ip: tracking sink plus a start-up sink that keeps the core from a dead state

@@ -1,14 +1,15 @@
 * latch: cross-coupled current latch fed from the conveyors' Z sinks, with an SR latch holding DOUT
 .subckt latch Z ZB SAE DOUT DONE VDD VSS
 * reset while SAE is low: both sides at VDD, Z currents flow through the reset devices
-XRA A SAE VDD VDD sg13_lv_pmos w=2u l=0.13u
-XRB B SAE VDD VDD sg13_lv_pmos w=2u l=0.13u
-XEQ A SAE B VDD sg13_lv_pmos w=1u l=0.13u
-* cross-coupled pair; the NMOS sources are the Z sinks, so each side falls at its own Z current
-XNA A B Z VSS sg13_lv_nmos w=2u l=0.2u
-XNB B A ZB VSS sg13_lv_nmos w=2u l=0.2u
-XPA A B VDD VDD sg13_lv_pmos w=1u l=0.2u
-XPB B A VDD VDD sg13_lv_pmos w=1u l=0.2u
+XRA A SAE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XRB B SAE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XEQ A SAE B VDD sg13_lv_pmos w=1u l=0.13u ng=2
+* cross-coupled pair; the NMOS sources are the Z sinks, so each side falls at its own Z current; four
+* fingers each, for the common-centroid rows A B B A B A A B
+XNA A B Z VSS sg13_lv_nmos w=2u l=0.2u ng=4
+XNB B A ZB VSS sg13_lv_nmos w=2u l=0.2u ng=4
+XPA A B VDD VDD sg13_lv_pmos w=1u l=0.2u ng=4
+XPB B A VDD VDD sg13_lv_pmos w=1u l=0.2u ng=4
 * low-threshold detectors, so the common-mode fall before regeneration does not set the latch
 XSAP S A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XSAN S A VSS VSS sg13_lv_nmos w=1u l=0.13u
