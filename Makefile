@@ -27,7 +27,7 @@ STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2
 IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 
 .PHONY: all clean sequencer logic-sims model-sweep datasheet-plots generated layout rules flow test test-sequencer test-netlist-spice test-python signoff check \
-        crossings offset-long
+        crossings offset-long offset-breakdown
 
 all: sequencer generated
 
@@ -138,6 +138,14 @@ crossings: sequencer
 # the offset over 200 fixed-seed mismatch samples at the slow cold corner
 offset-long: sequencer
 	signoff sim signoff/fieldreadpath.toml offset --corner ss_cold --samples 200 -j $(JOBS) --out $(BUILD)/offset_long
+
+# the offset at the slow cold corner by device group, 30 fixed-seed samples of each (doc/offset_breakdown.rst)
+BREAKDOWN := j_sources m2_split z_mirror x_loop bias latch rest
+offset-breakdown: JOBS = 2
+offset-breakdown: sequencer layout
+	status=0; signoff sim breakdown/offset_breakdown.toml $(addprefix offset_,$(BREAKDOWN)) --corner ss_cold \
+	    --samples 30 -j $(JOBS) --out $(BUILD)/offset_breakdown || status=$$?; \
+	$(PYTHON) benches/offset_groups.py --summary $(BUILD)/offset_breakdown/spec $(BREAKDOWN); exit $$status
 
 # the column model over the delay taps and an offset sweep, at the corners of the last whole sign-off run
 # (its model bench wrote each corner's parameters); the table goes into doc/model_sweep.rst
