@@ -137,7 +137,10 @@ def figure(output, name):
     found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
     if len(found) != 1:
         raise ValueError(f"{len(found)} values of {name} printed")
-    return float(found[0])
+    number = float(found[0])
+    if not math.isfinite(number):
+        raise ValueError(f"{name} = {found[0]}")
+    return number
 
 
 def run_groups(kept):
