@@ -98,6 +98,8 @@ class Element:
     @classmethod
     def parse(cls, line, where):
         items = words(line)
+        if not items:
+            raise NetlistError(f"{where}: an empty element line")
         name, rest = items[0], items[1:]
         letter = name[0].lower()
         if letter == "x" or letter == "m":
