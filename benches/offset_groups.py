@@ -162,8 +162,8 @@ def run_groups(kept):
         counts[name] = counts.get(name, 0) + 1
         return name in kept
     switched = core_netlist.switch_mismatch_off(netlist, keep, hold_draws=True)
-    print("offset_groups: kept " + (", ".join(sorted(kept)) or "no group") + f"; {switched} devices switched off; devices by group: "
-          + ", ".join(f"{name} {count}" for name, count in sorted(counts.items())), file=sys.stderr)
+    print(f"offset_groups: kept {', '.join(sorted(kept)) or 'no group'}; {switched} devices switched off; devices by "
+          "group: " + ", ".join(f"{name} {count}" for name, count in sorted(counts.items())), file=sys.stderr)
     cells = os.path.join(directory, "offset_cells.spice")
     with open(cells, "w") as handle:
         handle.write(netlist.text())

@@ -47,7 +47,8 @@ def test_read_joins_continuations_and_parameters():
     toy = cell("toy")
     x7 = {element.name: element for element in toy.elements()}["X7"]
     assert x7.nodes == ["g", "EN", "VDD", "VDD"]
-    assert x7.model == "sg13_lv_pmos" and x7.size_um("w") == pytest.approx(1.0) and x7.size_um("l") == pytest.approx(0.13)
+    assert x7.model == "sg13_lv_pmos"
+    assert x7.size_um("w") == pytest.approx(1.0) and x7.size_um("l") == pytest.approx(0.13)
     c1 = {element.name: element for element in toy.elements()}["C1"]
     assert c1.nodes == ["g", "xn_s"] and c1.tail == ["0.5f"]
     assert toy.ports == ["A", "B", "EN", "VDD", "VSS"]
