@@ -735,9 +735,10 @@ def draw_cell(layout, cells, name, devs, spec):
     n_rail = (snap(n_edge - RAIL_W), n_edge)
     cv.box("Metal2", x0, n_rail[0], x1, n_rail[1])
     ptap = cells.get("ptap1", w=f"{snap(x1 - x0 - 0.4):g}u", l="0.78u")
-    py = snap(n_rail[0] + 0.15)
+    py = snap(n_edge - RAIL_W + 0.15)
     d.top.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(db.DVector(x0 + 0.2, py))))
     via_array(cv, "Via1", xc - 1.0, xc + 1.0, py + 0.09, py + 0.69)
+    cv.box("Metal2", xc - 1.2, py, xc + 1.2, n_rail[1])          # the tie's own tab on the rail
     p_rail = (p_edge, snap(p_edge + RAIL_W))
     ny = snap(p_rail[1] - 1.1)
     cuts = sorted(spec.get("islands", []))
@@ -751,6 +752,7 @@ def draw_cell(layout, cells, name, devs, spec):
         d.top.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(db.DVector(s0 + 0.2, ny))))
         cv.box("NWell", s0 - 0.1, y_pface - 0.5, s1 + 0.1, ny + 1.24)
         via_array(cv, "Via1", (s0 + s1) / 2 - 0.6, (s0 + s1) / 2 + 0.6, ny + 0.03, ny + 0.97)
+        cv.box("Metal2", (s0 + s1) / 2 - 0.8, p_rail[0], (s0 + s1) / 2 + 0.8, ny + 1.0)
     for i0, i1 in cuts:
         cv.box("NWell", i0, y_pface - 0.5, i1, row_top + 0.2)
 
@@ -771,7 +773,7 @@ def draw_cell(layout, cells, name, devs, spec):
         d.label("VDD", xc, (p_rail[0] + p_rail[1]) / 2, "Metal3")
     else:
         d.label("VDD", xc, (p_rail[0] + p_rail[1]) / 2)
-    d.label("VSS", xc, (n_rail[0] + n_rail[1]) / 2)
+    d.label("VSS", xc, n_edge - 0.3)
 
     # straps from the NMOS row's VDD bars to the rail
     for x, y, node in d.straps:
