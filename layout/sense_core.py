@@ -311,7 +311,7 @@ def mirror(cells, groups, xc, twin_dev, twin_net):
             t.flip = not u.flip
             t.x = snap(2 * xc - u.x - cells.width(u))
             units.append(t)
-        out.append(Group(units, g.pins))
+        out.append(Group(units, {twin_net(n): which for n, which in g.pins.items()}))
     return out
 
 
@@ -923,8 +923,8 @@ TRACKS_PAIR = [
 # the latch's two sides, device for device (XEQ joins them and is its own twin)
 LATCH_TWINS = {"XRA": "XRB", "XNA": "XNB", "XPA": "XPB", "XSAP": "XSBP", "XSAN": "XSBN", "XEQ": "XEQ"}
 # the logic after the detectors, beyond the B half: the NOR SR latch, DONE and the output buffer
-LOGIC_N = ("XN2N1", "XN2N2", "XN1N2", "XN1N1", "XDNN1", "XDNN2", "XDIN", "XO1N", "XO2N")
-LOGIC_P = ("XN2P1", "XN2P2", "XN1P2", "XN1P1", "XDNP1", "XDNP2", "XDIP", "XO1P", "XO2P")
+LOGIC_N = ("XN2N1", "XN2N2", "XN1N2", "XN1N1", "XDNN1", "XDNN2", "XDIN", "XON1", "XON2")
+LOGIC_P = ("XN2P1", "XN2P2", "XN1P2", "XN1P1", "XDNP1", "XDNP2", "XDIP", "XOP2", "XOP1")
 CENTRE_GAP = 1.5          # each side of the centre, kept free for the twisted pairs' jogs
 LOGIC_GAP = 3.0           # B half to the logic: the B half's outer end sees as little of it as the A half's
                           # sees of the cell's edge
@@ -983,7 +983,7 @@ def latch(layout, cells):
                 matched=[("XNA", "XNB"), ("XPA", "XPB")], balanced=("XRA", "XRB"), right_ports={"ZB"})
 
 
-TRACKS_LATCH = ["Z/ZB QN DONEB QB1", "ZB/Z N2 N1 DN1 DONE DOUT", "QO", "A/B", "", "B/A", "", "S/R", "R/S"]
+TRACKS_LATCH = ["Z/ZB QN", "ZB/Z N2 N1 DN1 DONE N3", "QO DONEB DOUT", "S/R", "R/S", "", "A/B", "", "B/A"]
 
 
 def write(name, maker, outdir):

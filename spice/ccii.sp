@@ -20,9 +20,9 @@ XM4 S G4 VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10
 * cut off (a write on this line), and its share of M1's current sets the inner loop gain to about
 * 0.625/(0.625 + 0.3) = 0.68 in weak inversion
 XMis S BIASN VSS VSS sg13_lv_nmos w=2.4u l=1u
-* Z mirror, 1:1, sized for matching; 2u fingers, two pairs each
-XM3b DB DB VSS VSS sg13_lv_nmos w=8u l=1u ng=4
-XM5 Z DB VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+* Z mirror, 1:1, sized for matching; 2.5u fingers, two pairs each
+XM3b DB DB VSS VSS sg13_lv_nmos w=10u l=1.2u ng=4
+XM5 Z DB VSS VSS sg13_lv_nmos w=10u l=1.2u ng=4
 * off in reset: S high cuts M2, M3, M4, M5
 XMoff S EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * write on this line: X is pulled to ground, so M2 and M4 stop and S would float up; hold S low
