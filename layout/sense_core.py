@@ -506,7 +506,7 @@ class Drawing:
             else:
                 self.pins.append((net, x, y, row))
 
-    def channel(self, tracks, y0, ports, xc, over=(), same_span=()):
+    def channel(self, tracks, y0, ports, xc, over=(), same_span=(), bridges=None, y_bridge=None):
         """Metal3 tracks at typed heights from y0 up, and each pin's vertical wire to its net's track.
 
         NMOS pins reach their track on Metal2 going up, PMOS pins on Metal4 going down. "P/Q" on one
@@ -529,9 +529,15 @@ class Drawing:
                 if right and lower:
                     twists.append((right, left, snap(y0 + lower[0] * TRACK_PITCH), snap(y0 + t * TRACK_PITCH)))
         twists.sort(key=lambda tw: tw[2])
+        bridges = bridges or {}
         pins_of = {}
         for net, x, y, kind in self.pins:
+            if net in bridges:
+                net += "<" if x < bridges[net][1] else ">"
             pins_of.setdefault(net, []).append((x, y, kind))
+        for net, (x_a, x_b) in bridges.items():
+            pins_of[net + "<"].append((x_a, None, "bridge"))
+            pins_of[net + ">"].append((x_b, None, "bridge"))
         if ("VDD", "") in height:
             for x, y, _ in self.straps:
                 pins_of.setdefault("VDD", []).append((x, None, "strap"))
@@ -595,6 +601,10 @@ class Drawing:
                     top = max(ty + CAP, y + STACK_H - CAP)
                     cv.box("Metal2", x - WIRE / 2, y - CAP, x + WIRE / 2, top)
                     cv.via("Via2", x, ty)
+                elif kind == "bridge":
+                    cv.via("Via3", x, ty)
+                    cv.box("Metal4", x - WIRE / 2, ty - CAP, x + WIRE / 2, y_bridge + CAP)
+                    cv.via("Via4", x, y_bridge)
                 elif kind in ("p", "gatep"):
                     if kind == "gatep":
                         cv.box("Metal2", x - WIRE / 2, self.y_pin_p - CAP, x + WIRE / 2, y + CAP)
@@ -612,6 +622,8 @@ class Drawing:
             cv.box("Metal4", x4 - CAP, y_low - WIRE / 2, x4 + CAP, y_low + WIRE / 2)
             cv.box("Metal4", x4 - WIRE / 2, y_low - WIRE / 2, x4 + WIRE / 2, y_high + WIRE / 2)
             cv.box("Metal4", min(x4, x_far) - CAP, y_high - WIRE / 2, max(x4, x_far) + CAP, y_high + WIRE / 2)
+        for net, (x_a, x_b) in bridges.items():
+            cv.box("Metal5", x_a - CAP, y_bridge - WIRE / 2, x_b + CAP, y_bridge + WIRE / 2)
         return {net: span for (net, _), span in spans.items()}
 
     def over(self, net, pins):
@@ -729,7 +741,8 @@ def draw_cell(layout, cells, name, devs, spec):
         cv.box("Metal2", cx - WIRE / 2, cy - CAP, cx + WIRE / 2, cy - CAP + STACK_H)
         d.pins.append((tie.net, cx, cy, "p"))
 
-    d.channel(spec["tracks"], y0, spec["ports"], xc, spec.get("over", ()), spec.get("same_span", ()))
+    d.channel(spec["tracks"], y0, spec["ports"], xc, spec.get("over", ()), spec.get("same_span", ()),
+              spec.get("bridges"), snap(row_top + 1.2))
 
     # rails: Metal2, the tie strip under their outer part, the tie joined to its rail at the centre
     n_rail = (snap(n_edge - RAIL_W), n_edge)
@@ -977,13 +990,15 @@ def latch(layout, cells):
     missing = sorted(set(devs) - placed)
     if missing:
         raise ValueError(f"latch: devices not placed: {missing}")
+    # S leaves the A half over the PMOS row on Metal5, from the cell's outer edge to the gap before the logic
+    bridges = {"S": (snap(3.0 - 2.5), snap(right + shift - LOGIC_GAP / 2))}
     return dict(ports=ports, devs=devs, centre=xc + shift,
                 nrow=nhalf + nmirror + logic_n, prow=phalf + pmirror + logic_p,
-                tracks=TRACKS_LATCH, over=("SAE",), same_span=[("S", "R")],
+                tracks=TRACKS_LATCH, over=("SAE",), bridges=bridges,
                 matched=[("XNA", "XNB"), ("XPA", "XPB")], balanced=("XRA", "XRB"), right_ports={"ZB"})
 
 
-TRACKS_LATCH = ["Z/ZB QN", "ZB/Z N2 N1 DN1 DONE N3", "QO DONEB DOUT", "S/R", "R/S", "", "A/B", "", "B/A"]
+TRACKS_LATCH = ["Z/ZB QN", "ZB/Z N2 N1 DN1 DONE N3", "S< R", "S> DONEB DOUT", "QO", "A/B", "", "B/A"]
 
 
 def write(name, maker, outdir):
