@@ -41,7 +41,8 @@ Its main figure is read access, wordline to latched data, of at most 3.5 ns at t
 
 doc/datasheet.md is the datasheet. doc/design_review.rst keeps the reviews of the plan and of the first circuit,
 doc/failures.rst the design failures met on the way, doc/crossings.rst the runs at the crossings,
-doc/offset_long.rst the long offset run and doc/model_sweep.rst the column model over taps and offsets.
+doc/offset_long.rst the long offset run, doc/offset_breakdown.rst the offset by device group and doc/model_sweep.rst
+the column model over taps and offsets.
 
 ## Sequencer ports and wake-up
 
@@ -150,7 +151,9 @@ core is about 9 fF on each latch node and 20 fF on each data line (doc/failures.
 
 Outside CI: the crossings (doc/crossings.rst, schematic, every row met), 200 offset samples at ss_cold
 (doc/offset_long.rst: sigma 2.94 uA, every sample ran; blocks of 30 samples range from 2.72 to 3.24 uA, so the
-offset row is the design's least margin) and the column model over taps and offsets (doc/model_sweep.rst).
+offset row is the design's least margin), the offset by device group (doc/offset_breakdown.rst: the Z mirrors
+set 73 % of its variance, the latch 19 %, J and M2 8 %) and the column model over taps and offsets
+(doc/model_sweep.rst).
 
 Everything that is not met or not built yet would be listed in signoff/pending; it is empty.
 
@@ -186,6 +189,7 @@ signoff/:
     make check
 
 Longer runs outside CI, with their results in doc/: `make crossings` (doc/crossings.rst), `make offset-long`
-(200 offset samples at ss_cold, doc/offset_long.rst), `make model-sweep` (the column model over taps and offsets
+(200 offset samples at ss_cold, doc/offset_long.rst), `make offset-breakdown` (30 offset samples at ss_cold for
+each group of devices, doc/offset_breakdown.rst), `make model-sweep` (the column model over taps and offsets
 at the corners of the last whole sign-off run, doc/model_sweep.rst) and `make datasheet-plots` (the datasheet's
 curves from that run).
