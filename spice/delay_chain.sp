@@ -1,23 +1,24 @@
 * delay_chain: tapped inverter chain, tap chosen on static pins
 .subckt delay_chain IN TAP0 TAP1 OUT VDD VSS
-* 8 stages of slow inverters (L = 0.5u); taps after 2, 4, 6 and 8 stages (TAP1 TAP0 = 00, 01, 10, 11),
-* about 0.2 ns a stage at the slow corners, so that the taps straddle the conveyor's settling
-XI1P N1 IN VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI1N N1 IN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI2P N2 N1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI2N N2 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI3P N3 N2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI3N N3 N2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI4P N4 N3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI4N N4 N3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI5P N5 N4 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI5N N5 N4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI6P N6 N5 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI6N N6 N5 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI7P N7 N6 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI7N N7 N6 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XI8P N8 N7 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XI8N N8 N7 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* 8 stages of slow inverters (L = 0.38u); taps after 2, 4, 6 and 8 stages (TAP1 TAP0 = 00, 01, 10, 11),
+* about 0.14 ns a stage at the slow corners; L = 0.38u puts the shipped tap's SAE 1.36 ns after the
+* wordline at ss_cold, where the read meets 2.5 ns and the offset sigma is about 2.5 uA (0.5u: 1.59 ns, 2.09 uA)
+XI1P N1 IN VDD VDD sg13_lv_pmos w=0.6u l=0.38u
+XI1N N1 IN VSS VSS sg13_lv_nmos w=0.3u l=0.38u
+XI2P N2 N1 VDD VDD sg13_lv_pmos w=0.6u l=0.38u
+XI2N N2 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.38u
+XI3P N3 N2 VDD VDD sg13_lv_pmos w=0.6u l=0.38u
+XI3N N3 N2 VSS VSS sg13_lv_nmos w=0.3u l=0.38u
+XI4P N4 N3 VDD VDD sg13_lv_pmos w=0.6u l=0.38u
+XI4N N4 N3 VSS VSS sg13_lv_nmos w=0.3u l=0.38u
+XI5P N5 N4 VDD VDD sg13_lv_pmos w=0.6u l=0.38u
+XI5N N5 N4 VSS VSS sg13_lv_nmos w=0.3u l=0.38u
+XI6P N6 N5 VDD VDD sg13_lv_pmos w=0.6u l=0.38u
+XI6N N6 N5 VSS VSS sg13_lv_nmos w=0.3u l=0.38u
+XI7P N7 N6 VDD VDD sg13_lv_pmos w=0.6u l=0.38u
+XI7N N7 N6 VSS VSS sg13_lv_nmos w=0.3u l=0.38u
+XI8P N8 N7 VDD VDD sg13_lv_pmos w=0.6u l=0.38u
+XI8N N8 N7 VSS VSS sg13_lv_nmos w=0.3u l=0.38u
 
 * tap select decode
 XT0P T0B TAP0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
