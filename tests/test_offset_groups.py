@@ -51,9 +51,9 @@ def test_fingers_classed_by_their_nets():
     counts = {}
     for group in got.values():
         counts[group] = counts.get(group, 0) + 1
-    # J: 5 fingers a conveyor; Z mirror: M3b and M5, 2 each; M2: 6 + 18; X loop: M1 12, M3a 1, M4 2, Mis, Moff, Mwr
-    assert counts["j_sources"] == 10 and counts["z_mirror"] == 8 and counts["m2_split"] == 48
-    assert counts["x_loop"] == 36 and counts["dummy"] == 2
+    # a conveyor's J: 10 fingers; Z mirror: M3b and M5, 4 each; M2: 8 + 24; X loop: M1 12, M3a 4, M4 10, Mis, Moff, Mwr
+    assert counts["j_sources"] == 20 and counts["z_mirror"] == 16 and counts["m2_split"] == 64
+    assert counts["x_loop"] == 58 and counts["dummy"] == 2
 
 
 def test_a_missing_finger_fails():
