@@ -314,3 +314,72 @@ A reset in a read's access phase dropped sae_go 0.2 ns after it rose. The model 
 fall, so SAE stayed high with sae_go low, and the next read got no decision (found by the logic bench). Each edge
 of sae_go and of each wordline is now numbered, and a later edge cancels a pending one, as the delay chain's foot
 follows sae_go in the circuit.
+
+Sense core redrawn for matching and supplies
+============================================
+
+Failures met while redrawing the conveyor pair and the latch with matched groups in common centroid, wide rails
+and the network of their resistance (layout/sense_core.py). Capacitances are the C elements of the extracted
+netlist summed per net (``signoff extract``); offsets with no mismatch are ``core_offset`` or ``core_supply`` at
+ss_cold.
+
+Common-centroid latch rows: twice the wiring on A and B
+--------------------------------------------------------
+The cross-coupled NMOS and PMOS pairs were first drawn as one-finger PCells in A B B A | B A A B, every terminal on
+its own wire into the channel, with the logic's tracks over them: A carried 25 fF of wiring (9.4 fF in the old
+two-finger drawing), 13 fF of it to B, and the latch took 0.50 ns from 50 to 200 mV of difference against 0.29 ns.
+The extractor couples parallel wires as one over their spacing, so the long pin wires of A and B side by side
+cost most. Each PMOS finger now stands over its NMOS twin, A and B are twisted pairs with an empty height between
+them, the logic's nets go elsewhere (below), and the cross-coupled devices are twice their old size (XNA, XNB 4 um;
+XPA, XPB 2 um), which doubles their gm at little more wiring: A carries 18.0 fF, and the latch regenerates in
+0.32 ns (50 to 200 mV, core_offset with no mismatch).
+
+Offsets of 0.4 to 1.2 uA from what lay beside one half
+------------------------------------------------------
+With the halves mirror images the core still read 0.4 to 1.2 uA with no mismatch, while A and B differed by 0.2
+to 0.4 fF. Three causes were found in turn, with an XOR of the drawing against its mirror image: XEQ's bars were
+ordered by net name, which the mirror does not keep (A's bar nearest the active in one half, B's in the other);
+the logic stood 0.5 um beyond the B half, so that B's outer pins saw its wires and A's saw the cell's edge; and
+S ran over both halves while R ran over one. (The section above says that the old latch's cross-coupled devices were drawn
+A B B A | B A A B; in that drawing they were two fingers side by side. It holds for this one.) Bars are now ordered by the group's own order, the logic stands
+3 um off, and S leaves the A half over the PMOS row on Metal5, placed 2.5 um off the cell's outer edge so that
+its vertical wire couples nothing of A's (at 0.75 um it coupled 0.13 fF more to A than R to B). The core now reads
+-0.12 uA with ideal rails and -0.09 uA with the drawn supply wiring.
+
+The mirrored conveyor's pins on the far strip
+---------------------------------------------
+Conveyor B's groups kept conveyor A's typed pin choices, keyed by A's net names, so B took the default: DLB's track
+ran to the far end of B's M2 group, and DLB carried 41 fF of wiring against DL's 31 fF. The mirror now renames the
+choices with the nets.
+
+A feed that reached no port
+---------------------------
+The first supply network of the conveyor pair left the J group's rail unconnected: its feed and the VDD port fell
+on one point of the Metal3 bar, and the network named that point after the port alone. The supply bench stopped
+(``node vdd1_170 reaches neither VDD nor VSS``). A second node at one point is now joined to the first.
+
+A rail at minimum width that the offset does not see
+----------------------------------------------------
+The planted rail fault was meant to be caught by the core's offset with the supply wiring. In the symmetric
+drawing it is not: each rail of either cell with its resistance multiplied by 11 (2.2 um down to 0.2 um) moved
+that offset by at most 0.22 uA (the conveyor pair's VSS rail; VDD pieces and the latch's rails under 0.01 uA),
+because the J group has a feed of its own and every matched group draws its current through one stretch of rail.
+The fault is caught by the drop of the rail instead (project rows ``core_supply_vdd_drop`` and
+``core_supply_vss_drop``, at most 6 mV at every corner; the VSS rail at 0.4 um drops 9.8 mV at ff_hot).
+
+Read access after the redraw
+----------------------------
+On the redrawn core with the old latch the read took 3.43 ns at ss_cold (2.95 ns on the old core): 0.51 ns from SAE
+to the decision and 1.32 ns from the decision to DOUT, S and R carrying their long tracks. In turn: the latch's
+data path with DOUT as NOR(QN, R) and stronger detectors, the cross-coupled pairs at twice their size and S over
+the PMOS row brought it to 2.69 ns (SAE to decision 0.49, decision to DOUT 0.61 ns).
+
+Stretch access against the offset
+---------------------------------
+Three attempts at 2.5 ns at ss_cold, on the redrawn core (read bench; offset bench over the 30 samples of the CI
+row):
+
+1. The shipped tap, 4 stages of L = 0.5u (SAE 1.59 ns after the wordline): 2.69 ns; offset sigma 2.09 uA.
+2. The tap of 2 stages (SAE 1.19 ns): 2.43 ns; offset sigma 2.60 uA on the same draws, 24 % more. Not kept.
+3. The stages at L = 0.38u, the tap of 4 stages (SAE 1.36 ns): 2.46 ns at ss_cold, 2.12 ns at sf_hot; offset
+   sigma 2.52 uA. Kept; the 200-sample run is in doc/offset_long.rst.
