@@ -383,3 +383,21 @@ row):
 2. The tap of 2 stages (SAE 1.19 ns): 2.43 ns; offset sigma 2.60 uA on the same draws, 24 % more. Not kept.
 3. The stages at L = 0.38u, the tap of 4 stages (SAE 1.36 ns): 2.46 ns at ss_cold, 2.12 ns at sf_hot; offset
    sigma 2.52 uA. Kept; the 200-sample run is in doc/offset_long.rst.
+
+Offset with margin
+------------------
+The breakdown of the offset by device group (doc/offset_breakdown.rst) put three quarters of the variance in the
+Z mirrors (M3b/M5) and a fifth in the latch. The aim was a sigma of at most 2.6 uA over the 200 samples of
+``make offset-long``, whose one-sided 95 % bound then lies below 3 uA. Three attempts:
+
+1. Z mirrors at 10u/1.2u from 8u/1u (the same inversion level, 1.5 times the area) and the cross-coupled pairs at
+   twice their size, with the shipped tap at L = 0.5u: 2.09 uA over the 30 samples of the CI row. The read then
+   took 2.69 ns at ss_cold, against the 2.5 ns of the stretch row.
+2. The same with the delay chain's stages at L = 0.38u, for the stretch row (above): 2.52 uA over the 30 samples,
+   2.62 uA over 200 (doc/offset_long.rst), whose one-sided 95 % bound is 2.86 uA. Kept: 0.02 uA over the aim, with
+   the bound below 3 uA.
+3. Z mirrors at 12u/1.4u on top of attempt 2: 2.92 uA over the 30 samples, read 2.47 ns. The larger mirror settles
+   more slowly, and at the earlier sense enable that costs more than its matching gains. Not kept.
+
+The cross-coupled pairs at three times their old size (6u and 3u) on top of attempt 2 took the read to 2.54 ns
+(their gates load A and B), so that was not taken further.
