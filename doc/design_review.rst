@@ -188,3 +188,99 @@ README's results table names (extracted sense core, the rest of the column schem
        row is met with 0.55 ns to spare, the stretch row (2.5 ns) is missed after three recorded attempts (the tap,
        and two sizings of the latch's data path, doc/failures.rst); most of what the drawing added lies after the
        decision. Offset at the shipped tap on the extracted core: 2.89 uA (README's run).
+
+Review of the built column
+--------------------------
+
+The built column (every row met, sense core drawn) was reviewed by reading the drawn GDS, the column model, the
+logic benches and the flow, with the reviewers' own decks. E1 to E5, E11 and E12 concern the sense core and are
+closed by its redrawing; E6 to E10 concern the column model, the routed sequencer and its constraints, and are
+open. Results are those of the README's run unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - E1
+     - Supplies of the drawn pair: one VDD port at the edge, conveyor B's J source and both followers' drains on a
+       0.2 um Metal3 track, VSS on one thin strip; with the wiring's resistance the core's offset with no mismatch at
+       ss_cold moves from -0.41 to +11.0 uA, unseen by a capacitance-only extraction.
+     - critical
+     - Metal2 rails 2.2 um wide along both tie strips, each strip on them through two vias, fed from the cell's
+       centre; the J group's sources on a rail of their own fed straight from the VDD port, the followers' drains on
+       straps to the main rail. layout/sense_core.py writes the resistance of the wiring it drew (worst-case sheet
+       and via resistance), and benches/core_supply.py runs the extracted core with it.
+     - Project rows ``core_supply_offset`` (at most 0.3 uA at ss_cold), ``core_supply_vdd_drop`` and
+       ``core_supply_vss_drop`` (at most 6 mV, every corner); planted fault ``narrow_vss_rail`` caught by the VSS
+       drop. tests/test_sense_core.py: a rail's resistance against a hand calculation, and the J feed sharing no
+       resistance with a follower; tests/test_core_supply.py: a missing network fails. A rail narrowed to a tenth
+       moves the offset by at most 0.22 uA (doc/failures.rst).
+   * - E2
+     - J_A and J_B 112 um apart as mirror images, the bias reference inside A's half, finger directions 3:2.
+     - high
+     - J_A, J_B and the reference in one group at the pair's centre, ``d MMMBABAAM MBBABAMMM d`` in finger pairs of
+       4u/0.5u, dummies at both ends.
+     - The layout script's check (equal centroids, as many fingers each way) on every build; tests/test_sense_core.py
+       reads the drawn group back as typed and stops on a moved finger.
+   * - E3
+     - Ratioed pairs side by side: M2a/M2b centroids 9 um apart, M3a/M4 of unequal fingers without dummies.
+     - medium
+     - M2a/M2b ``d BABBBBABBABBBBAB d`` in 3.75u fingers, M3a/M4 ``d BBABABB d`` in 0.5u fingers, M3b/M5
+       ``d ABBA d``, each from equal finger pairs with dummies.
+     - The layout script's check, as E2.
+   * - E4
+     - Fingers of matched devices pointing one way in one conveyor and the other way in the other; the latch pairs as
+       single mirror-image fingers.
+     - medium
+     - Every matched group drawn from finger pairs (a drain strip between two fingers); the latch's cross-coupled
+       pairs as one-finger devices in A B B A | B A A B.
+     - The layout script's check of directions; tests/test_sense_core.py (a device with its fingers one way stops it).
+   * - E5
+     - Documents claiming common centroid where the drawing had none.
+     - medium
+     - The script checks what the documents claim; README, datasheet and doc/failures.rst describe the drawing as
+       drawn (an old note corrected in doc/failures.rst).
+     - As E2; reading of the documents against the script's floor plan.
+   * - E6
+     - The model's agreement row cannot fail on its analog parameters.
+     - high
+     - Open: transistor reads near the sensing edge compared with the model.
+     - Not built yet.
+   * - E7
+     - The model hides unknown inputs (data, TAP, EN).
+     - medium
+     - Open.
+     - Not built yet.
+   * - E8
+     - The routed sequencer holds cells that the simulated netlist lacks; the SDC's return delays come from no run.
+     - medium
+     - Open.
+     - Not built yet.
+   * - E9
+     - The flow's timing rows constrain little (borrowing, a false path, unconstrained outputs and late).
+     - medium
+     - Open.
+     - Not built yet.
+   * - E10
+     - Only the typical corner's parameter file ships; the slow corner's reads are never seen by the logic bench.
+     - medium
+     - Open.
+     - Not built yet.
+   * - E11
+     - No statistical margin on the offset: 2.94 uA over 200 samples, a one-sided 95 % bound of 3.21 uA.
+     - high
+     - From the breakdown by device group (doc/offset_breakdown.rst: the Z mirrors three quarters of the variance,
+       the latch a fifth), Z mirrors at 10u/1.2u and the cross-coupled pairs at twice their size.
+     - ``make offset-long`` (doc/offset_long.rst): 2.62 uA over 200 samples, bound 2.86 uA; the aim of 2.6 uA missed
+       by 0.02 uA after three attempts (doc/failures.rst). ``offset_sigma`` over the CI row's 30 samples.
+   * - E12
+     - 1.05 ns of the 2.95 ns access after the decision at ss_cold; the stretch row missed by 0.45 ns.
+     - medium
+     - DOUT as NOR(QN, R) after stronger detectors; S carried over the PMOS row on Metal5; the delay chain's stages
+       at L = 0.38u (the tap against the offset, three attempts in doc/failures.rst).
+     - ``read`` at every corner, ``read_access_stretch``: see the README's results.
