@@ -69,7 +69,8 @@ XWQ dout 0 cparasitic c=5f
 
 .control
 save v(vdd) v(wl9) v(wl10) v(dout) v(bl0) v(blb0) v(vclamp)
-tran 10p 10n 0 0.1n
+* a step of at most 20 ps: with 0.1 ns, a sample at ff_hot stopped just after the column-select edge
+tran 10p 10n 0 20p
 let vhalf = v(vdd)[0]/2
 set vhalf_v = $&vhalf
 * the larger of the two lines' distances, point by point

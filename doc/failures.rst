@@ -401,3 +401,10 @@ Z mirrors (M3b/M5) and a fifth in the latch. The aim was a sigma of at most 2.6 
 
 The cross-coupled pairs at three times their old size (6u and 3u) on top of attempt 2 took the read to 2.54 ns
 (their gates load A and B), so that was not taken further.
+
+Excursion bench stopped on the redrawn core
+-------------------------------------------
+On the redrawn core the excursion bench stopped in the first of its 10 samples at ff_hot (timestep too small at
+1.15 ns, node vdd, just after the column-select edge), with its largest step at 0.1 ns. At 20 ps every sample runs:
+mean + 3 sigma 56.1 mV (37.6 to 56.1 mV in the runs' range), 1.7 core-minutes for the 10 samples.
+
