@@ -30,13 +30,14 @@ Its main figure is read access, wordline to latched data, of at most 3.5 ns at t
 | ccii | spice/ccii.sp | one conveyor: J into X, follower M1, split M2, X-loop mirror, Z mirror |
 | conveyor_bias | spice/conveyor_bias.sp | stateless bias of four cell stacks, Y replica |
 | conveyor_pair | spice/conveyor_pair.sp | two conveyors and their bias |
-| latch | spice/latch.sp | current latch on the Z sinks, SR latch holding DOUT |
-| delay_chain | spice/delay_chain.sp | 8 inverters, taps after 2, 4, 6, 8 on static pins; the shipped tap, TAP1 TAP0 = 01 (4 stages), is set for every bench in benches/tap.inc |
+| latch | spice/latch.sp | current latch on the Z sinks, SR latch holding DOUT, DOUT as NOR(QN, R) one gate after the detectors |
+| delay_chain | spice/delay_chain.sp | 8 inverters (L = 0.38u), taps after 2, 4, 6, 8 on static pins; the shipped tap, TAP1 TAP0 = 01 (4 stages), is set for every bench in benches/tap.inc |
 | row_load | spice/row_load.sp | the rest of a wordline: 246 access gates and 190 um of wire |
 | sequencer | rtl/sequencer.sv | read and write sequencer, synthesised to sg13g2 cells and netlisted to SPICE; holds requests off until `ready`, cuts an overrunning read at the next clock rise and flags it on `late` |
 | column model | rtl/column_model.sv | real-number model of the column around the sequencer's RTL, for chip simulations; its parameters come per corner from the model bench (benches/model.py) |
 | readpath | spice/readpath.sp | the top level |
-| sense core layout | layout/sense_core.py | klayout.db script drawing conveyor_pair and latch from the kit's PCells (common centroid, mirror-image sides); writes build/gds/ and doc/sense_core_layout.png |
+| sense core layout | layout/sense_core.py | klayout.db script drawing conveyor_pair and latch from the kit's PCells, matched groups typed as patterns and checked for centroid and finger direction; writes build/gds/ (GDS and the resistance network of the supply wiring) and doc/sense_core_layout.png |
+| supply bench | benches/core_supply.py | the drawn core's offset and rail drops with that network applied to its extracted netlist (benches/core_netlist.py) |
 | layout rules | layout/rules.py | the project's check of LU.b and the wide-metal spacing rules on the drawn GDS |
 
 doc/datasheet.md is the datasheet. doc/design_review.rst keeps the reviews of the plan and of the first circuit,
@@ -68,12 +69,11 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
 The datasheet (doc/datasheet.md) has every figure with its minimum, typical and maximum over the corners, the
 timing diagram, access against tap, the offset histogram and the read-time budget.
 
-All figures below come from `.ci/run` on a clean clone of commit c7046b9 with an empty HOME, on 8 cores with
+All figures below come from `.ci/run` on a clean clone of commit @COMMIT@ with an empty HOME, on 8 cores with
 nothing else running, 2026-12-25: `signoff run signoff/fieldreadpath.toml` ended SIGNOFF PASS (23 of 23 rows met,
-the three planted faults caught) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS. The unit tests (158),
-the sequencer's bench on RTL and gates and the layout rules passed. CPU time of the whole run: 144.3
-core-minutes (user), 19.6 minutes of wall time. The column bench (50 core-minutes over five corners), the read
-bench (30, with its 10 mismatch samples), the offset (26) and the model bench (24) take most of it.
+the three planted faults caught) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS (4 of 4 rows, two
+planted faults caught). The unit tests (@TESTS@), the sequencer's bench on RTL and gates and the layout rules passed.
+CPU time of the whole run: @USER@ core-minutes (user), @WALL@ minutes of wall time.
 
 Netlists: the sense core (conveyor pair and latch) is drawn (layout/sense_core.py) and every bench that
 instantiates it simulates its extracted netlist (capacitance only); the rest of the column (cells, precharge,
@@ -83,26 +83,29 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 2.95 ns (tt 1.96, ff_hot 1.62, sf_hot 2.65, fs_cold 1.51) | ss_cold | read bench; extracted sense core |
-| read_access_stretch | <= 2.5 ns | 2.95 ns, missed (stretch, gates nothing; three attempts in doc/failures.rst) | ss_cold | as above |
-| bl_excursion | <= 60 mV | 43.8 mV (tt 23.8, ss_cold 18.3, sf_hot 23.0, fs_cold 28.8) | ff_hot | read bench; extracted sense core |
-| bl_excursion_mc (project row, D2: mean + 3 sigma of 10 samples) | <= 60 mV | 55.9 mV | ff_hot | excursion bench; extracted sense core |
-| conveyor_rx | 0 to 400 ohm | 147 to 374 ohm (ss_cold 305) | fs_cold to sf_hot | rx bench; extracted conveyor pair |
-| conveyor_stability (minor-loop phase margin at X, wherever the gain is at least 1) | >= 45 deg | 69.9 deg | sf_hot | loop bench; schematic conveyor |
-| conveyor_inner_gain (project row, inner loop broken at M4's gate at the read bias) | <= 0.7 | 0.659 (0.548 to 0.659) | ff_hot | loop bench; schematic conveyor |
-| conveyor_startup (J 100 ns after enable) | <= 2 % | 1.01 % | ff_hot | startup bench; schematic |
-| bias_above_cell | >= 1 | 2.88 | sf_hot | bias bench; schematic |
-| bias_above_cell_mc (30 samples) | >= 1 | 2.65 | ff_hot | bias bench; schematic |
-| offset_sigma (30 samples, the read after a write) | <= 3 uA | 2.89 uA | ss_cold | offset bench; extracted sense core |
-| offset_six_sigma (offset over read current) | <= 0.1667 | 0.102 | ss_cold | as above |
-| core_offset_sigma (signoff/sense_core.toml, the drawn core alone, 30 samples) | <= 3 uA | 2.71 uA | ss_cold | extracted sense core |
+| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 2.46 ns (tt 1.56, ff_hot 1.26, sf_hot 2.12, fs_cold 1.19) | ss_cold | read bench; extracted sense core |
+| read_access_stretch | <= 2.5 ns | 2.46 ns, met (stretch, gates nothing) | ss_cold | as above |
+| bl_excursion | <= 60 mV | 45.2 mV (tt 23.9, ss_cold 18.9, sf_hot 23.0, fs_cold 28.7) | ff_hot | read bench; extracted sense core |
+| bl_excursion_mc (project row, D2: mean + 3 sigma of 10 samples) | <= 60 mV | 56.1 mV | ff_hot | excursion bench; extracted sense core |
+| conveyor_rx | 0 to 400 ohm | 147 to 372 ohm (ss_cold 310) | fs_cold to sf_hot | rx bench; extracted conveyor pair |
+| conveyor_stability (minor-loop phase margin at X, wherever the gain is at least 1) | >= 45 deg | 70.3 deg | sf_hot | loop bench; schematic conveyor |
+| conveyor_inner_gain (project row, inner loop broken at M4's gate at the read bias) | <= 0.7 | 0.666 (0.539 to 0.666) | ff_hot | loop bench; schematic conveyor |
+| conveyor_startup (J 100 ns after enable) | <= 2 % | 0.97 % | ff_hot | startup bench; schematic |
+| bias_above_cell | >= 1 | 2.87 | sf_hot | bias bench; schematic |
+| bias_above_cell_mc (30 samples) | >= 1 | 2.61 | ff_hot | bias bench; schematic |
+| offset_sigma (30 samples, the read after a write) | <= 3 uA | 2.52 uA | ss_cold | offset bench; extracted sense core |
+| offset_six_sigma (offset over read current) | <= 0.1667 | 0.089 | ss_cold | as above |
+| core_offset_sigma (signoff/sense_core.toml, the drawn core alone, 30 samples) | <= 3 uA | 2.11 uA | ss_cold | extracted sense core |
+| core_supply_offset (project row, E1: no mismatch, with the drawn supply wiring's resistance) | -0.3 to 0.3 uA | -0.11 uA (ideal rails -0.12 uA) | ss_cold | supply bench; extracted sense core and its supply network |
+| core_supply_vdd_drop (project row, E1: port to the farthest device terminal) | <= 6 mV | 4.18 mV (ss_cold 1.47) | ff_hot | as above |
+| core_supply_vss_drop (project row, E1) | <= 6 mV | 2.58 mV (ss_cold 0.97) | ff_hot | as above |
 | pattern_tt | 0 bits wrong | 0 of 24 reads | tt | column bench; extracted sense core, synthesised sequencer |
 | pattern | 0 bits wrong | 0 at all five corners | every corner | as above |
 | read_bits (project row, D4) | 0 bits wrong | 0 at all five corners | every corner | read bench; extracted sense core |
 | read_bits_mc (project row, D6: 10 samples) | 0 bits wrong | 0 in every sample | ss_cold | as above |
 | first_read (project row, D3: wordlines raised for the 9 requests made before ready) | 0 | 0 at all five corners | every corner | as above |
-| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.65 mW | tt | power bench; extracted sense core |
-| model_access (column model's access against the transistors') | <= 10 % | 1.17 % (0.58 to 1.17) | ff_hot | model bench: block runs and the whole read, extracted sense core |
+| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.63 mW | tt | power bench; extracted sense core |
+| model_access (column model's access against the transistors') | <= 10 % | 0.20 % (0.10 to 0.20) | tt | model bench: block runs and the whole read, extracted sense core |
 | logic_bench (sequencer's bench around the column model, RTL and gates) | 0 failures | 0 | | Icarus |
 | logic_reset (unknown outputs after reset, RTL and gates) | 0 | 0 | | Icarus |
 | flow_violations (router DRC, antennas, opens, supplies, kept cells, KLayout DRC) | 0 | 0 | | stock ORFS flow, flow/flow.py |
@@ -110,15 +113,12 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 | flow_hold_slack | >= 0 ns | 0.125 ns | fast | as above |
 
 The sense core's configuration: DRC in the kit's KLayout deck 0 errors on both cells, LVS match on both, the
-project's own rules (layout/rules.py: LU.b and the wide-metal spacing rules) 0 violations. The four planted faults
+project's own rules (layout/rules.py: LU.b and the wide-metal spacing rules) 0 violations. The five planted faults
 were caught: M1 at a third of its width fails conveyor_inner_gain; the conveyors' bias reference at ten units
-instead of eight fails conveyor_rx (553 ohm at sf_hot) and slows the model's conveyor (tau_conveyor 0.52 to
-0.62 ns at sf_hot, run by hand on the redrawn core); precharge coming back before wl_far fails the logic bench;
-and a substrate tie cut short fails the project's LU.b check.
-
-`signoff run --release` on a clean clone of commit 39ada79 (the datasheet's commit, pending list empty), 2026-12-25:
-SIGNOFF PASS for signoff/fieldreadpath.toml (23 of 23 rows, 3 faults) and for signoff/sense_core.toml. The
-stretch row read_access_stretch is printed as missed (2.95 ns against 2.5 ns at ss_cold) and gates nothing.
+instead of eight (drawn with one more finger pair at each end of the J group) fails conveyor_rx; precharge coming
+back before wl_far fails the logic bench; a substrate tie cut short fails the project's LU.b check; and the VSS
+rails at 0.4 um instead of 2.2 um fail core_supply_vss_drop (9.8 mV at ff_hot). The core's offset does not see that
+rail: in the symmetric drawing a rail at a tenth of its width moves it by 0.22 uA at most (doc/failures.rst).
 
 ### Column model
 
@@ -126,7 +126,7 @@ rtl/column_model.sv holds the sequencer's RTL and a model of the analog column w
 corner, from the model bench's block runs (cell current at the clamp, delay chain at each tap, the sense path with
 a cell read and with test currents, and the wordline path in place). The model bench then runs the model on the read
 bench's sequence in Icarus and the whole read on transistors at the same corner: the model's access is within
-1.2 % at every corner. The datasheet's column-model section gives its equations and how to load a corner.
+0.2 % at every corner. The datasheet's column-model section gives its equations and how to load a corner.
 `make model-sweep` runs it over taps and offsets (doc/model_sweep.rst).
 
 ### Read-time budget
@@ -136,24 +136,41 @@ the latch), from one waveform a corner (the run above, extracted sense core, shi
 
 | corner | CLK to WL | WL to SAE | SAE to decision | decision to DOUT | WL to DOUT (access) | CLK to DOUT |
 |---|---|---|---|---|---|---|
-| ss_cold | 2.69 ns | 1.60 ns | 0.30 ns | 1.05 ns | 2.95 ns | 5.64 ns |
-| sf_hot | 2.11 ns | 1.58 ns | 0.33 ns | 0.74 ns | 2.65 ns | 4.76 ns |
-| tt | 1.68 ns | 1.17 ns | 0.20 ns | 0.60 ns | 1.96 ns | 3.65 ns |
+| ss_cold | 2.69 ns | 1.36 ns | 0.50 ns | 0.60 ns | 2.46 ns | 5.16 ns |
+| sf_hot | 2.11 ns | 1.27 ns | 0.46 ns | 0.39 ns | 2.12 ns | 4.23 ns |
+| tt | 1.68 ns | 0.95 ns | 0.30 ns | 0.31 ns | 1.56 ns | 3.24 ns |
 
 ### Layout
 
 ![sense core layout](doc/sense_core_layout.png)
 
-conveyor_pair (top cell of both conveyors and their bias) 5184 um2 and latch 619 um2, drawn from the kit's PCells
-by layout/sense_core.py: matched devices in common centroid with dummies, each conveyor beside the other as its
-mirror image, the latch as two mirror-image halves, short local wiring. Extracted wiring capacitance of the drawn
-core is about 9 fF on each latch node and 20 fF on each data line (doc/failures.rst, "Sense core layout").
+conveyor_pair (top cell of both conveyors and their bias) 6338 um2 and latch 943 um2, drawn from the kit's PCells
+by layout/sense_core.py. Each cell is a row of NMOS under a row of PMOS around one wiring channel.
 
-Outside CI: the crossings (doc/crossings.rst, schematic, every row met), 200 offset samples at ss_cold
-(doc/offset_long.rst: sigma 2.94 uA, every sample ran; blocks of 30 samples range from 2.72 to 3.24 uA, so the
-offset row is the design's least margin), the offset by device group (doc/offset_breakdown.rst: the Z mirrors
-set 73 % of its variance, the latch 19 %, J and M2 8 %) and the column model over taps and offsets
-(doc/model_sweep.rst).
+- The J sources of both conveyors and the bias reference are one group at the pair's centre, typed as the pattern
+  `d MMMBABAAM MBBABAMMM d` (A and B one conveyor's J each, M the reference, a letter a pair of 4u fingers around
+  one drain strip, d a dummy). M2a/M2b (`d BABBBBABBABBBBAB d`), M3a/M4 (`d BBABABB d`) and M3b/M5 (`d ABBA d`)
+  are common-centroid groups within each conveyor. Conveyor B is conveyor A's mirror image.
+- The latch's cross-coupled NMOS and PMOS pairs are one-finger devices in the rows `A B B A | B A A B`, each PMOS
+  finger over its NMOS twin; the B half is the A half's mirror image with every net exchanged for its twin, A/B,
+  Z/ZB and the wires of the channel drawn as twisted pairs. S leaves the A half over the PMOS row on Metal5.
+- The script stops when the centroids of a matched group differ or a matched device has more fingers pointing one
+  way than the other (tests/test_sense_core.py moves a finger and expects the stop).
+- Supplies: Metal2 rails 2.2 um wide along both tie strips, each device strip on them through two vias, fed from
+  the cell's centre; the J group's sources on a rail of their own, joined to the VDD port apart from the rest; each
+  follower's drain on a strap to the main rail.
+
+Extraction is capacitance only, so every supply net is one node in the extracted netlist. The supplies are judged
+by the resistance network that the script computes from what it drew (worst-case sheet and via resistance,
+"SG13G2 Process Specification", sections 2.13 and 2.14), applied to the extracted netlist by the supply bench.
+Extracted wiring capacitance: 18.0 fF on each latch node, 31.2 and 32.8 fF on DL and DLB (their bars in the J
+group lie at different heights), 28.5 fF on each conveyor's M2 gate node and 23.7 fF on each Z mirror gate.
+
+Outside CI: the crossings (doc/crossings.rst, schematic, on the circuit before this drawing), 200 offset samples
+at ss_cold (doc/offset_long.rst: sigma 2.62 uA, one-sided 95 % bound 2.86 uA; the aim of 2.6 uA missed by 0.02 uA
+after three attempts), the offset by device group on the previous core (doc/offset_breakdown.rst: the Z mirrors set
+73 % of its variance, the latch 19 %, J and M2 8 %) and the column model over taps and offsets
+(doc/model_sweep.rst, on the circuit before this drawing).
 
 Everything that is not met or not built yet would be listed in signoff/pending; it is empty.
 
