@@ -506,16 +506,17 @@ class Drawing:
             else:
                 self.pins.append((net, x, y, row))
 
-    def channel(self, tracks, y0, ports, xc, over=(), same_span=(), bridges=None, y_bridge=None):
+    def channel(self, tracks, y0, ports, xc, over=(), bridges=None, y_bridge=None):
         """Metal3 tracks at typed heights from y0 up, and each pin's vertical wire to its net's track.
 
         NMOS pins reach their track on Metal2 going up, PMOS pins on Metal4 going down. "P/Q" on one
         height and "Q/P" on a higher one is a twisted pair: P's pins left of the centre xc and Q's right
         of it on the first, the others on the second, so that each net's wiring is its twin's mirror
         image; one net changes height near the centre on Metal2, the other on Metal4, and the next pair
-        up the other way round. A port with a single pin has no track: its label sits on the pin. The nets over the PMOS
-        row (over) run on Metal5; the nets of a same_span group get tracks of one length, the union of
-        their spans (a twisted piece keeps its own end at the centre)."""
+        up the other way round. A port with a single pin has no track: its label sits on the pin. The
+        PMOS gates of the nets in over are joined on Metal5 above the PMOS row. A net N in bridges = {N:
+        (x_a, x_b)} has two tracks, N< for its pins left of x_b and N> for the others, joined at x_a and
+        x_b by Metal4 wires up to a Metal5 wire at y_bridge, over the PMOS row."""
         cv = self.cv
         height, twists = {}, []
         for t, line in enumerate(tracks):
@@ -543,7 +544,6 @@ class Drawing:
                 pins_of.setdefault("VDD", []).append((x, None, "strap"))
         for net in over:
             self.over(net, pins_of.pop(net, []))
-        # jogs: (x of p's Metal2, q's Metal4 from x1 over to x2); odd pairs are the mirror image
         # jogs: a Metal2 wire at x2 between the heights, and on Metal4 a wire up at x4 and over to x_far
         jog, paths = {}, []
         for k, (p, q, y_low, y_high) in enumerate(twists):
@@ -572,13 +572,6 @@ class Drawing:
         for key in height:
             if key not in spans:
                 raise ValueError(f"the track of {key[0]} joins no pins")
-        for group in same_span:
-            for side in ("", "L", "R"):
-                keys = [(n, side) for n in group if (n, side) in spans]
-                if keys:
-                    a, b = min(spans[k][0] for k in keys), max(spans[k][1] for k in keys)
-                    for k in keys:
-                        spans[k] = (a if side != "R" else spans[k][0], b if side != "L" else spans[k][1])
         for key, (a, b) in spans.items():
             if b - a < STACK_H:
                 a, b = (a + b - STACK_H) / 2, (a + b + STACK_H) / 2
@@ -741,8 +734,7 @@ def draw_cell(layout, cells, name, devs, spec):
         cv.box("Metal2", cx - WIRE / 2, cy - CAP, cx + WIRE / 2, cy - CAP + STACK_H)
         d.pins.append((tie.net, cx, cy, "p"))
 
-    d.channel(spec["tracks"], y0, spec["ports"], xc, spec.get("over", ()), spec.get("same_span", ()),
-              spec.get("bridges"), snap(row_top + 1.2))
+    d.channel(spec["tracks"], y0, spec["ports"], xc, spec.get("over", ()), spec.get("bridges"), snap(row_top + 1.2))
 
     # rails: Metal2, the tie strip under their outer part, the tie joined to its rail at the centre
     n_rail = (snap(n_edge - RAIL_W), n_edge)
@@ -998,7 +990,16 @@ def latch(layout, cells):
                 matched=[("XNA", "XNB"), ("XPA", "XPB")], balanced=("XRA", "XRB"), right_ports={"ZB"})
 
 
-TRACKS_LATCH = ["Z/ZB QN", "ZB/Z N2 N1 DN1 DONE N3", "S< R", "S> DONEB DOUT", "QO", "A/B", "", "B/A"]
+TRACKS_LATCH = [
+    "Z/ZB QN",
+    "ZB/Z N2 N1 DN1 DONE N3",
+    "S< R",
+    "S> DONEB DOUT",
+    "QO",
+    "A/B",
+    "",
+    "B/A",
+]
 
 
 def write(name, maker, outdir):
