@@ -153,6 +153,7 @@ class Unit:
         self.strips, self.owners, self.dummy = strips, owners, dummy
         self.nf = len(owners)
         self.flip = False
+        self.word = False           # a word of a pattern: placed on the pitch of the word before it
         self.x = 0.0
 
 
@@ -275,12 +276,12 @@ def place(cells, items, x, gap=GROUP_GAP, unit_gap=UNIT_GAP):
             continue
         prev = None
         for u in it.units:
-            if prev is not None and getattr(u, "word", False):
+            if prev is not None and u.word:
                 pitch = strip_x(cells, prev, 1) - strip_x(cells, prev, 0)
                 x = prev.x + strip_x(cells, prev, prev.nf) + 2 * pitch - strip_x(cells, u, 0)
             u.x = snap(x)
             x += cells.width(u) + unit_gap
-            prev = u if getattr(u, "word", False) else None
+            prev = u if u.word else None
         x += gap - unit_gap
     return x - gap
 
