@@ -69,11 +69,11 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
 The datasheet (doc/datasheet.md) has every figure with its minimum, typical and maximum over the corners, the
 timing diagram, access against tap, the offset histogram and the read-time budget.
 
-All figures below come from `.ci/run` on a clean clone of commit @COMMIT@ with an empty HOME, on 8 cores with
+All figures below come from `.ci/run` on a clean clone of commit 82ab7e2 with an empty HOME, on 8 cores with
 nothing else running, 2026-12-25: `signoff run signoff/fieldreadpath.toml` ended SIGNOFF PASS (23 of 23 rows met,
 the three planted faults caught) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS (4 of 4 rows, two
-planted faults caught). The unit tests (@TESTS@), the sequencer's bench on RTL and gates and the layout rules passed.
-CPU time of the whole run: @USER@ core-minutes (user), @WALL@ minutes of wall time.
+planted faults caught). The unit tests (236 with pytest and 7 of the netlist writer), the sequencer's bench on RTL and gates and the layout rules passed.
+CPU time of the whole run: 124.7 core-minutes (user), 17.3 minutes of wall time.
 
 Netlists: the sense core (conveyor pair and latch) is drawn (layout/sense_core.py) and every bench that
 instantiates it simulates its extracted netlist (capacitance only); the rest of the column (cells, precharge,

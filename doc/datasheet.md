@@ -84,43 +84,53 @@ schematics only.
 
 | parameter | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|
-| read access, WL 50 % to DOUT 50 %, tap 01 | 1.51 (fs_cold) | 1.96 | 2.95 (ss_cold) | at most 3.5 | ns | read bench, extracted |
-| CLK to DOUT, tap 01 | 2.86 (ff_hot) | 3.65 | 5.64 (ss_cold) | | ns | read bench, extracted |
-| selected bitline's largest distance from VCLAMP during a read | 18.3 (ss_cold) | 23.8 | 43.8 (ff_hot) | at most 60 | mV | read bench, extracted |
-| the same, mean + 3 sigma of 10 mismatch samples at ff_hot | | | 55.9 | at most 60 | mV | excursion bench, extracted |
-| input-referred offset of the sense path, sigma of 30 samples at ss_cold | | | 2.89 | at most 3 | uA | offset bench, extracted |
-| six sigma of the offset over the cell's read current, ss_cold | | | 0.102 | at most 0.167 | | offset bench, extracted |
+| read access, WL 50 % to DOUT 50 %, tap 01 | 1.19 (fs_cold) | 1.56 | 2.46 (ss_cold) | at most 3.5 (stretch 2.5) | ns | read bench, extracted |
+| CLK to DOUT, tap 01 | 2.49 (ff_hot) | 3.24 | 5.16 (ss_cold) | | ns | read bench, extracted |
+| selected bitline's largest distance from VCLAMP during a read | 18.9 (ss_cold) | 23.9 | 45.2 (ff_hot) | at most 60 | mV | read bench, extracted |
+| the same, mean + 3 sigma of 10 mismatch samples at ff_hot | | | 56.1 | at most 60 | mV | excursion bench, extracted |
+| input-referred offset of the sense path, sigma of 30 samples at ss_cold | | | 2.52 | at most 3 | uA | offset bench, extracted |
+| the same, 200 samples at ss_cold | | | 2.62 | | uA | offset bench, extracted (doc/offset_long.rst) |
+| sigma of the offset over the cell's read current, ss_cold | | | 0.089 | at most 0.167 | | offset bench, extracted |
 | cell read current at the clamp level | 28.5 (ss_cold) | 51.7 | 77.9 (fs_cold) | | uA | model bench's cell block, schematic |
-| conveyor bias J over the cell's read current | 2.88 (sf_hot) | 2.89 | 2.94 | at least 1 | | bias bench, schematic |
-| the same, 30 mismatch samples at ff_hot | 2.65 | | 3.21 | at least 1 | | bias bench, schematic |
-| conveyor X input resistance at the read bias | 147 (fs_cold) | 217 | 374 (sf_hot) | 0 to 400 | ohm | rx bench, extracted conveyor pair |
-| conveyor loop phase margin, data line alone and with a bitline | 69.9 (sf_hot) | 74.6 | 88.8 | at least 45 | deg | loop bench, schematic |
-| conveyor inner loop gain | 0.548 | 0.592 | 0.659 (ff_hot) | at most 0.7 | | loop bench, schematic |
-| bias error 100 ns after enable | 0.36 | 0.58 | 1.01 (ff_hot) | at most 2 | % | startup bench, schematic |
-| read power, back-to-back reads at 100 MHz, all supplies and VCLAMP | | 1.65 | | at most 1.7 | mW | power bench, tt, extracted |
+| conveyor bias J over the cell's read current | 2.87 (sf_hot) | 2.89 | 2.93 | at least 1 | | bias bench, schematic |
+| the same, 30 mismatch samples at ff_hot | 2.61 | | 3.20 | at least 1 | | bias bench, schematic |
+| conveyor X input resistance at the read bias | 147 (fs_cold) | 217 | 372 (sf_hot) | 0 to 400 | ohm | rx bench, extracted conveyor pair |
+| conveyor loop phase margin, data line alone and with a bitline | 70.3 (sf_hot) | 82.1 | 88.6 | at least 45 | deg | loop bench, schematic |
+| conveyor inner loop gain | 0.539 | 0.591 | 0.666 (ff_hot) | at most 0.7 | | loop bench, schematic |
+| bias error 100 ns after enable | 0.35 | 0.56 | 0.97 (ff_hot) | at most 2 | % | startup bench, schematic |
+| read power, back-to-back reads at 100 MHz, all supplies and VCLAMP | | 1.63 | | at most 1.7 | mW | power bench, tt, extracted |
 | wake-up, conv_en to READY | | 7 | | | clock cycles | sequencer (RTL and gates) |
 | bits read wrong: written pattern, both values, first read after reset | 0 | 0 | 0 | 0 | | column and read benches, extracted, every corner |
 | bits read wrong, 10 mismatch samples at ss_cold | | | 0 | 0 | | read bench, extracted |
-| model access time against the transistors | 0.58 (ss_cold) | 1.05 | 1.17 (ff_hot) | at most 10 | % | model bench, extracted |
+| model access time against the transistors | 0.10 (ff_hot) | 0.20 | 0.20 (tt) | at most 10 | % | model bench, extracted |
+| sense core's offset with no mismatch, with its drawn supply wiring, ss_cold | | | -0.11 | -0.3 to 0.3 | uA | supply bench, extracted |
+| largest drop of VDD, VSS wiring in the sense core | 1.47, 0.97 (ss_cold) | | 4.18, 2.58 (ff_hot) | at most 6 | mV | supply bench, extracted |
 
-The sense core alone (the drawn conveyor pair and latch, signoff/sense_core.toml) has an offset sigma of 2.71 uA
-over 30 samples at ss_cold. The bias settles within 2 % of its final value 22.1 to 39.8 ns after enable (fs_cold to
+The sense core alone (the drawn conveyor pair and latch, signoff/sense_core.toml) has an offset sigma of 2.11 uA
+over 30 samples at ss_cold. The bias settles within 2 % of its final value 22.2 to 40.1 ns after enable (fs_cold to
 ss_cold), which the seven-cycle wake-up covers at 100 MHz.
+
+The sense core is drawn with its matched devices in common centroid (the J sources of both conveyors with the
+bias reference in one group, the conveyors' ratioed pairs, the latch's cross-coupled pairs in A B B A | B A A B)
+and with as many fingers pointing each way; the layout script checks both on every build. The extraction that the
+benches simulate is capacitance only. The supplies are judged by the resistance of the drawn wiring, which the
+layout script computes at the kit's worst-case sheet and via resistance and the supply bench applies to the
+extracted netlist (the last two rows above).
 
 ## Read access against tap and corner
 
 Access grows with the delay-chain tap, because SAE comes later, and the offset that a read tolerates grows with it,
-because the conveyed current has settled further. The shipped tap, 01, meets the 3.5 ns access at every corner with
-the offset margin below. Tap 11 misses 3.5 ns at ss_cold. Figures from the column model with each corner's
+because the conveyed current has settled further. The shipped tap, 01, meets the 3.5 ns access and the 2.5 ns
+stretch at every corner with the offset margin below. Every tap meets 3.5 ns. Figures from the column model with each corner's
 parameters (`make model-sweep`, doc/model_sweep.rst); the crosses are the read bench on transistors at tap 01.
 
 | corner | tap 00 | tap 01 | tap 10 | tap 11 | tap 01 on transistors |
 |---|---|---|---|---|---|
-| tt | 1.62 / 3.30 | 1.94 / 3.62 | 2.28 / 3.96 | 2.47 / 4.15 | 1.96 / 3.65 |
-| ss_cold | 2.55 / 5.24 | 2.93 / 5.61 | 3.32 / 6.00 | 3.53 / 6.21 | 2.95 / 5.64 |
-| ff_hot | 1.28 / 2.51 | 1.60 / 2.83 | 1.92 / 3.15 | 2.12 / 3.35 | 1.62 / 2.86 |
-| sf_hot | 2.18 / 4.28 | 2.62 / 4.73 | 3.06 / 5.17 | 3.34 / 5.45 | 2.65 / 4.76 |
-| fs_cold | 1.26 / 2.60 | 1.50 / 2.84 | 1.75 / 3.10 | 1.88 / 3.23 | 1.51 / 2.87 |
+| tt | 1.34 / 3.02 | 1.55 / 3.23 | 1.78 / 3.46 | 1.90 / 3.58 | 1.56 / 3.24 |
+| ss_cold | 2.20 / 4.90 | 2.46 / 5.16 | 2.73 / 5.43 | 2.88 / 5.58 | 2.46 / 5.16 |
+| ff_hot | 1.06 / 2.29 | 1.26 / 2.49 | 1.45 / 2.68 | 1.58 / 2.81 | 1.26 / 2.49 |
+| sf_hot | 1.85 / 3.96 | 2.12 / 4.23 | 2.40 / 4.51 | 2.58 / 4.69 | 2.12 / 4.23 |
+| fs_cold | 1.03 / 2.38 | 1.19 / 2.54 | 1.36 / 2.71 | 1.45 / 2.80 | 1.19 / 2.54 |
 
 Each entry is access (WL to DOUT) / CLK to DOUT in ns.
 
@@ -129,13 +139,15 @@ Each entry is access (WL to DOUT) / CLK to DOUT in ns.
 ## Offset
 
 The latch compares two currents, so its offset is a current, referred to the bitline. Over 200 mismatch samples at
-ss_cold (doc/offset_long.rst) the sigma is 2.94 uA, the mean -0.35 uA and the largest offset 7.9 uA, against a read
-current of 28.5 uA at that corner. The offset is the design's least margin: its one-sided 95 % upper bound over
-those samples is 3.21 uA against the specification's 3 uA.
+ss_cold (doc/offset_long.rst) the sigma is 2.62 uA, the mean 0.08 uA and the largest offset 7.2 uA, against a read
+current of 28.4 uA at that corner. The one-sided 95 % upper bound of the sigma over those samples is 2.86 uA,
+below the specification's 3 uA. The Z mirrors set most of the offset (doc/offset_breakdown.rst).
 
 The column model shows how much offset a read can take. An offset of either sign was added at the latch
 (`+offset_ua=`) and the read bench's sequence run at each corner. With tap 01 the reads hold up to 26 uA at
-ss_cold and sf_hot, 48 uA at tt and at least 60 uA at ff_hot and fs_cold, against a six-sigma offset of 17.7 uA.
+ss_cold, 22 uA at sf_hot, 44 uA at tt, 52 uA at ff_hot and at least 60 uA at fs_cold, against a six-sigma offset of
+15.7 uA. These are figures of the model, whose latch is fitted on three margins; the offset benches are the
+transistors' figures.
 
 ![offset histogram](datasheet/offset_histogram.png)
 
@@ -148,14 +160,14 @@ with tap 01.
 
 | corner | CLK to WL | WL to SAE | SAE to decision | decision to DOUT | access (WL to DOUT) | CLK to DOUT |
 |---|---|---|---|---|---|---|
-| tt | 1.68 | 1.17 | 0.20 | 0.60 | 1.96 | 3.65 |
-| ss_cold | 2.69 | 1.60 | 0.30 | 1.05 | 2.95 | 5.64 |
-| ff_hot | 1.23 | 1.02 | 0.18 | 0.42 | 1.62 | 2.86 |
-| sf_hot | 2.11 | 1.58 | 0.33 | 0.74 | 2.65 | 4.76 |
-| fs_cold | 1.35 | 0.89 | 0.13 | 0.49 | 1.51 | 2.87 |
+| tt | 1.68 | 0.95 | 0.30 | 0.31 | 1.56 | 3.24 |
+| ss_cold | 2.69 | 1.36 | 0.50 | 0.60 | 2.46 | 5.16 |
+| ff_hot | 1.23 | 0.79 | 0.26 | 0.21 | 1.26 | 2.49 |
+| sf_hot | 2.11 | 1.27 | 0.46 | 0.39 | 2.12 | 4.23 |
+| fs_cold | 1.35 | 0.73 | 0.20 | 0.26 | 1.19 | 2.54 |
 
-All times in ns. At ss_cold and sf_hot the read outlasts the clock's high phase and ends on DONE; the sequencer
-holds the wordline until then.
+All times in ns. At ss_cold the read outlasts the clock's high phase and ends on DONE; the sequencer holds the
+wordline until then.
 
 ![budget](datasheet/read_budget.png)
 
@@ -187,11 +199,11 @@ sequence (a write and a read of each value on row 9):
 
 | corner | cell current, uA | tau_conveyor, ns | t_latch, ns | tau_latch, ns | model access, ns | transistors, ns | error |
 |---|---|---|---|---|---|---|---|
-| tt | 51.7 | 0.31 | 0.20 | 0.098 | 1.943 | 1.964 | 1.05 % |
-| ss_cold | 28.5 | 0.36 | 0.33 | 0.203 | 2.929 | 2.946 | 0.58 % |
-| ff_hot | 70.0 | 0.32 | 0.18 | 0.074 | 1.599 | 1.618 | 1.17 % |
-| sf_hot | 30.7 | 0.52 | 0.32 | 0.136 | 2.620 | 2.650 | 1.14 % |
-| fs_cold | 77.9 | 0.21 | 0.14 | 0.070 | 1.496 | 1.508 | 0.79 % |
+| tt | 51.7 | 0.36 | 0.29 | 0.109 | 1.554 | 1.557 | 0.20 % |
+| ss_cold | 28.5 | 0.43 | 0.50 | 0.227 | 2.457 | 2.460 | 0.11 % |
+| ff_hot | 70.0 | 0.39 | 0.24 | 0.085 | 1.255 | 1.256 | 0.10 % |
+| sf_hot | 30.7 | 0.62 | 0.44 | 0.155 | 2.122 | 2.120 | 0.11 % |
+| fs_cold | 77.9 | 0.24 | 0.20 | 0.077 | 1.187 | 1.186 | 0.12 % |
 
 The model is built for timing. It has no noise, leakage or read disturb, and it takes the write's flip time from
 one write of a 1. The bias's wake-up is not modelled: the sequencer's READY covers it.
@@ -200,15 +212,19 @@ one write of a 1. The bias's wake-up is not modelled: the sequencer's READY cove
 
 ![sense core layout](sense_core_layout.png)
 
-The conveyor pair (both conveyors and their bias) is drawn in 5184 um2 and the latch in 619 um2, from the kit's PCells
-by layout/sense_core.py. The matched devices are in common centroid with dummies, the two conveyors are mirror
-images of each other, and so are the latch's halves. DRC with the kit's KLayout deck gives 0 errors, LVS matches,
-and the project's own rules (LU.b and wide-metal spacing) give 0 violations. The rest of the column is schematic
-with estimated wire loads.
+The conveyor pair (both conveyors and their bias) is drawn in 6338 um2 and the latch in 943 um2, from the kit's
+PCells by layout/sense_core.py, each as a row of NMOS under a row of PMOS around one wiring channel. The J sources
+of both conveyors and the bias reference form one interdigitated group at the pair's centre; M2a/M2b, M3a/M4 and
+M3b/M5 are common-centroid groups from equal finger pairs with dummies in each conveyor; conveyor B is conveyor A's
+mirror image. The latch's cross-coupled NMOS and PMOS pairs are one-finger devices in A B B A | B A A B, and its B
+half is the A half's mirror image with every net exchanged for its twin. The supplies run on 2.2 um Metal2 rails
+fed from the cells' centres, the J group on a rail of its own. DRC with the kit's KLayout deck gives 0 errors, LVS
+matches, and the project's own rules (LU.b and wide-metal spacing) give 0 violations. The rest of the column is
+schematic with estimated wire loads.
 
 ## Sources
 
-- Electrical characteristics, budget, read timing diagram, model agreement and the transistor access times: the CI run of commit c7046b9
+- Electrical characteristics, budget, read timing diagram, model agreement and the transistor access times: the CI run of commit 82ab7e2
   (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), `signoff run signoff/fieldreadpath.toml` and
   `signoff run signoff/sense_core.toml`, both SIGNOFF PASS. The curves were drawn from its spec folder by
   `make datasheet-plots` (scripts/datasheet_plots.py).
