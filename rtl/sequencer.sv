@@ -7,7 +7,7 @@
 // Each interlock edge waits for the driven output or wl_far that it must follow, so the ordering holds by construction.
 //
 // Wake-up: conv_en rises at the second clock rise after reset release; ready rises at the clock fall after the
-// WAKE_RISES-th clock rise after that (WAKE_RISES = 7: 70 ns at 100 MHz against at most 39.8 ns for J and Y to come
+// WAKE_RISES-th clock rise after that (WAKE_RISES = 7: 70 ns at 100 MHz against at most 40.1 ns for J and Y to come
 // within 2 % of their settled values, benches/startup.sp, t_settle_ns at ss_cold). Until ready, en is ignored: no
 // access starts. The first access taken is the one requested for the (WAKE_RISES + 3)-th clock rise after reset
 // release (the tenth).

@@ -57,7 +57,7 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
   `en` is ignored: no access starts, whatever is requested. Datasheet figure: **wake-up time = 7 clock cycles**
   after `conv_en`; the first access taken is the one requested for the 10th clock rise after reset release (100 ns
   at 100 MHz). The count is set by the bias's settle time, J and Y within 2 % of their settled values after enable
-  (`startup.t_settle_ns`, the run below): 27.3 ns at tt, 39.8 at ss_cold, 34.2 at sf_hot, 23.2 at ff_hot, 22.1 at fs_cold, against
+  (`startup.t_settle_ns`, the run below): 27.5 ns at tt, 40.1 at ss_cold, 34.8 at sf_hot, 23.3 at ff_hot, 22.2 at fs_cold, against
   70 ns of count at 100 MHz, the fastest clock (a slower clock only lengthens it).
 - A read lasts past the clock's fall until `sense_done`, but never past the next clock rise. A rise that finds the
   previous access still running (precharge still off) ends it; that read returns no data (DOUT keeps the previous
@@ -119,6 +119,9 @@ instead of eight (drawn with one more finger pair at each end of the J group) fa
 back before wl_far fails the logic bench; a substrate tie cut short fails the project's LU.b check; and the VSS
 rails at 0.4 um instead of 2.2 um fail core_supply_vss_drop (9.8 mV at ff_hot). The core's offset does not see that
 rail: in the symmetric drawing a rail at a tenth of its width moves it by 0.22 uA at most (doc/failures.rst).
+
+The redraw also aimed at 1.6 mW of read power and 55 mV of excursion under mismatch: 1.63 mW and 56.1 mV were
+reached (1.65 mW and 55.9 mV before), within the specification's 1.7 mW and 60 mV, so both aims are missed.
 
 ### Column model
 
