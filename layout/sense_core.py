@@ -402,6 +402,7 @@ class Drawing:
         self.fingers = []           # (owner, x, direction) of every placed finger
         self.rail_strips = {}       # row -> [(x, node, ohms)]: strips joined to the row's rail
         self.straps = []            # (x, y, node): bars of VDD on the NMOS row, strapped to the VDD rail
+        self.over_pins = []         # (net, x, y): pins of the nets carried over the rows
         self.net = Network()
 
     def tap_fingers(self, u, k, node):
@@ -635,7 +636,7 @@ class Drawing:
             cv.via("Via4", x, y5)
         xs = [x for x, _, _ in pins]
         cv.box("Metal5", min(xs) - CAP, y5 - WIRE / 2, max(xs) + CAP, y5 + WIRE / 2)
-        self.over_pins = getattr(self, "over_pins", []) + [(net, x, y) for x, y, _ in pins]
+        self.over_pins += [(net, x, y) for x, y, _ in pins]
 
     def label(self, net, x, y, layer="Metal2"):
         self.cv.box(f"{layer}.pin", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
@@ -806,7 +807,7 @@ def draw_cell(layout, cells, name, devs, spec):
     for port in spec["ports"]:
         if port in ("VDD", "VSS"):
             continue
-        cands = [(x, y) for n, x, y, _ in d.pins if n == port] + [(x, y) for n, x, y in getattr(d, "over_pins", []) if n == port]
+        cands = [(x, y) for n, x, y, _ in d.pins if n == port] + [(x, y) for n, x, y in d.over_pins if n == port]
         if not cands:
             raise ValueError(f"{name}: port {port} has no pin")
         x, y = max(cands) if port in spec.get("right_ports", ()) else min(cands)
