@@ -284,3 +284,13 @@ open. Results are those of the README's run unless a run is named.
      - DOUT as NOR(QN, R) after stronger detectors; S carried over the PMOS row on Metal5; the delay chain's stages
        at L = 0.38u (the tap against the offset, three attempts in doc/failures.rst).
      - ``read`` at every corner, ``read_access_stretch``: see the README's results.
+
+Twin nets of the redrawn core, read from the extracted netlists (capacitance only) of the clean-clone CI run of
+f8014b0, whose drawing is that of the README's run: each net's wiring capacitance to all other nets, summed. The
+conveyor pair: DL 31.2 and DLB 32.8 fF (DLB 1.6 fF more; their bars in the J group lie at different heights),
+XA.S/XB.S 28.5/28.5, XA.DB/XB.DB 23.7/23.7, DA/DAB 14.8/14.8, Z/ZB 1.4/1.4. The latch: A/B 18.0/18.0, Z/ZB 6.3/6.3, and the detectors' outputs S 12.2 and R 13.6 fF
+(S leaves on Metal5 over the PMOS row, R stays in the channel). The review before the redraw found DL/DLB within
+1.2 %; they are now 5 % apart. The offset rows run the extracted core, so this asymmetry is inside their figures:
+the core's offset with no mismatch is -0.12 uA at ss_cold (``core_supply``, ideal rails). S and R change only
+after the decision, so their difference moves DOUT's and DONE's delays, not the offset. Neither is a limit; both
+are left as drawn.

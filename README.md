@@ -175,7 +175,10 @@ after three attempts), the offset by device group on the previous core (doc/offs
 73 % of its variance, the latch 19 %, J and M2 8 %) and the column model over taps and offsets
 (doc/model_sweep.rst, on the circuit before this drawing).
 
-Everything that is not met or not built yet would be listed in signoff/pending; it is empty.
+Everything that is not met or not built yet is listed in signoff/pending: review findings E6 to E10 (the column
+model, the routed sequencer and its constraints, doc/design_review.rst), not built yet; and three aims missed while
+their limits are met: the offset's 2.6 uA over 200 samples, read power's 1.6 mW and the excursion under mismatch's
+55 mV. No row of the specification is in it.
 
 ## Set-up
 
