@@ -365,7 +365,7 @@ drawing it is not: each rail of either cell with its resistance multiplied by 11
 that offset by at most 0.22 uA (the conveyor pair's VSS rail; VDD pieces and the latch's rails under 0.01 uA),
 because the J group has a feed of its own and every matched group draws its current through one stretch of rail.
 The fault is caught by the drop of the rail instead (project rows ``core_supply_vdd_drop`` and
-``core_supply_vss_drop``, at most 6 mV at every corner; the VSS rail at 0.4 um drops 9.8 mV at ff_hot).
+``core_supply_vss_drop``, at most 6 mV at every corner; the VSS rail at 0.4 um drops 10.0 mV at ff_hot in the CI run of f8014b0).
 
 Read access after the redraw
 ----------------------------

@@ -117,7 +117,7 @@ project's own rules (layout/rules.py: LU.b and the wide-metal spacing rules) 0 v
 were caught: M1 at a third of its width fails conveyor_inner_gain; the conveyors' bias reference at ten units
 instead of eight (drawn with one more finger pair at each end of the J group) fails conveyor_rx; precharge coming
 back before wl_far fails the logic bench; a substrate tie cut short fails the project's LU.b check; and the VSS
-rails at 0.4 um instead of 2.2 um fail core_supply_vss_drop (9.8 mV at ff_hot). The core's offset does not see that
+rails at 0.4 um instead of 2.2 um fail core_supply_vss_drop (10.0 mV at ff_hot in the CI run of f8014b0). The core's offset does not see that
 rail: in the symmetric drawing a rail at a tenth of its width moves it by 0.22 uA at most (doc/failures.rst).
 
 The redraw also aimed at 1.6 mW of read power and 55 mV of excursion under mismatch: 1.63 mW and 56.1 mV were
