@@ -619,7 +619,6 @@ class Drawing:
             cv.box("Metal4", min(x4, x_far) - CAP, y_high - WIRE / 2, max(x4, x_far) + CAP, y_high + WIRE / 2)
         for net, (x_a, x_b) in bridges.items():
             cv.box("Metal5", x_a - CAP, y_bridge - WIRE / 2, x_b + CAP, y_bridge + WIRE / 2)
-        return {net: span for (net, _), span in spans.items()}
 
     def over(self, net, pins):
         """A net of PMOS gates wired on Metal5 above the PMOS row's far side: a stack on each gate contact."""
