@@ -289,14 +289,10 @@ def run_model(compiled, directory, params_path, sequence_path, tap, offset_ua=0.
     return model_reads(result.stdout.splitlines())
 
 
-def main():
-    root = os.getcwd()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        if name not in os.environ:
-            raise ValueError(f"{name} is not set")
-    directory = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    bench = Bench(root, directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+def extract_parameters(root, bench):
+    """The column model's parameters (name: value, in its units) from block runs on transistors at the bench's
+    corner: the cell current, the delay chain, the sense path (conveyor settling, latch at three margins) and the
+    wordline path in place."""
     parameters = {}
 
     # cell current at the clamp level
@@ -351,13 +347,34 @@ def main():
     bench.spice("wordline", ["wordline_waves.txt"])
     for name, value in wordline_delays(bench.waves("wordline_waves.txt", WORDLINE_WAVES)).items():
         parameters[name] = value * 1e9
+    return parameters
 
-    params_path = os.path.join(directory, "column_params.txt")
-    with open(params_path, "w") as handle:
+
+def write_parameters(path, parameters):
+    """A parameter file for +column_params=FILE: a comment naming the corner, then one 'name value' line each."""
+    with open(path, "w") as handle:
         handle.write(f"# column model parameters at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, "
                      "written by benches/model.py from its block runs\n")
         for name in sorted(parameters):
             handle.write(f"{name} {parameters[name]:.6g}\n")
+
+
+def bench_from_environment(root):
+    """The Bench of a signoff command run, from SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if name not in os.environ:
+            raise ValueError(f"{name} is not set")
+    return Bench(root, os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                 float(os.environ["SIGNOFF_VDD"]))
+
+
+def main():
+    root = os.getcwd()
+    bench = bench_from_environment(root)
+    directory, vdd = bench.dir, bench.vdd
+    parameters = extract_parameters(root, bench)
+    params_path = os.path.join(directory, "column_params.txt")
+    write_parameters(params_path, parameters)
 
     # the model on the read bench's sequence
     tap = shipped_tap(root)
