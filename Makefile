@@ -26,7 +26,7 @@ STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2
 # they carry zero delay, so the lines are dropped.
 IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 
-.PHONY: all clean sequencer logic-sims model-sweep datasheet-plots generated layout rules flow test test-sequencer test-netlist-spice test-python signoff check \
+.PHONY: all clean sequencer logic-sims column-params model-sweep datasheet-plots generated layout rules flow test test-sequencer test-netlist-spice test-python signoff check \
         crossings offset-long offset-breakdown
 
 all: sequencer generated
@@ -39,39 +39,57 @@ $(BUILD) $(BUILD)/sim:
 
 # ---- Sequencer --------------------------------------------------------------
 
-CLEAN += $(BUILD)/sequencer.sp $(BUILD)/sequencer.json $(BUILD)/sequencer_synth.v \
-         $(BUILD)/sequencer_synth.log $(BUILD)/sim/sequencer_*.vvp $(BUILD)/sim/reset_*.vvp \
+# The delivered sequencer is the flow's routed netlist: flow/flow.py --route-only runs the kit's stock flow on
+# rtl/sequencer.sv and writes its netlist as Verilog (the logic bench's gate view) and as SPICE (the column benches').
+CLEAN += $(BUILD)/sequencer.sp $(BUILD)/sequencer_routed.v $(BUILD)/flow_route \
+         $(BUILD)/sim/sequencer_*.vvp $(BUILD)/sim/reset_*.vvp \
          $(BUILD)/sim/sequencer_*.log $(BUILD)/sim/reset_*.log $(BUILD)/sim/logic_build.log
 
-sequencer: $(BUILD)/sequencer.sp $(BUILD)/sequencer_synth.v
+sequencer: $(BUILD)/sequencer.sp $(BUILD)/sequencer_routed.v
 
-$(BUILD)/sequencer_synth.v $(BUILD)/sequencer.json &: rtl/sequencer.sv scripts/synth.tcl | $(BUILD)
-	TMPDIR=/tmp BUILD=$(BUILD) $(YOSYS) -q -l $(BUILD)/sequencer_synth.log -c scripts/synth.tcl
-
-$(BUILD)/sequencer.sp: $(BUILD)/sequencer.json scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $< --cells $(STDCELL_SPICE) -o $@
+$(BUILD)/sequencer.sp $(BUILD)/sequencer_routed.v &: rtl/sequencer.sv flow/flow.py $(wildcard flow/*.tcl flow/*.mk flow/*.sdc) \
+                                                    scripts/netlist_spice.py | $(BUILD)
+	$(PYTHON) flow/flow.py --route-only --out $(BUILD)/flow_route --netlist-dir $(BUILD)
 
 # Logic bench (tests/sequencer_tb.sv) and reset test (tests/reset_tb.sv), each on the RTL and on the gate
-# netlist, around the column model at the typical corner; benches/logic.py runs the same for signoff.
-COLUMN_PARAMS := tests/cases/model/column_params_tt.txt
-LOGIC_SIMS    := $(foreach bench,sequencer reset,$(foreach view,rtl gates,$(BUILD)/sim/$(bench)_$(view).vvp))
+# netlist, around the column model at the typical and at the slow corner's parameters (ss_cold, where reads end on
+# DONE after the clock's fall, which the bench must see); benches/logic.py runs the same for signoff.
+# GATE_NETLIST: the gate netlist simulated (benches/logic.py passes its own, the same file).
+GATE_NETLIST      ?= $(BUILD)/sequencer_routed.v
+COLUMN_PARAMS_DIR := rtl/params
+column_params      = $(COLUMN_PARAMS_DIR)/column_params_$(1).txt
+COLUMN_PARAMS     := $(call column_params,tt)
+LOGIC_SIMS        := $(foreach bench,sequencer reset,$(foreach view,rtl gates,$(BUILD)/sim/$(bench)_$(view).vvp))
 
 logic-sims: $(LOGIC_SIMS)
 
 $(BUILD)/sim/%_rtl.vvp: tests/%_tb.sv rtl/sequencer.sv rtl/column_model.sv | $(BUILD)/sim
 	$(IVERILOG) -g2012 -s $*_tb -o $@ $^ $(STDCELL_VERILOG) 2>&1 | { grep -v '$(IVERILOG_NOISE)' || true; }
 
-$(BUILD)/sim/%_gates.vvp: tests/%_tb.sv $(BUILD)/sequencer_synth.v rtl/column_model.sv | $(BUILD)/sim
+$(BUILD)/sim/%_gates.vvp: tests/%_tb.sv $(GATE_NETLIST) rtl/column_model.sv | $(BUILD)/sim
 	$(IVERILOG) -g2012 -s $*_tb -o $@ $^ $(STDCELL_VERILOG) 2>&1 | { grep -v '$(IVERILOG_NOISE)' || true; }
 
-# vvp exits non-zero on a failure.
-logic_run = $(VVP) -n $(BUILD)/sim/$(1)_$(2).vvp +label=$(2) +column_params=$(COLUMN_PARAMS)
+# vvp exits non-zero on a failure; at ss_cold the bench also fails unless a read ends on DONE after the fall.
+logic_run = $(VVP) -n $(BUILD)/sim/$(1)_$(2).vvp +label=$(2)_$(3) +column_params=$(call column_params,$(3))$(if \
+            $(filter sequencer/ss_cold,$(1)/$(3)), +expect_done_after_fall)
 
 test-sequencer: $(LOGIC_SIMS)
-	$(call logic_run,sequencer,rtl)
-	$(call logic_run,sequencer,gates)
-	$(call logic_run,reset,rtl)
-	$(call logic_run,reset,gates)
+	$(call logic_run,sequencer,rtl,tt)
+	$(call logic_run,sequencer,gates,tt)
+	$(call logic_run,reset,rtl,tt)
+	$(call logic_run,reset,gates,tt)
+	$(call logic_run,sequencer,rtl,ss_cold)
+	$(call logic_run,sequencer,gates,ss_cold)
+	$(call logic_run,reset,rtl,ss_cold)
+	$(call logic_run,reset,gates,ss_cold)
+
+# The five corners' parameter files of the column model (rtl/params/), the datasheet's table of them and the
+# generator's test input, from the model bench of a whole sign-off run:
+#   make column-params RUN=build/signoff/fieldreadpath NAME="the CI run of commit ..."
+column-params:
+	@test -n "$(RUN)" -a -n "$(NAME)" || { echo 'usage: make column-params RUN=FOLDER NAME="the run name"' >&2; exit 1; }
+	$(PYTHON) scripts/gen_column_params.py '$(RUN)' '$(NAME)' --out $(COLUMN_PARAMS_DIR) \
+	    --datasheet doc/datasheet.md --fixture tests/cases/column_params/run
 
 test-netlist-spice:
 	$(PYTHON) tests/test_netlist_spice.py
@@ -110,7 +128,7 @@ rules: layout
 
 CLEAN += $(BUILD)/flow
 
-flow:
+flow: sequencer
 	$(PYTHON) flow/flow.py --out $(BUILD)/flow
 
 # ---- Tests and sign-off ---------------------------------------------------------

@@ -1,25 +1,25 @@
 #!/usr/bin/env python3
-"""Checks the reads of a column bench: bits read wrong, access time and bitline excursion.
-
-Input: ngspice wrdata of time, DOUT, the sum of the wordlines at the cells, the selected
-column's BL and BLB and VCLAMP (each a time and a value column), and the stimulus file whose
-'* expect CYCLE RISE_NS ROW COLUMN VALUE' lines list the reads. A read's data is DOUT 0.2 ns
-before the next clock rise (a slow read may end after the clock falls). Its access time runs from the wordline's 50 % rise to DOUT's 50 %
-crossing, where DOUT changes, and its clock-to-data time from the clock's 50 % rise to the same
-crossing; its excursion window runs from the wordline rise over the longest access time measured.
-Only reads of column 0, the one whose bitlines are saved, count for time and excursion. With
---budget (a second wrdata file of CLK, SAE and the latch's nodes A and B), the slowest read's time is
-split at WL's 50 % rise, SAE's 50 % rise and the decision, where |A - B| first reaches VDD/2 after
-SAE rises: CLK to WL, WL to SAE, SAE to decision and decision to DOUT, which add up to its CLK to
-DOUT. The read bench prints no access time or excursion once a bit is read wrong: a time measured on
-a wrong answer would pass its row; and each of its reads must change DOUT, so that every read is timed.
-Requests listed in '* held CYCLE RISE_NS ROW COLUMN' lines were made before the sequencer was ready and
-must be ignored: the wordline (the sum of all wordlines, in benches that list them) must stay below half
-the supply from that cycle's clock rise to the next. One that does not is a held-off error, and then no
-figure but the counts is printed either.
-"""
+"""Checks the reads of a column bench: bits read wrong, access time and bitline excursion."""
+# Input: ngspice wrdata of time, DOUT, the sum of the wordlines at the cells, the selected
+# column's BL and BLB and VCLAMP (each a time and a value column), and the stimulus file whose
+# '* expect CYCLE RISE_NS ROW COLUMN VALUE' lines list the reads. A read's data is DOUT 0.2 ns
+# before the next clock rise (a slow read may end after the clock falls). Its access time runs from the wordline's 50 % rise to DOUT's 50 %
+# crossing, where DOUT changes, and its clock-to-data time from the clock's 50 % rise to the same
+# crossing; its excursion window runs from the wordline rise over the longest access time measured.
+# Only reads of column 0, the one whose bitlines are saved, count for time and excursion. With
+# --budget (a second wrdata file of CLK, SAE and the latch's nodes A and B), the slowest read's time is
+# split at WL's 50 % rise, SAE's 50 % rise and the decision, where |A - B| first reaches VDD/2 after
+# SAE rises: CLK to WL, WL to SAE, SAE to decision and decision to DOUT, which add up to its CLK to
+# DOUT. The read bench prints no access time or excursion once a bit is read wrong: a time measured on
+# a wrong answer would pass its row; and each of its reads must change DOUT, so that every read is timed.
+# Requests listed in '* held CYCLE RISE_NS ROW COLUMN' lines were made before the sequencer was ready and
+# must be ignored: the wordline (the sum of all wordlines, in benches that list them) must stay below half
+# the supply from that cycle's clock rise to the next. One that does not is a held-off error, and then no
+# figure but the counts is printed either. With --returns, the times of wl_far and DONE after each access's clock
+# rise and the analog budgets after the sequencer's outputs are printed too (returns()).
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -99,6 +99,134 @@ def budget(waves, read, vdd):
     return wl_rise - clk_rise, sae_rise - wl_rise, decision - sae_rise, data_at - decision
 
 
+RETURN_WAVES = ("vdd", "clk", "wl_far", "done", "wl_request", "sae_go", "pre_n", "bl", "blb", "vclamp")
+# The bitlines are restored once equal within 10 mV and both within 60 mV of VCLAMP, the distance that the
+# specification lets a read move the selected bitline (bl_excursion): precharge holds them some 5 to 20 mV above
+# VCLAMP, not at it.
+RESTORED_EQUAL_V = 0.010
+RESTORED_NEAR_V = 0.060
+
+
+def read_returns_waves(path):
+    return load_wrdata(path, RETURN_WAVES)
+
+
+def crossings(time, wave, level, rising):
+    """Every time where wave crosses level upwards (rising True) or downwards, interpolated."""
+    above = wave > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    changes = changes[above[changes + 1] == rising]
+    t0, t1, v0, v1 = time[changes], time[changes + 1], wave[changes], wave[changes + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def returns(waves):
+    """Times of the column's returns to the sequencer after each access's clock rise, and the analog time budgets
+    after the sequencer's outputs (s). An access is a cycle in which wl_far rises; a read, one in which DONE rises.
+    waves: time, VDD, CLK, wl_far, DONE, the wordline requests' sum at the sequencer's pins, sae_go, pre_n, and the
+    selected column's BL, BLB and VCLAMP. Returns lists per name:
+      wl_far_rise, wl_far_fall, done_rise, done_fall   after the access's clock rise
+      wl_to_done         the wordline request's rise to DONE's rise (reads)
+      sae_go_to_done     sae_go's rise to DONE's rise (reads)
+      wl_fall_to_far     the wordline request's fall to wl_far's fall
+      restore            pre_n's fall (precharge on) to the last time before the next clock rise that BL and BLB
+                         are not restored (RESTORED_EQUAL_V, RESTORED_NEAR_V)"""
+    time, vdd, clk, wl_far, done, request, sae_go, pre_n, bl, blb, vclamp = waves
+    half = vdd[0] / 2
+    clock_rises = crossings(time, clk, half, True)
+    result = {name: [] for name in ("wl_far_rise", "wl_far_fall", "done_rise", "done_fall", "wl_to_done",
+                                    "sae_go_to_done", "wl_fall_to_far", "restore")}
+    far_rises = crossings(time, wl_far, half, True)
+    if len(far_rises) == 0:
+        raise ValueError("wl_far never rises")
+    for far_rise in far_rises:
+        before = clock_rises[clock_rises < far_rise]
+        if len(before) == 0:
+            raise ValueError("wl_far rises before the first clock rise")
+        clock_rise = before[-1]
+        after = clock_rises[clock_rises > far_rise]
+        next_rise = after[0] if len(after) else None
+        far_fall = crossing(time, wl_far, half, far_rise, rising=False)
+        request_rise = crossing(time, request, half, clock_rise, far_rise, rising=True)
+        request_fall = crossing(time, request, half, far_rise, far_fall, rising=False) if far_fall else None
+        if far_fall is None or request_rise is None or request_fall is None or next_rise is None:
+            raise ValueError(f"the access whose wl_far rises at {far_rise * 1e9:.3f} ns is not whole in the waveforms")
+        result["wl_far_rise"].append(far_rise - clock_rise)
+        result["wl_far_fall"].append(far_fall - clock_rise)
+        result["wl_fall_to_far"].append(far_fall - request_fall)
+        done_rise = crossing(time, done, half, clock_rise, next_rise, rising=True)
+        if done_rise is not None:
+            done_fall = crossing(time, done, half, done_rise, rising=False)
+            go_rise = crossing(time, sae_go, half, clock_rise, done_rise, rising=True)
+            if done_fall is None or go_rise is None:
+                raise ValueError(f"the read of the clock rise at {clock_rise * 1e9:.3f} ns has no DONE fall or "
+                                 "no sae_go rise")
+            result["done_rise"].append(done_rise - clock_rise)
+            result["done_fall"].append(done_fall - clock_rise)
+            result["wl_to_done"].append(done_rise - request_rise)
+            result["sae_go_to_done"].append(done_rise - go_rise)
+        precharge_on = crossing(time, pre_n, half, far_rise, next_rise, rising=False)
+        if precharge_on is None:
+            raise ValueError(f"precharge does not come back before the clock rise at {next_rise * 1e9:.3f} ns")
+        window = np.nonzero((time >= precharge_on) & (time <= next_rise))[0]
+        away = ((np.abs(bl[window] - blb[window]) > RESTORED_EQUAL_V)
+                | (np.maximum(np.abs(bl[window] - vclamp[window]), np.abs(blb[window] - vclamp[window])) > RESTORED_NEAR_V))
+        if away[-1]:
+            raise ValueError(f"the bitlines are not restored by the clock rise at {next_rise * 1e9:.3f} ns")
+        last_away = time[window[np.nonzero(away)[0][-1]]] if np.any(away) else precharge_on
+        result["restore"].append(last_away - precharge_on)
+    if not result["done_rise"]:
+        raise ValueError("DONE never rises: no read")
+    return result
+
+
+def return_figures(result):
+    """The figures of returns(): each time's greatest and least (ns), each budget's greatest (ns)."""
+    figures = {}
+    for name in ("wl_far_rise", "wl_far_fall", "done_rise", "done_fall"):
+        figures[f"{name}_max_ns"] = max(result[name]) * 1e9
+        figures[f"{name}_min_ns"] = min(result[name]) * 1e9
+    for name in ("wl_to_done", "sae_go_to_done", "wl_fall_to_far", "restore"):
+        figures[f"{name}_ns"] = max(result[name]) * 1e9
+    return figures
+
+
+def sdc_returns(text):
+    """The return delays of an SDC's set_input_delay lines on wl_far and sense_done: {(port, max|min, rise|fall):
+    ns}; every one of the eight must be there once."""
+    delays = {}
+    pattern = re.compile(r"^set_input_delay\s+-clock\s+clk\s+-(max|min)\s+-(rise|fall)\s+(\S+)\s+"
+                         r"\[get_ports\s+(wl_far|sense_done)\]\s*$")
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        bound, edge, raw, port = match.groups()
+        key = (port, bound, edge)
+        if key in delays:
+            raise ValueError(f"SDC: {' '.join(key)} given twice")
+        try:
+            delays[key] = float(raw)
+        except ValueError:
+            raise ValueError(f"SDC: {' '.join(key)} = {raw} is not a number") from None
+    missing = [" ".join(key) for key in ((port, bound, edge) for port in ("wl_far", "sense_done")
+                                         for bound in ("max", "min") for edge in ("rise", "fall")) if key not in delays]
+    if missing:
+        raise ValueError(f"SDC: no return delay for {', '.join(missing)}")
+    return delays
+
+
+def sdc_margin(figures, delays):
+    """How far (ns) the measured returns (return_figures) stay inside the SDC's return delays: the least of each max
+    delay less its latest time and each earliest time less its min delay; negative where the SDC misses one."""
+    excess = []
+    for port, name in (("wl_far", "wl_far"), ("sense_done", "done")):
+        for edge in ("rise", "fall"):
+            excess.append(delays[(port, "max", edge)] - figures[f"{name}_{edge}_max_ns"])
+            excess.append(figures[f"{name}_{edge}_min_ns"] - delays[(port, "min", edge)])
+    return min(excess)
+
+
 def crossing(time, wave, level, start, stop=None, rising=None):
     """First time in [start, stop] (stop: the end) where wave crosses level, interpolated, upwards only or downwards
     only if rising is True or False; None if it does not."""
@@ -165,6 +293,8 @@ def main(argv=None):
     parser.add_argument("stimulus")
     parser.add_argument("--bench", choices=["read", "column"], required=True)
     parser.add_argument("--budget", help="wrdata of CLK, SAE and the latch nodes A and B")
+    parser.add_argument("--returns", help="wrdata of " + ", ".join(RETURN_WAVES) + " (returns())")
+    parser.add_argument("--sdc", help="with --returns: the SDC whose return delays must cover them (sdc_margin())")
     args = parser.parse_args(argv)
     if "SIGNOFF_VDD" not in os.environ:
         raise ValueError("SIGNOFF_VDD is not set")
@@ -194,6 +324,13 @@ def main(argv=None):
             parts = budget(read_budget_waves(args.budget), result["slowest"], vdd)
             for name, value in zip(("t_clk_wl_ns", "t_wl_sae_ns", "t_sae_decide_ns", "t_decide_dout_ns"), parts):
                 print(f"{name} = {value * 1e9:.4f}")
+        if args.returns:
+            figures = return_figures(returns(read_returns_waves(args.returns)))
+            for name, value in figures.items():
+                print(f"{name} = {value:.4f}")
+            if args.sdc:
+                with open(args.sdc) as handle:
+                    print(f"sdc_return_margin_ns = {sdc_margin(figures, sdc_returns(handle.read())):.4f}")
     return 0
 
 

@@ -36,6 +36,12 @@ report_checks -path_delay min -group_path_count 3 -fields {slew cap input_pin} -
 report_checks -path_delay max -group_path_count 40 -format end
 report_checks -path_delay min -group_path_count 40 -format end
 
+# The request latches' borrowing: one path to each latch's D, for the margin to its borrowing limit
+set request_d [get_pins {u_en_latch/D u_we_latch/D u_din_latch/D row_latch*/D col_latch*/D}]
+puts "flow_borrow_report_begin"
+report_checks -path_delay max -to $request_d -group_path_count 100 -endpoint_path_count 1 -digits 3
+puts "flow_borrow_report_end"
+
 # A design with no timed path reports about 1e30, which the caller refuses.
 puts "flow_figure setup [worst_slack -max]"
 puts "flow_figure hold [worst_slack -min]"

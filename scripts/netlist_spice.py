@@ -50,6 +50,37 @@ def read_subckt_pins(path):
     return pins
 
 
+def read_liberty_directions(path):
+    """Map cell name to {pin: direction} from a Liberty file's cell and pin groups, for the pins that a netlist
+    leaves unconnected (a routed netlist's clock-tree load cells have no output net)."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read Liberty file {path}: {error.strerror}")
+    directions = {}
+    cell = None
+    pin = None
+    for line in text.splitlines():
+        match = re.match(r"\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", line)
+        if match:
+            cell = match.group(1)
+            directions[cell] = {}
+            pin = None
+            continue
+        match = re.match(r"\s*pin\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", line)
+        if match and cell is not None:
+            pin = match.group(1)
+            continue
+        match = re.match(r"\s*direction\s*:\s*\"?(input|output|inout)\"?\s*;", line)
+        if match and cell is not None and pin is not None:
+            directions[cell][pin] = match.group(1)
+            pin = None
+    if not any(directions.values()):
+        raise NetlistError(f"no cell with pin directions in Liberty file {path}")
+    return directions
+
+
 def load_json(path):
     try:
         with open(path, encoding="utf-8") as handle:
@@ -134,15 +165,22 @@ def constant_net(bit, where):
     raise NetlistError(f"{where} is tied to '{bit}', which has no SPICE meaning")
 
 
-def build_netlist(design, cell_pins, top=None, source=None, path="input"):
+def build_netlist(design, cell_pins, top=None, source=None, path="input", liberty_directions=None,
+                  port_order=None):
     top, module = select_top(design, top, path)
+    ports = module["ports"]
+    if port_order is not None:
+        # a routed netlist lists its ports in its own order; the subcircuit keeps the RTL's
+        if sorted(port_order) != sorted(ports):
+            raise NetlistError(f"{path}: ports {sorted(ports)} are not the ports {sorted(port_order)} to order them by")
+        ports = {name: ports[name] for name in port_order}
     net_namer = Namer([POWER, GROUND, "0", "gnd"])
     net_of_bit = {}
 
     # Ports, in declaration order
     port_nets = []
     try:
-        for port_name, port in module["ports"].items():
+        for port_name, port in ports.items():
             if port.get("direction") not in ("input", "output", "inout"):
                 raise NetlistError(f"port '{port_name}' has no valid direction")
             for bit, name in zip(port["bits"], bit_names(port_name, port)):
@@ -188,7 +226,7 @@ def build_netlist(design, cell_pins, top=None, source=None, path="input"):
                 raise NetlistError(f"cell type {cell_type} (instance '{cell_name}') "
                                    "is not in the cell SPICE file")
             connections = cell["connections"]
-            directions = cell.get("port_directions", {})
+            directions = {**(liberty_directions or {}).get(cell_type, {}), **cell.get("port_directions", {})}
             pins = cell_pins[cell_type]
             signal_pins = [pin for pin in pins if pin.upper() not in SUPPLY_PINS]
             for pin in connections:
@@ -263,14 +301,24 @@ def main(argv=None):
     parser.add_argument("--cells", default=default_cells(),
                         help="kit cell SPICE file giving each cell's pin order")
     parser.add_argument("--top", help="module to write (default: the top module)")
+    parser.add_argument("--port-order-from", help="Yosys JSON netlist whose module of the same name gives the "
+                                                  "order of the subcircuit's pins (the RTL's, for a routed netlist)")
+    parser.add_argument("--liberty", help="Liberty file giving the direction of pins that the netlist leaves "
+                                          "unconnected (only an output may be left open)")
     parser.add_argument("--source", help="source named in the header (default: from the JSON)")
     arguments = parser.parse_args(argv)
 
     try:
         cell_pins = read_subckt_pins(arguments.cells)
         design = load_json(arguments.json)
+        liberty_directions = read_liberty_directions(arguments.liberty) if arguments.liberty else None
+        port_order = None
+        if arguments.port_order_from:
+            top, _ = select_top(design, arguments.top, arguments.json)
+            _, reference = select_top(load_json(arguments.port_order_from), top, arguments.port_order_from)
+            port_order = list(reference["ports"])
         text, count = build_netlist(design, cell_pins, arguments.top, arguments.source,
-                                    arguments.json)
+                                    arguments.json, liberty_directions, port_order)
         write_atomic(arguments.output, text)
     except NetlistError as error:
         print(f"netlist_spice: error: {error}", file=sys.stderr)

@@ -454,3 +454,134 @@ def test_held_off_request_with_a_wordline_is_an_error(tmp_path, monkeypatch, cap
 def test_read_ending_after_the_clock_falls(tmp_path):
     result = run_check(tmp_path, [(10e-9, 2.0e-9, 4.0e-9, 1)])
     assert result["errors"] == 0 and abs(result["access"] - 4.0e-9) < 20e-12
+
+
+# ---- the column's returns to the sequencer (readcheck --returns) ------------------------------------------
+
+def pulse(time, on, off, high=VDD):
+    return ramp(time, on - 25e-12, 50e-12, 0, high) - ramp(time, off - 25e-12, 50e-12, 0, high)
+
+
+def returns_waves(path, accesses, clock_rises=(10e-9, 20e-9, 30e-9, 40e-9)):
+    """accesses: dicts of event times (s) in one cycle each: rise (clock), request (on, off), far (on, off),
+    go (sae_go on) and done (on, off) for a read or None for a write, pre_off (pre_n rise), pre_on (pre_n fall), and
+    restored (when the bitline comes back within 10 mV; it sits 50 mV away before)."""
+    time = np.arange(0, 50e-9, 5e-12)
+    clk = sum(pulse(time, rise, rise + 5e-9) for rise in clock_rises)
+    far, done, request, go = (np.zeros_like(time) for _ in range(4))
+    pre_n = np.zeros_like(time)
+    bl = np.full_like(time, 0.92)
+    for access in accesses:
+        request += pulse(time, *access["request"])
+        far += pulse(time, *access["far"])
+        pre_n += pulse(time, access["pre_off"], access["pre_on"])
+        if access["done"]:
+            go += pulse(time, access["go"], access["far"][1])
+            done += pulse(time, *access["done"])
+        bl[(time > access["far"][0]) & (time < access["restored"])] = 0.87
+    columns = []
+    for wave in (np.full_like(time, VDD), clk, far, done, request, go, pre_n, bl, np.full_like(time, 0.92),
+                 np.full_like(time, 0.92)):
+        columns += [time, wave]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def access(rise, request, far, done, go, pre_on, restored):
+    ns = 1e-9
+    return {"request": (rise + request[0] * ns, rise + request[1] * ns), "far": (rise + far[0] * ns, rise + far[1] * ns),
+            "done": (rise + done[0] * ns, rise + done[1] * ns) if done else None, "go": rise + go * ns,
+            "pre_off": rise + 0.5 * ns, "pre_on": rise + pre_on * ns, "restored": rise + restored * ns}
+
+
+SLOW_READ = dict(request=(2.0, 6.0), far=(2.5, 6.5), done=(5.5, 6.8), go=2.9, pre_on=7.0, restored=8.0)
+FAST_READ = dict(request=(1.5, 5.2), far=(1.8, 5.5), done=(3.0, 5.6), go=2.0, pre_on=5.8, restored=6.2)
+WRITE = dict(request=(1.0, 5.3), far=(1.2, 5.7), done=None, go=0.0, pre_on=6.0, restored=9.5)
+
+
+def make_access(rise, shape):
+    return access(rise, shape["request"], shape["far"], shape["done"], shape["go"], shape["pre_on"], shape["restored"])
+
+
+@pytest.mark.parametrize("order", [(SLOW_READ, FAST_READ, WRITE), (WRITE, FAST_READ, SLOW_READ)])
+def test_returns_known_in_both_orders(tmp_path, order):
+    accesses = [make_access(rise, shape) for rise, shape in zip((10e-9, 20e-9, 30e-9), order)]
+    returns_waves(tmp_path / "r.txt", accesses)
+    figures = readcheck.return_figures(readcheck.returns(readcheck.read_returns_waves(tmp_path / "r.txt")))
+    expected = {"wl_far_rise_max_ns": 2.5, "wl_far_rise_min_ns": 1.2, "wl_far_fall_max_ns": 6.5,
+                "wl_far_fall_min_ns": 5.5, "done_rise_max_ns": 5.5, "done_rise_min_ns": 3.0,
+                "done_fall_max_ns": 6.8, "done_fall_min_ns": 5.6,
+                "wl_to_done_ns": 3.5, "sae_go_to_done_ns": 2.6, "wl_fall_to_far_ns": 0.5, "restore_ns": 3.5}
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.01), name
+
+
+def test_returns_need_a_read_and_a_restore(tmp_path):
+    returns_waves(tmp_path / "w.txt", [make_access(10e-9, WRITE)])
+    with pytest.raises(ValueError, match="no read"):
+        readcheck.returns(readcheck.read_returns_waves(tmp_path / "w.txt"))
+    late = dict(SLOW_READ, restored=10.5)
+    returns_waves(tmp_path / "l.txt", [make_access(10e-9, late)])
+    with pytest.raises(ValueError, match="not restored"):
+        readcheck.returns(readcheck.read_returns_waves(tmp_path / "l.txt"))
+
+
+def test_precharge_level_above_the_clamp_counts_as_restored(tmp_path):
+    # precharge holds both bitlines 15 mV above VCLAMP: restored, though not at VCLAMP
+    returns_waves(tmp_path / "r.txt", [make_access(10e-9, SLOW_READ)])
+    data = np.loadtxt(tmp_path / "r.txt")
+    data[:, 15] += 0.015
+    data[:, 17] = np.where(data[:, 17] > 0.9, data[:, 17] + 0.015, data[:, 17])
+    np.savetxt(tmp_path / "r.txt", data)
+    figures = readcheck.return_figures(readcheck.returns(readcheck.read_returns_waves(tmp_path / "r.txt")))
+    assert figures["restore_ns"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_returns_waves_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        readcheck.read_returns_waves(tmp_path / "absent.txt")
+    (tmp_path / "g.txt").write_text("0 1 2\n1 x 3\n")
+    with pytest.raises(ValueError):
+        readcheck.read_returns_waves(tmp_path / "g.txt")
+
+
+SDC_RETURNS = """set_input_delay -clock clk -max -rise 3.16 [get_ports wl_far]
+set_input_delay -clock clk -min -rise 1.43 [get_ports wl_far]
+set_input_delay -clock clk -max -fall 7.63 [get_ports wl_far]
+set_input_delay -clock clk -min -fall 5.72 [get_ports wl_far]
+set_input_delay -clock clk -max -rise 5.89 [get_ports sense_done]
+set_input_delay -clock clk -min -rise 2.84 [get_ports sense_done]
+set_input_delay -clock clk -max -fall 7.95 [get_ports sense_done]
+set_input_delay -clock clk -min -fall 5.82 [get_ports sense_done]
+set_input_delay -clock clk -max 7.0 $requests
+"""
+
+
+def covered_returns():
+    return {"wl_far_rise_max_ns": 3.10, "wl_far_rise_min_ns": 1.50, "wl_far_fall_max_ns": 7.60, "wl_far_fall_min_ns": 5.80,
+            "done_rise_max_ns": 5.80, "done_rise_min_ns": 2.90, "done_fall_max_ns": 7.90, "done_fall_min_ns": 5.90}
+
+
+def test_sdc_returns_parsed():
+    delays = readcheck.sdc_returns(SDC_RETURNS)
+    assert len(delays) == 8
+    assert delays[("wl_far", "max", "fall")] == 7.63
+    assert delays[("sense_done", "min", "rise")] == 2.84
+
+
+def test_sdc_margin_is_the_least_and_keeps_its_sign():
+    delays = readcheck.sdc_returns(SDC_RETURNS)
+    assert readcheck.sdc_margin(covered_returns(), delays) == pytest.approx(0.03)   # wl_far fall: 7.63 - 7.60
+    late_done = dict(covered_returns(), done_rise_max_ns=6.09)
+    assert readcheck.sdc_margin(late_done, delays) == pytest.approx(-0.20)
+    early_far = dict(covered_returns(), wl_far_rise_min_ns=1.23)
+    assert readcheck.sdc_margin(early_far, delays) == pytest.approx(-0.20)
+
+
+def test_sdc_without_a_return_or_with_a_garbled_one_fails():
+    with pytest.raises(ValueError, match="sense_done min fall"):
+        readcheck.sdc_returns(SDC_RETURNS.replace("-min -fall 5.82 [get_ports sense_done]", "-min -fall 5.82 [get_ports done]"))
+    with pytest.raises(ValueError, match="not a number"):
+        readcheck.sdc_returns(SDC_RETURNS.replace("3.16", "3.1x"))
+    with pytest.raises(ValueError, match="twice"):
+        readcheck.sdc_returns(SDC_RETURNS + "set_input_delay -clock clk -max -rise 3.20 [get_ports wl_far]\n")

@@ -74,7 +74,55 @@ class NetlistSpiceTest(unittest.TestCase):
         self.assertEqual(netlist_spice.sanitize("$abc$12$n3"), "_abc_12_n3")
         self.assertEqual(netlist_spice.sanitize("3state"), "n3state")
 
-    @unittest.skipUnless(os.path.exists(KIT_CELLS), "kit cell SPICE file not installed")
+    def routed(self):
+        """A routed netlist's module: ports in the router's order, a clock-load buffer with its output open."""
+        return {"modules": {"tiny": {
+            "attributes": {"top": "1"},
+            "ports": {"y": {"direction": "output", "bits": [3]}, "a": {"direction": "input", "bits": [2]}},
+            "netnames": {"a": {"bits": [2]}, "y": {"bits": [3]}},
+            "cells": {"clkload0": {"type": "sg13g2_buf_4", "port_directions": {"A": "input"},
+                                   "connections": {"A": [2]}},
+                      "u_and": {"type": "sg13g2_and2_1", "connections": {"A": [2], "B": [2], "X": [3]}}}}}}
+
+    def test_liberty_directions(self):
+        directions = netlist_spice.read_liberty_directions(os.path.join(CASES, "netlist_cells.lib"))
+        self.assertEqual(directions["sg13g2_buf_4"], {"A": "input", "X": "output"})
+        self.assertEqual(directions["sg13g2_and2_1"], {"A": "input", "B": "input", "X": "output"})
+
+    def test_open_output_needs_its_direction(self):
+        pins = netlist_spice.read_subckt_pins(CELLS)
+        with self.assertRaisesRegex(netlist_spice.NetlistError, "leaves pin X of sg13g2_buf_4 unconnected"):
+            netlist_spice.build_netlist(self.routed(), pins)
+        directions = netlist_spice.read_liberty_directions(os.path.join(CASES, "netlist_cells.lib"))
+        text, count = netlist_spice.build_netlist(self.routed(), pins, liberty_directions=directions)
+        self.assertEqual(count, 2)
+        self.assertIn("Xclkload0 Xclkload0_X_open a VDD VSS sg13g2_buf_4\n", text)
+
+    def test_open_input_fails_even_with_liberty(self):
+        design = self.routed()
+        del design["modules"]["tiny"]["cells"]["u_and"]["connections"]["B"]
+        directions = netlist_spice.read_liberty_directions(os.path.join(CASES, "netlist_cells.lib"))
+        with self.assertRaisesRegex(netlist_spice.NetlistError, "leaves pin B of sg13g2_and2_1 unconnected"):
+            netlist_spice.build_netlist(design, netlist_spice.read_subckt_pins(CELLS), liberty_directions=directions)
+
+    def test_port_order(self):
+        pins = netlist_spice.read_subckt_pins(CELLS)
+        directions = netlist_spice.read_liberty_directions(os.path.join(CASES, "netlist_cells.lib"))
+        text, _ = netlist_spice.build_netlist(self.routed(), pins, liberty_directions=directions)
+        self.assertIn(".subckt tiny y a VDD VSS\n", text)
+        text, _ = netlist_spice.build_netlist(self.routed(), pins, liberty_directions=directions,
+                                              port_order=["a", "y"])
+        self.assertIn(".subckt tiny a y VDD VSS\n", text)
+        with self.assertRaisesRegex(netlist_spice.NetlistError, "are not the ports"):
+            netlist_spice.build_netlist(self.routed(), pins, liberty_directions=directions, port_order=["a", "z"])
+
+    def test_liberty_without_directions_fails(self):
+        path = os.path.join(self.folder.name, "empty.lib")
+        with open(path, "w") as handle:
+            handle.write("library (none) {\n}\n")
+        with self.assertRaisesRegex(netlist_spice.NetlistError, "no cell with pin directions"):
+            netlist_spice.read_liberty_directions(path)
+
     def test_kit_pin_order(self):
         pins = netlist_spice.read_subckt_pins(KIT_CELLS)
         self.assertEqual(pins["sg13g2_dfrbpq_1"], ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"])
