@@ -1,22 +1,4 @@
-"""Reading and editing the subcircuits of a SPICE netlist, for the sense core's command benches.
-
-read_netlist: the subcircuits of a file such as $SIGNOFF_NETLIST (device lines, C lines, .subckt/.ends,
-continuation lines), which text() writes back. switch_mismatch_off: mm_ok=0 on every kit MOS that a
-predicate does not keep. apply_supply: a supply network written by the layout (build/gds/CELL_supply.sp)
-inside one extracted cell, each rail finger moved onto its tap's node.
-
-A supply network file:
-
-    * conveyor_pair: resistance of the drawn supply wiring (layout/sense_core.py)
-    *tap vdd_t12 s pmos DL G VDD 4 0.5
-    R1 VDD vdd_n3 0.0123
-    R2 vdd_n3 vdd_t12 1.23
-
-'*tap NODE TERMINAL KIND D G S W_UM L_UM' is one device finger whose drain or source (TERMINAL d or s)
-lies on a rail, with the layout's net names (hierarchical with '.', ports as named) and the finger's
-width and length in um. R lines join nodes; the rails (VDD, VSS) are the cell's ports, every other
-node is local to the network.
-"""
+"""Reading and editing the subcircuits of a SPICE netlist, for the sense core's command benches."""
 import os
 import re
 
@@ -184,6 +166,9 @@ class Netlist:
 
 
 def read_netlist(text, where="netlist"):
+    """The subcircuits of a netlist's text, such as $SIGNOFF_NETLIST (device lines, C lines, .subckt/.ends,
+    continuation lines), which text() writes back.
+    """
     netlist, current = Netlist(), None
     for number, line in logical_lines(text):
         stripped = line.strip()
@@ -305,6 +290,19 @@ class Network:
 
 
 def read_network(text, where="network", rails=RAILS):
+    """A supply network's text (a file written by the layout, build/gds/CELL_supply.sp) as a Network;
+    each rail finger of the cell is later moved onto its tap's node (apply_supply). A network file:
+
+        * conveyor_pair: resistance of the drawn supply wiring (layout/sense_core.py)
+        *tap vdd_t12 s pmos DL G VDD 4 0.5
+        R1 VDD vdd_n3 0.0123
+        R2 vdd_n3 vdd_t12 1.23
+
+    '*tap NODE TERMINAL KIND D G S W_UM L_UM' is one device finger whose drain or source (TERMINAL d or s)
+    lies on a rail, with the layout's net names (hierarchical with '.', ports as named) and the finger's
+    width and length in um. R lines join nodes; the rails (VDD, VSS) are the cell's ports, every other
+    node is local to the network.
+    """
     lines = logical_lines(text)
     if not lines or not re.match(r"\*\s*(\S+):", lines[0][1]):
         raise NetlistError(f"{where}: the first line is not '* CELL: ...'")

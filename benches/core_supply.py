@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Supply bench of the drawn sense core: the core_offset deck (benches/core_offset.sp) on $SIGNOFF_NETLIST with
-the supply networks that the layout computes (build/gds/CELL_supply.sp) applied to the conveyor pair and the
-latch (core_netlist.apply_supply), mismatch off on every device, at the corner signoff gives. Prints offset_ua
-(with the networks), offset_ideal_ua (the same deck on ideal rails), and vdd_drop_mv and vss_drop_mv, the
-largest drop from a rail's port to one of its taps in either cell at the operating point with the networks.
-
-    python3 benches/core_supply.py [--supply CELL=PATH ...]
-
-A network file that is missing or cannot be read or applied stops the bench before any simulation.
-"""
+"""Supply bench of the drawn sense core: its offset and rail drops with the supply wiring's resistance."""
 import argparse
 import os
 import re
@@ -83,6 +74,16 @@ def largest_drops(voltages, taps):
 
 
 def main(argv=None):
+    """The core_offset deck (benches/core_offset.sp) on $SIGNOFF_NETLIST with the supply networks that the layout
+    computes (build/gds/CELL_supply.sp) applied to the conveyor pair and the latch (core_netlist.apply_supply),
+    mismatch off on every device, at the corner signoff gives. Prints offset_ua (with the networks), offset_ideal_ua
+    (the same deck on ideal rails), and vdd_drop_mv and vss_drop_mv, the largest drop from a rail's port to one of its
+    taps in either cell at the operating point with the networks.
+
+        python3 benches/core_supply.py [--supply CELL=PATH ...]
+
+    A network file that is missing or cannot be read or applied stops the bench before any simulation.
+    """
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--supply", action="append", default=[], metavar="CELL=PATH",
                         help="a cell's supply network in place of build/gds/CELL_supply.sp")

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margin of a loop broken by a series voltage probe (Middlebrook's voltage injection).
-
-The probe sits between node x (the amplifier side) and node y (the load side) and injects 1 V;
-the loop gain is T = -v(y)/v(x).  At the conveyor's X node both sides are one-ports, so T is the
-minor-loop gain Zload/Zconveyor, whose Nyquist plot decides stability once each side is stable
-on its own (the conveyor with X held: its inner gain below 1).
-
-The inner loop of each conveyor is a positive-feedback loop broken between a driving node D and a
-loaded node L, once by a series voltage source (v(L) = v(D) + v) and once by a current into D
-(Middlebrook's double injection).  With Gv = v(D)/v(L) from the first and Gi = i_D/i_L from the
-second (i_L the current from D into L's side, i_D = 1 - i_L the rest), the loop gain is
-A = (1 + Gi Gv) / (2 + Gi - Gv); A = +1 is the latching point, so its least distance from +1 counts.
-"""
+"""Phase margin of a loop broken by a series voltage probe (Middlebrook's voltage injection)."""
 import argparse
 import math
 import sys
@@ -57,6 +45,12 @@ def inner_gain(voltage_path, current_path):
 
     voltage_path holds v(L) and v(D) with 1 V in series (L = D + 1 V); current_path holds the current
     of that series source (from L to D inside it) with 1 A injected into D.
+
+    The inner loop of each conveyor is a positive-feedback loop broken between a driving node D and a
+    loaded node L, once by a series voltage source (v(L) = v(D) + v) and once by a current into D
+    (Middlebrook's double injection).  With Gv = v(D)/v(L) from the first and Gi = i_D/i_L from the
+    second (i_L the current from D into L's side, i_D = 1 - i_L the rest), the loop gain is
+    A = (1 + Gi Gv) / (2 + Gi - Gv); A = +1 is the latching point, so its least distance from +1 counts.
     """
     frequency, ratio = read_probe(voltage_path)
     gain_v = -ratio  # read_probe returns -v(D)/v(L)
@@ -98,6 +92,11 @@ def modulus_margin(loop):
 
 
 def main(argv=None):
+    """The probe sits between node x (the amplifier side) and node y (the load side) and injects 1 V;
+    the loop gain is T = -v(y)/v(x).  At the conveyor's X node both sides are one-ports, so T is the
+    minor-loop gain Zload/Zconveyor, whose Nyquist plot decides stability once each side is stable
+    on its own (the conveyor with X held: its inner gain below 1).
+    """
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("probe", nargs="+", help="wrdata files, one per loop; the worst margin is printed")
     parser.add_argument("--name", default="phase_margin_deg")

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Offset by device group: the offset bench (benches/offset.sp) with the mismatch of every MOS switched off
-but that of the groups named, on the netlist signoff gives; prints ioffset_ua and icell_ua.
-
-    python3 benches/offset_groups.py GROUP [GROUP ...]      (a command bench, breakdown/offset_breakdown.toml)
-    python3 benches/offset_groups.py --summary SPEC [GROUP ...]   sigma and mean of each group in a run folder
-
-Groups: j_sources (XA.XJ, XB.XJ), m2_split (M2a, M2b), z_mirror (M3b, M5), x_loop (M1, M3a, M4, Mis, Moff,
-Mwr), bias (every conveyor_bias device), latch (every device of the latch cell), rest (every other
-subcircuit: the array's cells, precharge, mux, write driver, delay chain); 'none' keeps no group. The
-extracted conveyor pair's fingers are classed by their nets against the schematic's devices, and the
-fingers of each device must add up to its width; a finger that matches none must have drain, gate and
-source on rails (a dummy, whose mismatch is off in every group). The devices switched off leave their
-random draws to a twin (core_netlist.switch_mismatch_off), so a group keeps, for each seed, the
-mismatch it has in the whole offset bench.
-"""
+"""Offset by device group: the offset bench with the mismatch of all but the named groups switched off."""
 import argparse
 import math
 import os
@@ -221,6 +207,21 @@ def summary(spec, benches):
 
 
 def main(argv=None):
+    """The offset bench (benches/offset.sp) with the mismatch of every MOS switched off but that of the groups named,
+    on the netlist signoff gives; prints ioffset_ua and icell_ua.
+
+        python3 benches/offset_groups.py GROUP [GROUP ...]      (a command bench, breakdown/offset_breakdown.toml)
+        python3 benches/offset_groups.py --summary SPEC [GROUP ...]   sigma and mean of each group in a run folder
+
+    Groups: j_sources (XA.XJ, XB.XJ), m2_split (M2a, M2b), z_mirror (M3b, M5), x_loop (M1, M3a, M4, Mis, Moff,
+    Mwr), bias (every conveyor_bias device), latch (every device of the latch cell), rest (every other
+    subcircuit: the array's cells, precharge, mux, write driver, delay chain); 'none' keeps no group. The
+    extracted conveyor pair's fingers are classed by their nets against the schematic's devices, and the
+    fingers of each device must add up to its width; a finger that matches none must have drain, gate and
+    source on rails (a dummy, whose mismatch is off in every group). The devices switched off leave their
+    random draws to a twin (core_netlist.switch_mismatch_off), so a group keeps, for each seed, the
+    mismatch it has in the whole offset bench.
+    """
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("groups", nargs="*", help="groups whose mismatch stays on, or none")
     parser.add_argument("--summary", metavar="SPEC", help="sigma and mean of each group in a run folder")

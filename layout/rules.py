@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""The project's own layout rules: latch-up ties and wide-metal spacing, with klayout.db.
-
-Checks, with rule names and values from "SG13G2 Layout Rules" (the kit's
-libs.doc/doc/SG13G2_os_layout_rules.pdf, Rev. 0.4):
-
-  LU.b    (7.2.2)  every portion of N+Activ inside PWell lies within 20 um of a
-                   substrate tie (pSD-PWell tie); derived layers as in 4.2
-  M1.e    (5.16)   Metal1 space >= 0.22 um beside a line wider than 0.3 um, parallel run > 1 um
-  M1.f    (5.16)   Metal1 space >= 0.6 um beside a line wider than 10 um, parallel run > 10 um
-  Mn.e    (5.17)   Metal2..Metal5 space >= 0.24 um beside a line wider than 0.39 um, run > 1 um
-  Mn.f    (5.17)   Metal2..Metal5 space >= 0.6 um beside a line wider than 10 um, run > 10 um
-  TM2.bR  (5.25)   TopMetal2 space >= 5 um beside a line wider than 5 um, run > 50 um,
-                   not checked inside IND (Note 1 of 5.25)
-
-The kit's KLayout deck (libs.tech/klayout/tech/drc) has these rules too (TM2.bR as a
-recommended rule), but its LU.b flags an N+ area only when no part of it reaches the
-grown ties, where here every part is measured, and its wide-metal checks do not flag a
-wide line facing another wide line or the two arms of a wide notch. The kit's deck
-reports nothing on the cases lub_long_active_fail, lub_diagonal_21.2_fail,
-m1e_two_wide_0.21_fail and m1e_notch_fail of tests/cases/rules.
-
-Usage: rules.py FILE.gds [FILE.gds ...] [--cell TOP] [--kit ihp-sg13g2]
-Prints one line per violation and a last line "rules: N violations in FILES".
-Exit 0: no violation; 1: violations; 2: a file or the layer map could not be used.
-"""
+"""The project's own layout rules: latch-up ties and wide-metal spacing, with klayout.db."""
 import argparse
 import math
 import os
@@ -103,7 +79,27 @@ def read_top(path, cell_name):
 
 
 def check(path, cell_name=None, kit="ihp-sg13g2", pdk_root=None):
-    """Violations in one file as (rule, layer, box in um, text), sorted."""
+    """Violations in one file as (rule, layer, box in um, text), sorted.
+
+    Checks, with rule names and values from "SG13G2 Layout Rules" (the kit's
+    libs.doc/doc/SG13G2_os_layout_rules.pdf, Rev. 0.4):
+
+      LU.b    (7.2.2)  every portion of N+Activ inside PWell lies within 20 um of a
+                       substrate tie (pSD-PWell tie); derived layers as in 4.2
+      M1.e    (5.16)   Metal1 space >= 0.22 um beside a line wider than 0.3 um, parallel run > 1 um
+      M1.f    (5.16)   Metal1 space >= 0.6 um beside a line wider than 10 um, parallel run > 10 um
+      Mn.e    (5.17)   Metal2..Metal5 space >= 0.24 um beside a line wider than 0.39 um, run > 1 um
+      Mn.f    (5.17)   Metal2..Metal5 space >= 0.6 um beside a line wider than 10 um, run > 10 um
+      TM2.bR  (5.25)   TopMetal2 space >= 5 um beside a line wider than 5 um, run > 50 um,
+                       not checked inside IND (Note 1 of 5.25)
+
+    The kit's KLayout deck (libs.tech/klayout/tech/drc) has these rules too (TM2.bR as a
+    recommended rule), but its LU.b flags an N+ area only when no part of it reaches the
+    grown ties, where here every part is measured, and its wide-metal checks do not flag a
+    wide line facing another wide line or the two arms of a wide notch. The kit's deck
+    reports nothing on the cases lub_long_active_fail, lub_diagonal_21.2_fail,
+    m1e_two_wide_0.21_fail and m1e_notch_fail of tests/cases/rules.
+    """
     layers = layer_map(kit, pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     layout, top = read_top(path, cell_name)
     dbu = layout.dbu
@@ -165,6 +161,10 @@ def check(path, cell_name=None, kit="ihp-sg13g2", pdk_root=None):
 
 
 def main(argv=None):
+    """Usage: rules.py FILE.gds [FILE.gds ...] [--cell TOP] [--kit ihp-sg13g2]
+    Prints one line per violation and a last line "rules: N violations in FILES".
+    Exit 0: no violation; 1: violations; 2: a file or the layer map could not be used.
+    """
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
     parser.add_argument("--cell", help="top cell to check (default: the only top cell)")

@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""Sense core layout: the conveyor pair (two ccii and their conveyor_bias) and the latch.
-
-Each cell is a row of NMOS below and a row of PMOS above (mirrored), facing one wiring channel. A
-device, or a group of matched devices, is drawn from the kit's multi-finger PCells. The gate poly is
-joined along the far side to a contact beside the first strip. Strips on the row's supply run out of
-the far side onto a wide Metal2 rail, two vias each. The other strips reach Metal2 bars on the channel
-side, one bar a net, and each bar and gate has one pin wire into the channel (Metal2 from the NMOS
-row, Metal4 from the PMOS row) that stops at its net's Metal3 track.
-
-Matched devices are typed as patterns of finger pairs, one letter a drain strip (a word of letters is
-one PCell, d a dummy): each device then has as many fingers pointing each way. The J sources of both
-conveyors and the bias reference are one group at the centre of the pair, whose source strips sit on a
-rail of their own fed straight from the VDD port; M2a/M2b, M3a/M4 and M3b/M5 are common-centroid
-groups within each conveyor; conveyor B is conveyor A's mirror image. The latch's cross-coupled NMOS
-and PMOS pairs are one-finger PCells in the rows A B B A | B A A B, and its B half is the mirror image
-of the A half with every net exchanged for its twin, down to twisted pairs of tracks. The script checks
-the centroids and finger directions of every matched group that it placed, and stops where they differ.
-
-Placement and track heights are typed below, and sizes come from the netlists, so a resize redraws.
-Next to each CELL.gds the script writes CELL_supply.sp, the resistance of the supply wiring that it
-drew, at the kit's worst-case sheet and via resistance; extraction is capacitance only.
-
-    python3 layout/sense_core.py [--out build/gds] [--png doc/sense_core_layout.png]
-"""
+"""Sense core layout: the conveyor pair (two ccii and their conveyor_bias) and the latch."""
 import argparse
 import os
 import re
@@ -35,6 +12,26 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 sys.path.insert(0, os.path.join(KIT, "python"))
 sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+# Each cell is a row of NMOS below and a row of PMOS above (mirrored), facing one wiring channel. A
+# device, or a group of matched devices, is drawn from the kit's multi-finger PCells. The gate poly is
+# joined along the far side to a contact beside the first strip. Strips on the row's supply run out of
+# the far side onto a wide Metal2 rail, two vias each. The other strips reach Metal2 bars on the channel
+# side, one bar a net, and each bar and gate has one pin wire into the channel (Metal2 from the NMOS
+# row, Metal4 from the PMOS row) that stops at its net's Metal3 track.
+#
+# Matched devices are typed as patterns of finger pairs, one letter a drain strip (a word of letters is
+# one PCell, d a dummy): each device then has as many fingers pointing each way. The J sources of both
+# conveyors and the bias reference are one group at the centre of the pair, whose source strips sit on a
+# rail of their own fed straight from the VDD port; M2a/M2b, M3a/M4 and M3b/M5 are common-centroid
+# groups within each conveyor; conveyor B is conveyor A's mirror image. The latch's cross-coupled NMOS
+# and PMOS pairs are one-finger PCells in the rows A B B A | B A A B, and its B half is the mirror image
+# of the A half with every net exchanged for its twin, down to twisted pairs of tracks. The script checks
+# the centroids and finger directions of every matched group that it placed, and stops where they differ.
+#
+# Placement and track heights are typed below, and sizes come from the netlists, so a resize redraws.
+# Next to each CELL.gds the script writes CELL_supply.sp, the resistance of the supply wiring that it
+# drew, at the kit's worst-case sheet and via resistance; extraction is capacitance only.
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
@@ -1048,7 +1045,12 @@ def picture(paths, png, pixels=1400):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[1])
+    """Writes CELL.gds and CELL_supply.sp (the resistance of the supply wiring drawn) of each cell into --out, and
+    the picture of both into --png.
+
+        python3 layout/sense_core.py [--out build/gds] [--png doc/sense_core_layout.png]
+    """
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds"))
     ap.add_argument("--png", default=None)
     args = ap.parse_args(argv)

@@ -1,21 +1,7 @@
-// Read/write sequencer of the SRAM column read path, built around kit cells kept through synthesis.
-// Latches take the request while the clock is low and precharge is on, so the row decode has settled before the access.
-// With the clock high an enabled access lifts precharge, parks the unselected columns, then raises the wordline and
-// either starts the sense amplifier once wl_far is up (read) or pulls one data line low (write).
-// A read lasts until the sense latch reports its data (sense_done), past the clock's fall where it must,
-// but never past the next clock rise: that rise cuts it and raises late.
-// Each interlock edge waits for the driven output or wl_far that it must follow, so the ordering holds by construction.
-//
-// Wake-up: conv_en rises at the second clock rise after reset release; ready rises at the clock fall after the
-// WAKE_RISES-th clock rise after that (WAKE_RISES = 7: 70 ns at 100 MHz against at most 40.1 ns for J and Y to come
-// within 2 % of their settled values, benches/startup.sp, t_settle_ns at ss_cold). Until ready, en is ignored: no
-// access starts. The first access taken is the one requested for the (WAKE_RISES + 3)-th clock rise after reset
-// release (the tenth).
-//
-// late: high from a clock rise that finds an access still running, which only a read waiting for sense_done can be,
-// until the next read that completes (sense_done) or reset. That rise ends the read extension: the read returned no
-// data (DOUT still holds the previous read's), and the request of the cycle that the rise starts is dropped, since the
-// request latches stayed shut while the read ran. The access after that cycle runs as usual.
+// Read and write sequencer of the SRAM column read path, built from kit cells that synthesis keeps.
+// It takes a request while the clock is low and, with the clock high, orders precharge, column select, wordline,
+// write drivers and sense start, each edge waiting for the signal it must follow. A read lasts until the sense latch
+// reports its data, at most to the next clock rise, which then cuts it and raises late; requests wait for ready.
 
 module sequencer (
     input  logic        clk,
@@ -39,9 +25,10 @@ module sequencer (
     output logic        late
 );
 
-    localparam int WAKE_RISES = 7;
+    localparam int WAKE_RISES = 7;   // the wake-up count (bias enable and wake-up, below)
 
-    // Request latches
+    // Request latches: they take the request while the clock is low and precharge is on, so the row decode has
+    // settled before the access.
     logic       latch_open;
     logic       en_latched;
     logic       we_latched;
@@ -79,13 +66,17 @@ module sequencer (
     assign row_hit           = 16'b1 << row_latched;
     assign column_unselected = ~(4'b1 << col_latched);
 
-    // Access phase
+    // Access phase: with the clock high an enabled access lifts precharge, parks the unselected columns, then raises
+    // the wordline and either starts the sense amplifier once wl_far is up (read) or pulls one data line low (write).
+    // Each interlock edge waits for the driven output or wl_far that it must follow, so the ordering holds by
+    // construction.
     logic access;
     logic wordline_phase;
     logic active;
 
-    // A read lasts past the clock's fall until the latch reports its data: the extension latch
-    // follows the read request while the clock is high and is cleared by sense_done, or by cut.
+    // A read lasts until the sense latch reports its data (sense_done), past the clock's fall where it must, but never
+    // past the next clock rise: that rise cuts it and raises late. The extension latch follows the read request while
+    // the clock is high and is cleared by sense_done, or by cut.
     // cut: a flop samples pre_n at each clock rise. Precharge still off at a rise means that the access of the
     // previous cycle still runs; then cut holds the extension cleared and keeps the stale request (the request
     // latches stayed shut) from starting an access, for that whole cycle. pre_n of a new access rises only after
@@ -105,7 +96,11 @@ module sequencer (
     (* keep *) sg13g2_nor2b_1 u_clock_take (.Y(clock_take), .A(cut), .B_N(clk));
     (* keep *) sg13g2_a21o_1 u_access (.X(access), .A1(clock_take), .A2(en_latched), .B1(extend));
 
-    // late: set while cut is high, cleared by sense_done or reset (the clear wins).
+    // late: high from a clock rise that finds an access still running, which only a read waiting for sense_done can
+    // be, until the next read that completes (sense_done) or reset. That rise ends the read extension: the read
+    // returned no data (DOUT still holds the previous read's), and the request of the cycle that the rise starts is
+    // dropped, since the request latches stayed shut while the read ran. The access after that cycle runs as usual.
+    // The latch is set while cut is high, cleared by sense_done or reset (the clear wins).
     logic late_clear_n;
 
     (* keep *) sg13g2_nor2b_1 u_late_clear (.Y(late_clear_n), .A(sense_done), .B_N(rst_n));
@@ -173,7 +168,11 @@ module sequencer (
     (* keep *) sg13g2_and3_1 u_sense (.X(sense), .A(access), .B(read), .C(wl_far));
     (* keep *) sg13g2_buf_4 u_sae_go_driver (.X(sae_go), .A(sense));
 
-    // Bias enable
+    // Bias enable and wake-up: conv_en rises at the second clock rise after reset release; ready rises at the clock
+    // fall after the WAKE_RISES-th clock rise after that (WAKE_RISES = 7: 70 ns at 100 MHz against at most 40.1 ns for
+    // J and Y to come within 2 % of their settled values, benches/startup.sp, t_settle_ns at ss_cold). Until ready, en
+    // is ignored: no access starts. The first access taken is the one requested for the (WAKE_RISES + 3)-th clock
+    // rise after reset release (the tenth).
     logic [1:0] bias_stage;
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's curves, as small PNGs, from a sign-off run's spec folder (values.csv, the read bench's post.log
-and waveforms), the model sweep's CSV and the offset run's sample logs; prints the table of characteristics."""
+"""The datasheet's curves and its table of characteristics, from a sign-off run and the longer runs."""
 import argparse
 import csv
 import glob
@@ -161,6 +160,9 @@ def characteristics(spec):
 
 
 def main(argv=None):
+    """The curves, as small PNGs, from a sign-off run's spec folder (values.csv, the read bench's post.log and waveforms),
+    the model sweep's CSV and the offset run's sample logs; prints the table of characteristics.
+    """
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("spec", help="the sign-off run's spec folder")
     parser.add_argument("--sweep", required=True, help="the model sweep's CSV")

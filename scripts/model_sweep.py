@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Access time and read failures of the column model over the delay taps and an offset sweep, at every corner whose
-parameters a sign-off run's model bench wrote (SPEC/model/CORNER/column_params.txt). Prints a table in
-reStructuredText and writes a CSV for the datasheet's plots."""
+"""The column model's access time and read failures over the delay taps and an offset sweep, at each corner."""
 import argparse
 import csv
 import glob
@@ -79,6 +77,9 @@ def table(rows):
 
 
 def main(argv=None):
+    """At every corner whose parameters a sign-off run's model bench wrote (SPEC/model/CORNER/column_params.txt). Prints a
+    table in reStructuredText and writes a CSV for the datasheet's plots.
+    """
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("spec", help="a sign-off run's spec folder, e.g. build/signoff/fieldreadpath/spec")
     parser.add_argument("--csv", required=True, help="where to write every point of the sweep")

@@ -1,9 +1,10 @@
-// Reset test of the column model (rtl/column_model.sv) with the sequencer as RTL or gate netlist.
-// Every state and input starts unknown; reset is asserted while the clock is still unknown, held while the requests
-// are unknown or random, released, and asserted again in the middle of random traffic. From each assertion on, the
-// sequencer's outputs and the model's ready and late are sampled every half nanosecond; each bit found x or z counts.
+// Reset test of the column model with the sequencer as RTL or gate netlist: any unknown output fails.
 `timescale 1ns/1ps
 
+// The column model (rtl/column_model.sv) runs with the parameters of +column_params=FILE. Every state and input
+// starts unknown; reset is asserted while the clock is still unknown, held while the requests are unknown or random,
+// released, and asserted again in the middle of random traffic. From each assertion on, the sequencer's outputs and
+// the model's ready and late are sampled every half nanosecond; each bit found x or z counts.
 module reset_tb;
 
     localparam real PERIOD      = 10.0;

@@ -1,20 +1,23 @@
-// Self-checking bench of the sequencer (RTL or gate netlist) around the column model (column_analog in
-// rtl/column_model.sv, parameters from +column_params=FILE, the typical corner's in the Makefile).
-// A plan of clock cycles drives the requests: reset, the wake-up, every cell written and read back, reads of cells
-// never written and reads failed by the model's offset (cut at the next rise, late), resets mid-access, random
-// traffic. DOUT is checked after each read against a reference memory, and monitors check the order of the
-// sequencer's edges, the wake-up and the settled outputs of each phase.
+// Self-checking bench of the sequencer (RTL or gates) around the column model at one corner's parameters.
 `timescale 1ns/1ps
 
+// The sequencer, RTL or gate netlist, drives column_analog (rtl/column_model.sv), whose parameters come from
+// +column_params=FILE (rtl/params/, at tt and ss_cold in the Makefile and the logic bench). A plan of clock cycles
+// drives the requests: reset, the wake-up, every cell written and read back, reads of cells never written and reads
+// failed by the model's offset (cut at the next rise, late), resets mid-access, random traffic. DOUT is checked after
+// each read against a reference memory, and monitors check the order of the sequencer's edges, the wake-up, the
+// settled outputs of each phase and the hold of a read past the clock's fall until DONE.
+// +expect_done_after_fall: at least one read must end on DONE after the clock's fall (the slow corner's case).
 module sequencer_tb;
 
     localparam real PERIOD = 10.0;
     localparam real SETUP  = 3.0;
     localparam real HOLD   = 0.3;
     localparam int  MAX_REPORTS = 40;
-    // The model's read at tt ends with DOUT about 3.6 ns after the clock rise; at the slow corner it runs past the
-    // fall (DOUT about 5.6 ns after the rise). The phase checks and the DOUT sample come 0.5 ns before the next
-    // edge; the run checks that the model's delays leave the reset in an access phase time to settle before then.
+    // With the parameters of the CI run of commit 4047986 the slowest read gives DOUT 3.23 ns after the clock rise at
+    // tt, and at ss_cold 5.16 ns, with DONE after the clock's fall. The phase checks and the DOUT sample come 0.5 ns
+    // before the next edge; the run checks that the model's delays leave the reset in an access phase time to
+    // settle before then.
     localparam real PHASE_CHECK_BEFORE = 0.5;
     localparam real DOUT_SAMPLE_BEFORE = 0.5;
     // Model offset that makes a read fail: against the cell's value, far beyond any cell current
@@ -67,6 +70,8 @@ module sequencer_tb;
     realtime slowest_dout = 0.0;
     int    ready_rises = 0;
     int    cuts = 0;
+    int    done_after_fall = 0;
+    realtime latest_done = 0.0;
     bit    checking = 1'b0;
 
     function automatic void fail(input string message);
@@ -236,6 +241,42 @@ module sequencer_tb;
                 fail("sense start outside a read");
             if (wl_far !== 1'b1)
                 fail("sense start before wl_far");
+        end
+    end
+
+    // A read still running at the clock's fall holds its wordline, sense start and precharge release until DONE
+    // (or, with no DONE, until the next rise cuts it); the reads that end on DONE after the fall are counted.
+    request_t held_read = '0;
+    bit       holding = 1'b0;
+    bit       done_in_cycle = 1'b0;
+    realtime  last_rise = 0.0;
+
+    always @(posedge clk) begin
+        holding = 1'b0;
+        done_in_cycle = 1'b0;
+        last_rise = $realtime;
+    end
+
+    always @(negedge clk) begin
+        held_read = current;
+        holding = checking && rst_n === 1'b1 && current.active && !current.we && !done_in_cycle;
+    end
+
+    always @(negedge rst_n) holding = 1'b0;
+
+    always @(posedge sense_done) begin
+        done_in_cycle = 1'b1;
+        if (checking && $realtime - last_rise > latest_done) latest_done = $realtime - last_rise;
+        if (checking && holding) done_after_fall++;
+        holding = 1'b0;
+    end
+
+    always @(wl or sae_go or pre_n) begin
+        if (holding && clk === 1'b0 && sense_done !== 1'b1 &&
+            (wl !== (16'b1 << held_read.row) || sae_go !== 1'b1 || pre_n !== 1'b1)) begin
+            fail($sformatf("read row %0d column %0d ended after the clock's fall before DONE: wl %h sae_go %b pre_n %b",
+                           held_read.row, held_read.col, wl, sae_go, pre_n));
+            holding = 1'b0;   // reported once, and not counted as ended on DONE
         end
     end
 
@@ -513,10 +554,13 @@ module sequencer_tb;
         if (cuts != 5 || reads_failed != 5)
             fail($sformatf("%0d reads cut and %0d failed, expected 5 (two of a cell never written, three by the offset)",
                            cuts, reads_failed));
+        if ($test$plusargs("expect_done_after_fall") && done_after_fall == 0)
+            fail($sformatf("no read ended on DONE after the clock's fall (latest DONE %0.3f ns after the rise)", latest_done));
 
-        $display("sequencer_tb %s: slowest read: DOUT %0.3f ns after the clock rise", label, slowest_dout);
-        $display("sequencer_tb %s: %0d phase checks, %0d reads checked, %0d reads failed, %0d ready rises, %0d reads cut, %0d failures, %0d unknown outputs",
-                 label, checks, reads_checked, reads_failed, ready_rises, cuts, failures, unknowns);
+        $display("sequencer_tb %s: slowest read: DOUT %0.3f ns after the clock rise, latest DONE %0.3f ns after it",
+                 label, slowest_dout, latest_done);
+        $display("sequencer_tb %s: %0d phase checks, %0d reads checked, %0d reads failed, %0d ready rises, %0d reads cut, %0d reads ended on DONE after the fall, %0d failures, %0d unknown outputs",
+                 label, checks, reads_checked, reads_failed, ready_rises, cuts, done_after_fall, failures, unknowns);
         if (failures != 0) $fatal(1, "sequencer_tb %s: FAIL", label);
         $display("sequencer_tb %s: PASS", label);
         $finish;

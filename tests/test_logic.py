@@ -24,6 +24,17 @@ FATAL: tests/reset_tb.sv:129: reset_tb rtl: FAIL
 """
 
 
+BENCH_SLOW = """sequencer_tb rtl_ss_cold: slowest read: DOUT 5.156 ns after the clock rise, latest DONE 5.520 ns after it
+sequencer_tb rtl_ss_cold: 1741 phase checks, 296 reads checked, 5 reads failed, 3 ready rises, 5 reads cut, 296 reads ended on DONE after the fall, 0 failures, 0 unknown outputs
+sequencer_tb rtl_ss_cold: PASS
+"""
+
+BENCH_SLOW_NONE = """FAIL at 8710.000 ns: no read ended on DONE after the clock's fall (latest DONE 3.470 ns after the rise)
+sequencer_tb gates_tt: 1741 phase checks, 296 reads checked, 5 reads failed, 3 ready rises, 5 reads cut, 0 reads ended on DONE after the fall, 1 failures, 0 unknown outputs
+FATAL: tests/sequencer_tb.sv:562: sequencer_tb gates_tt: FAIL
+"""
+
+
 def test_known_counts():
     assert logic.summary_count(BENCH_PASS, "sequencer", "rtl", 0) == 0
     assert logic.summary_count(BENCH_FAIL, "sequencer", "gates", 1) == 12
@@ -110,3 +121,34 @@ def test_netlists_that_differ_fail():
 def test_missing_subcircuit_fails(spice):
     with pytest.raises(ValueError):
         logic.spice_cells(spice)
+
+
+def test_done_after_fall_known():
+    assert logic.done_after_fall(BENCH_SLOW, "rtl_ss_cold") == 296
+    assert logic.summary_count(BENCH_SLOW, "sequencer", "rtl_ss_cold", 0) == 0
+    assert logic.done_after_fall(BENCH_SLOW_NONE, "gates_tt") == 0
+    assert logic.summary_count(BENCH_SLOW_NONE, "sequencer", "gates_tt", 1) == 1
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    BENCH_PASS,                                                            # a summary without the count
+    BENCH_SLOW.replace("296 reads ended", "many reads ended"),             # garbled
+    BENCH_SLOW + BENCH_SLOW,                                               # two summaries
+])
+def test_done_after_fall_missing_or_garbled_fails(output):
+    with pytest.raises(ValueError):
+        logic.done_after_fall(output, "rtl_ss_cold")
+
+
+def test_done_after_fall_other_label_fails():
+    with pytest.raises(ValueError):
+        logic.done_after_fall(BENCH_SLOW, "gates_ss_cold")
+
+
+def test_corners_parameter_files():
+    # the logic bench runs at tt and at the slow corner, whose reads end on DONE after the clock's fall
+    assert set(logic.COLUMN_PARAMS) == {"tt", "ss_cold"} and logic.DONE_AFTER_FALL == ("ss_cold",)
+    root = os.path.join(os.path.dirname(__file__), "..")
+    for path in logic.COLUMN_PARAMS.values():
+        assert os.path.isfile(os.path.join(root, path)), path
