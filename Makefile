@@ -48,7 +48,7 @@ CLEAN += $(BUILD)/sequencer.sp $(BUILD)/sequencer_routed.v $(BUILD)/flow_route \
 sequencer: $(BUILD)/sequencer.sp $(BUILD)/sequencer_routed.v
 
 $(BUILD)/sequencer.sp $(BUILD)/sequencer_routed.v &: rtl/sequencer.sv flow/flow.py $(wildcard flow/*.tcl flow/*.mk flow/*.sdc) \
-                                                    scripts/netlist_spice.py | $(BUILD)
+                                                    scripts/netlist_spice.py Makefile | $(BUILD)
 	$(PYTHON) flow/flow.py --route-only --out $(BUILD)/flow_route --netlist-dir $(BUILD)
 
 # Logic bench (tests/sequencer_tb.sv) and reset test (tests/reset_tb.sv), each on the RTL and on the gate
