@@ -35,6 +35,7 @@ SMALL_MARGIN = 1.0 / 8.0
 TAP_WAVES = ("vdd", "go0", "sae0", "go1", "sae1", "go2", "sae2", "go3", "sae3")
 LATCH_WAVES = ("vdd", "sae", "a", "b", "dout", "done")
 WORDLINE_WAVES = ("vdd", "clk", "wl", "wl_far", "sae_go", "done", "cell")
+CUT_PATH_WAVES = ("vdd", "clk", "sae_go", "late", "wl")
 
 
 # ---- measurements ---------------------------------------------------------------------------------------------
@@ -139,6 +140,26 @@ def wordline_delays(waves):
         "t_wl_fall_done_ns": read_wl_fall - done_rise,
         "t_write_ns": flip - write_wl,
     }
+
+
+def cut_delay(waves):
+    """The clock rise that cuts a read to sae_go's fall (s), from the model's cut block: sae_go rises in the read, the
+    next clock rise finds it still high and cuts the read (LATE rises after it, low before), and sae_go falls.
+    waves: time, vdd, clk, sae_go, LATE, WL."""
+    time, vdd, clk, sae_go, late, wordline = waves
+    half = vdd[0] / 2
+    read_wl = required(crossing(time, wordline, half, 0, rising=True), "the read's WL rise")
+    go_rise = required(crossing(time, sae_go, half, read_wl, rising=True), "sae_go rise after the read's WL")
+    cut_rise = required(crossing(time, clk, half, go_rise, rising=True), "the clock rise after sae_go's")
+    if crossing(time, sae_go, half, go_rise, cut_rise, rising=False) is not None:
+        raise ValueError("sae_go fell before the clock rise that should cut the read")
+    go_fall = required(crossing(time, sae_go, half, cut_rise, rising=False), "sae_go fall after the cutting rise")
+    if float(np.interp(cut_rise, time, late)) > half:
+        raise ValueError("LATE was high before the cutting rise")
+    late_rise = required(crossing(time, late, half, cut_rise, rising=True), "LATE rise at the cut")
+    if late_rise > go_fall + 2e-9:
+        raise ValueError("LATE rose long after sae_go fell: the read was not cut by the clock rise")
+    return go_fall - cut_rise
 
 
 def model_reads(lines):
@@ -291,8 +312,8 @@ def run_model(compiled, directory, params_path, sequence_path, tap, offset_ua=0.
 
 def extract_parameters(root, bench):
     """The column model's parameters (name: value, in its units) from block runs on transistors at the bench's
-    corner: the cell current, the delay chain, the sense path (conveyor settling, latch at three margins) and the
-    wordline path in place."""
+    corner: the cell current, the delay chain, the sense path (conveyor settling, latch at three margins), the
+    wordline path in place and the sequencer cutting a read."""
     parameters = {}
 
     # cell current at the clamp level
@@ -347,6 +368,11 @@ def extract_parameters(root, bench):
     bench.spice("wordline", ["wordline_waves.txt"])
     for name, value in wordline_delays(bench.waves("wordline_waves.txt", WORDLINE_WAVES)).items():
         parameters[name] = value * 1e9
+
+    # a read cut by the next clock rise: the sequencer alone with its output loads, DONE held low
+    bench.deck("cut_path", "model block: a read cut by the clock", body(root, "cut_path.sp"))
+    bench.spice("cut_path", ["cut_path_waves.txt"])
+    parameters["t_cut_ns"] = cut_delay(bench.waves("cut_path_waves.txt", CUT_PATH_WAVES)) * 1e9
     return parameters
 
 

@@ -408,3 +408,44 @@ On the redrawn core the excursion bench stopped in the first of its 10 samples a
 1.15 ns, node vdd, just after the column-select edge), with its largest step at 0.1 ns. At 20 ps every sample runs:
 mean + 3 sigma 56.1 mV (37.6 to 56.1 mV in the runs' range), 1.7 core-minutes for the 10 samples.
 
+
+The simulated sequencer was not the routed one
+-----------------------------------------------
+The column benches simulated the project's own synthesis of the sequencer, while the stock flow's routed netlist
+held 26 more cells: nine hold-fix delay cells on the request inputs, clock-tree buffers and a fanout buffer in the
+path from the clock to the wordlines. Fix: ``make sequencer`` now runs the stock flow (flow/flow.py --route-only)
+and writes its routed netlist as Verilog (the logic bench's gate view) and as SPICE (every column bench's), and the
+flow bench compares its own routed netlist with the simulated one cell for cell (a planted fault that drops the
+hold cells is caught). The routed netlist wrote the subcircuit's pins in the router's order and left the clock-tree
+load cells' outputs open; the netlister now takes the pin order from the RTL and a pin's direction from the
+Liberty file, so that only an output may be left open. With the routed sequencer the read at ss_cold runs from the
+clock rise to DOUT in 5.42 ns instead of 5.16 ns; the access from the wordline is unchanged (2.46 ns).
+
+The SDC's return delays from no run
+-----------------------------------
+The SDC's wl_far and sense_done delays were typed in (wl_far's rise 2.90 ns, its fall 7.00 ns, DONE's rise
+5.46 ns at the latest); on the routed sequencer the read bench measured 3.15, 7.62 and 5.89 ns at ss_cold. Fix:
+the read bench prints those times and the budgets after the sequencer's outputs, flow/analog_timing.py writes the
+SDC's generated part from them, a test checks the committed SDC against its generator, and a project row
+(``sdc_returns``) checks at every corner that the SDC covers the times measured.
+
+Output budgets against the timer's worst input
+----------------------------------------------
+With the output budgets in place the flow's slow corner failed by 0.45 ns on the wordlines and 0.35 ns on pre_n:
+the timer took the wordlines' and precharge's fall through the column-ready chain after wl_far's fall, although by
+then access has already brought wordline_go and precharge_release down (an AND gate follows its first falling
+input; the timer takes its last). Both paths are declared false with that reason; the slack is then the request
+latches' borrowing (0.000 ns, borrow margin 2.73 ns) and 0.33 ns on the column selects.
+
+A generated clock for late hung the timer
+-----------------------------------------
+late's latch is opened by the cut flop's output. A generated clock on that output (or on the latch's gate) left
+the floorplan's check_setup searching for 17 minutes before it was stopped; the interlock loops behind the flop
+are the likely cause. The latch's gate to late is held by a max delay instead, and every step of flow/flow.py now
+has a time-out, so that a hung step fails instead of stalling the run.
+
+Restore measured against the wrong level
+----------------------------------------
+The first restore measurement waited for both bitlines to come within 10 mV of VCLAMP; precharge holds them 5 to
+20 mV above it, so the read bench stopped on "not restored". Restored now means equal within 10 mV and within
+60 mV of VCLAMP, the distance that the specification lets a read move the selected bitline.

@@ -11,7 +11,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
 
 # Every parameter that column_analog (rtl/column_model.sv) reads, no more and no fewer
 PARAMETERS = (
-    "i_cell_ua", "offset_ua", "t_clk_wl_ns", "t_conveyor_ns", "t_decide_done_ns", "t_decide_dout0_ns",
+    "i_cell_ua", "offset_ua", "t_clk_wl_ns", "t_conveyor_ns", "t_cut_ns", "t_decide_done_ns", "t_decide_dout0_ns",
     "t_decide_dout1_ns", "t_done_fall_ns", "t_latch_ns", "t_sae_fall_ns", "t_sense_ns", "t_tap0_ns", "t_tap1_ns",
     "t_tap2_ns", "t_tap3_ns", "t_wl_fall_clock_ns", "t_wl_fall_done_ns", "t_wl_far_ns", "t_write_ns",
     "tau_conveyor_ns", "tau_latch_ns",

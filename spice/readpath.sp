@@ -1,6 +1,7 @@
 * readpath: the column read path of one IO, with its sequencer, wordline drivers and loads
 .subckt readpath CLK RST_N EN WE ROW0 ROW1 ROW2 ROW3 COL0 COL1 DIN TAP0 TAP1 VCLAMP DOUT READY LATE VDD VSS
-* sequencer, synthesised to kit cells; READY: the bias has woken and requests are taken,
+* sequencer: the stock flow's routed netlist (flow/flow.py --route-only writes it as build/sequencer.sp);
+* READY: the bias has woken and requests are taken,
 * LATE: a read was cut at the next clock rise without data (rtl/sequencer.sv)
 Xseq CLK RST_N EN WE ROW0 ROW1 ROW2 ROW3 COL0 COL1 DIN WLFAR DONE
 + WLD0 WLD1 WLD2 WLD3 WLD4 WLD5 WLD6 WLD7 WLD8 WLD9 WLD10 WLD11 WLD12 WLD13 WLD14 WLD15

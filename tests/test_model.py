@@ -139,6 +139,41 @@ def test_fit_latch_no_slowing_fails():
         model.fit_latch(0.4 * NS, 0.3 * NS, 0.3 * NS)
 
 
+def cut_waves(go_fall_at=16.2 * NS, late_at=15.4 * NS, go_rise_at=13.5 * NS):
+    """The cut block: the read's rise at 10 ns and WL at 13 ns, sae_go up at go_rise_at, the cutting rise at 15 ns;
+    sae_go falls at go_fall_at and LATE rises at late_at."""
+    time = np.linspace(0, 18 * NS, 18001)
+    clk = pulse(time, 10 * NS, 12 * NS) + pulse(time, 15 * NS, 17 * NS)
+    wordline = pulse(time, 13 * NS, 16.5 * NS)
+    sae_go = pulse(time, go_rise_at, go_fall_at)
+    late = ramp(time, late_at)
+    return time, np.full_like(time, VDD), clk, sae_go, late, wordline
+
+
+def test_cut_delay_known():
+    assert model.cut_delay(cut_waves()) == pytest.approx(1.2 * NS, abs=2e-12)
+    assert model.cut_delay(cut_waves(go_fall_at=15.6 * NS)) == pytest.approx(0.6 * NS, abs=2e-12)
+
+
+def test_cut_delay_sae_go_fallen_before_the_cut_fails():
+    with pytest.raises(ValueError):
+        model.cut_delay(cut_waves(go_fall_at=14.5 * NS))
+
+
+def test_cut_delay_sae_go_never_up_fails():
+    waves = list(cut_waves())
+    waves[3] = np.zeros_like(waves[0])
+    with pytest.raises(ValueError):
+        model.cut_delay(tuple(waves))
+
+
+@pytest.mark.parametrize("late_at", [12.5 * NS, 30 * NS])
+def test_cut_delay_without_late_at_the_cut_fails(late_at):
+    # LATE already high before the cut, or never rising: the read was not cut by that rise
+    with pytest.raises(ValueError):
+        model.cut_delay(cut_waves(late_at=late_at))
+
+
 def test_model_reads_slowest_and_errors():
     lines = ["read 11 0 0 1.2000 3.1000", "read 13 1 1 1.5000 3.0000", "noise"]
     result = model.model_reads(lines)

@@ -5,7 +5,8 @@ fieldreadpath is a current-mode SRAM column read path for one IO of an embedded 
 the X node of a class A second-generation current conveyor (CCII+), after the regulated current cell of
 "Class A CMOS Current Conveyors" (Fig. 2(a) and 5(a)). The conveyor passes the cell current to its Z output,
 and a cross-coupled current latch compares the two Z currents. Four columns of 16 cells share a 4:1 mux,
-and a synthesised sequencer orders precharge, column select, wordline, write drivers and sense enable.
+and a sequencer of kit cells, placed and routed by the kit's stock flow, orders precharge, column select,
+wordline, write drivers and sense enable.
 Its main figure is read access, wordline to latched data, of at most 3.5 ns at the worst corner.
 
 ## Block diagram
@@ -33,8 +34,8 @@ Its main figure is read access, wordline to latched data, of at most 3.5 ns at t
 | latch | spice/latch.sp | current latch on the Z sinks, SR latch holding DOUT, DOUT as NOR(QN, R) one gate after the detectors |
 | delay_chain | spice/delay_chain.sp | 8 inverters (L = 0.38u), taps after 2, 4, 6, 8 on static pins; the shipped tap, TAP1 TAP0 = 01 (4 stages), is set for every bench in benches/tap.inc |
 | row_load | spice/row_load.sp | the rest of a wordline: 246 access gates and 190 um of wire |
-| sequencer | rtl/sequencer.sv | read and write sequencer, synthesised to sg13g2 cells and netlisted to SPICE; holds requests off until `ready`, cuts an overrunning read at the next clock rise and flags it on `late` |
-| column model | rtl/column_model.sv | real-number model of the column around the sequencer's RTL, for chip simulations; its parameters come per corner from the model bench (benches/model.py) |
+| sequencer | rtl/sequencer.sv | read and write sequencer of sg13g2 cells, placed and routed by the kit's stock OpenROAD flow (flow/flow.py), whose routed netlist every bench simulates (as Verilog in the logic bench, as SPICE in the column benches); holds requests off until `ready`, cuts an overrunning read at the next clock rise and flags it on `late` |
+| column model | rtl/column_model.sv | real-number model of the column around the sequencer's RTL, for chip simulations; its parameters come per corner from the model bench (benches/model.py), committed for the five corners in rtl/params/ |
 | readpath | spice/readpath.sp | the top level |
 | sense core layout | layout/sense_core.py | klayout.db script drawing conveyor_pair and latch from the kit's PCells, matched groups typed as patterns and checked for centroid and finger direction; writes build/gds/ (GDS and the resistance network of the supply wiring) and doc/sense_core_layout.png |
 | supply bench | benches/core_supply.py | the drawn core's offset and rail drops with that network applied to its extracted netlist (benches/core_netlist.py) |
@@ -199,7 +200,9 @@ The model bench (block runs, the model in Icarus and the whole read on transisto
 
     make sequencer layout && signoff sim signoff/fieldreadpath.toml model --corner tt --samples 0 -j 1
 
-The sequencer's logic bench and reset test around the column model: `make test-sequencer`. The sequencer through
+The sequencer's logic bench and reset test around the column model, at the tt and ss_cold parameter files:
+`make test-sequencer`. The column model's parameter files of the five corners, written again from a whole sign-off
+run's model bench: `make column-params RUN=build/signoff/fieldreadpath NAME="the run's name"`. The sequencer through
 the stock OpenROAD flow, with its checks and timing at the slow and fast corners (about a minute): `make flow`.
 
 The sense core alone (DRC, LVS, extraction and the core's offset over 30 samples):

@@ -27,17 +27,17 @@ The supply is 1.08 to 1.32 V and the temperature -40 to 125 C. Nothing is trimme
 | pin | direction | function |
 |---|---|---|
 | CLK | in | clock, 100 MHz at most, 50 % duty; high is the access phase, low the precharge phase |
-| RST_N | in | reset, active low; switches the conveyors off and clears the sequencer's state |
-| EN | in | access request for the next clock rise, set up while the clock is low |
+| RST_N | in | reset, active low; switches the conveyors off and clears the sequencer's state. Asserted at any time; released at least 1.0 ns after a clock rise and at least 1.0 ns before the next (the SDC releases it 1.0 ns after a clock fall). The model reports a release outside that window and holds DOUT, READY and LATE unknown until the next reset |
+| EN | in | access request for the next clock rise, set up while the clock is low. EN, WE, ROW, COL and DIN: set up at least 3.0 ns before the clock rise and held at least 0.3 ns after it (the SDC's input delays on a 10 ns clock); the model reports a request taken outside that window and passes it to the sequencer as unknown for that access. EN unknown while READY is high and the request latches are open (clock low, precharge on) leaves the wordlines, precharge, DOUT and LATE unknown until reset, in the gates and in the model, which reports it |
 | WE | in | 1: write, 0: read |
 | ROW[3:0] | in | row address |
 | COL[1:0] | in | column address |
-| DIN | in | write data |
-| TAP[1:0] | in | delay-chain tap, static: 00, 01, 10, 11 give 2, 4, 6, 8 stages; ship 01 |
+| DIN | in | write data; unknown write data writes an unknown bit (in the model) |
+| TAP[1:0] | in | delay-chain tap, static: 00, 01, 10, 11 give 2, 4, 6, 8 stages; ship 01. The model stops with an error when a read starts with TAP unknown or floating |
 | VCLAMP | in | bitline clamp level, VDD - 0.28 V, supplied by the chip (the benches drive it through 20 ohm, decoupled by a 20 x 20 um MIM capacitor) |
 | DOUT | out | read data, held until the next read |
 | READY | out | high once the bias has woken: requests are taken from the next clock rise |
-| LATE | out | a read was cut at the next clock rise without data; high until the next completed read or reset |
+| LATE | out | a read was cut at the next clock rise (its DOUT is not defined, see Operation); high until the next completed read or reset |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Operating conditions
@@ -71,9 +71,30 @@ After reset the sequencer raises conv_en at the second clock rise, and READY at 
 rises. Requests before READY are ignored. The first access taken is the one requested for the tenth clock rise after
 reset is released (100 ns at 100 MHz).
 
-A read that has not decided by the next clock rise is cut there. It returns no data (DOUT keeps the previous value
-in the circuit, and is unknown in the model), the request of the cycle that the rise starts is dropped, and LATE is
-raised. With the shipped tap no read is cut at any corner (LATE stays low in the read bench).
+A read that has not decided by the next clock rise is cut there: the request of the cycle that the rise starts is
+dropped and LATE is raised. The cut reaches SAE through the sequencer's cut flop, its read extension, the access and
+sense gates, sae_go's driver and then the delay chain: sae_go falls t_cut after the cut rise (1.24 ns at ss_cold,
+from the sequencer's own block run, Column model) and SAE t_sae_fall (0.29 ns) later, 1.53 ns after the cut rise on
+the whole column. So the latch may still decide after the cut rise, and DOUT in that cycle is not defined: it keeps
+the previous value when SAE falls before the latch decides, takes the new value when the latch decides early enough
+for DOUT to change before SAE falls, and in between it may do either. Treat DOUT as unknown after a cycle that
+raised LATE. The model follows the same rule with t_cut: DOUT unchanged for a read cut before its sense start
+(sae_go) or not decided by SAE's fall, the new value where the decision reaches DOUT before SAE falls, and unknown
+where SAE falls between the two. The model edge bench cuts a read of 1 after a read of 0 at four times after its
+clock rise (benches/model_edge.py with benches/cut.py; the whole column on transistors with the extracted sense core
+and the routed sequencer netlist, and the model with parameters from the same corner's block runs; `signoff sim
+signoff/fieldreadpath.toml model_edge --corner ss_cold`, run of 2026-12-26 on the working tree after commit 080dc68,
+not a CI run):
+
+| cut after the read's rise | SAE, from the cut rise | latch decision | DOUT's change | transistors' DOUT | model's DOUT |
+|---|---|---|---|---|---|
+| 3.0 ns | +1.28 to +1.38 ns | none | none | keeps 0 | keeps 0 |
+| 3.4 ns | +0.89 to +1.53 ns | +1.40 ns | none | keeps 0 (a race: SAE fell between decision and DOUT) | unknown |
+| 3.8 ns | +0.48 to +1.54 ns | +0.99 ns | +1.60 ns | 1 (a race: DOUT changed after SAE fell) | unknown |
+| 4.1 ns | +0.20 to +1.53 ns | +0.71 ns | +1.31 ns | 1 | 1 |
+
+The model is never cleaner than the transistors and agrees with them in all four cases (project row cut_dout: 0,
+met). With the shipped tap no read is cut at any corner (LATE stays low in the read bench).
 
 ## Electrical characteristics
 
@@ -179,20 +200,73 @@ computes each read from the block equations:
 
 - WL rises t_clk_wl after the clock rise and falls t_wl_fall_clock after the clock fall, or t_wl_fall_done after
   DONE; wl_far follows WL after t_wl_far.
-- SAE rises t_sense + t_tap[TAP] after wl_far.
+- SAE rises t_sense + t_tap[TAP] after wl_far. It falls t_sae_fall after sae_go's fall, which comes at DONE, or
+  t_cut after the clock rise that cuts a read (the cut flop, the read extension, the access and sense gates and
+  sae_go's driver); a sae_go pulse that has ended at the chain before t_tap gives no SAE.
 - The current conveyed to the latch is i_cell (1 - exp(-(t - t_WL - t_conveyor) / tau_conveyor)) after WL's rise.
 - At SAE the margin is that current less the offset against the value read (offset_ua from the block runs plus
-  the model's own mismatch_offset_ua, set by `+offset_ua=`). A margin that is not positive gives DOUT = x and no
-  DONE, so the sequencer cuts the read and raises LATE.
+  the model's own mismatch_offset_ua, set by `+offset_ua=`). A margin that is not positive gives DOUT = x
+  (t_latch + t_decide_dout0 after SAE, if SAE is still high at t_latch) and no DONE, so the sequencer cuts the read
+  and raises LATE.
 - Otherwise the latch decides after t_latch + tau_latch ln(i_cell / margin), and DOUT follows after t_decide_dout0
   or t_decide_dout1.
+- A read cut at the next clock rise: its SAE falls t_cut + t_sae_fall after the cut rise. DOUT takes the read's value
+  if the decision reaches it (t_decide_dout after the decision) before SAE falls, is x if the latch decided before
+  SAE's fall but DOUT had not changed by then, and keeps its value if the latch had not decided, or if the read's
+  sense had not started (Operation). DONE comes only while SAE is high.
+- Unknown write data writes an unknown bit; an unknown or floating TAP at a sense start stops the simulation with an
+  error; a request or reset release outside its window, and EN unknown while the request latches are open, are
+  reported as `column_model: ERROR` lines and make the outputs unknown (Pins).
 
 The parameters of each corner come from the model bench (benches/model.py), which runs the blocks at that corner
 on transistors: a cell's current at the clamp level, the delay chain at each tap, the sense path with a cell read
-and with test currents at three margins (for the conveyor's settling and the latch's decision), and the
-sequencer with its wordline drivers and row loads in place. It writes `column_params.txt` in its run folder. Load
-a corner with `+column_params=FILE`. tests/cases/model/column_params_tt.txt is the typical corner's file, and
-serves the sequencer's logic bench.
+and with test currents at three margins (for the conveyor's settling and the latch's decision), the sequencer with
+its wordline drivers and row loads in place, and the sequencer alone with its output loads and DONE held low, whose
+read the next clock rise cuts (t_cut, from that rise to sae_go's fall; about 40 core-seconds, most of them in the
+wake-up). It writes `column_params.txt` in its run folder. The five corners' files are committed as
+rtl/params/column_params_CORNER.txt, written by scripts/gen_column_params.py
+from a named sign-off run; `make column-params RUN=FOLDER NAME="the run's name"` writes them again from another
+run, with the table below. The sequencer's logic bench runs with the tt and ss_cold files.
+
+The sequencer's RTL instantiates kit cells, so the model compiles with the kit's cell models (Icarus prints a
+"sorry" for each of the kit's conditional timing paths, which carry no delay); load a corner with
+`+column_params=FILE` when running:
+
+```
+iverilog -g2012 -o column.vvp YOUR_TB.sv rtl/column_model.sv rtl/sequencer.sv \
+    $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+    $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+vvp -n column.vvp +column_params=rtl/params/column_params_ss_cold.txt
+```
+
+<!-- column parameters: written by scripts/gen_column_params.py -->
+Parameters of each corner as committed in rtl/params/ (from the interim model bench runs of 2026-12-26 after commit 080dc68):
+
+| parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| i_cell_ua | 51.6576 | 28.4595 | 69.9944 | 30.6629 | 77.8477 |
+| offset_ua | -0.200434 | -0.109295 | -0.24898 | -0.10898 | -0.307229 |
+| t_clk_wl_ns | 1.84101 | 2.93254 | 1.3543 | 2.31795 | 1.47323 |
+| t_conveyor_ns | 0.190165 | 0.240772 | 0.185199 | 0.298092 | 0.133441 |
+| t_cut_ns | 0.775606 | 1.23984 | 0.562446 | 0.964419 | 0.628948 |
+| t_decide_done_ns | 0.554118 | 0.964365 | 0.39856 | 0.728076 | 0.43705 |
+| t_decide_dout0_ns | 0.3015 | 0.57003 | 0.216175 | 0.396697 | 0.246574 |
+| t_decide_dout1_ns | 0.317121 | 0.599981 | 0.213515 | 0.40182 | 0.260097 |
+| t_done_fall_ns | 0.470926 | 0.786356 | 0.311425 | 0.551398 | 0.390268 |
+| t_latch_ns | 0.290175 | 0.504564 | 0.244397 | 0.444376 | 0.202327 |
+| t_sae_fall_ns | 0.193287 | 0.291239 | 0.139578 | 0.222846 | 0.164011 |
+| t_sense_ns | 0.212971 | 0.352525 | 0.157268 | 0.279132 | 0.167269 |
+| t_tap0_ns | 0.385899 | 0.543088 | 0.325601 | 0.516948 | 0.296373 |
+| t_tap1_ns | 0.611069 | 0.815759 | 0.538194 | 0.823453 | 0.463731 |
+| t_tap2_ns | 0.843543 | 1.09541 | 0.742466 | 1.11573 | 0.641502 |
+| t_tap3_ns | 0.971289 | 1.24726 | 0.877582 | 1.3066 | 0.732788 |
+| t_wl_fall_clock_ns | 0.678449 | 1.07148 | 0.492767 | 0.835217 | 0.551834 |
+| t_wl_fall_done_ns | 0.732828 | 1.22685 | 0.496606 | 0.902904 | 0.575269 |
+| t_wl_far_ns | 0.106376 | 0.167876 | 0.0775499 | 0.133253 | 0.0857821 |
+| t_write_ns | 0.0802853 | 0.123112 | 0.0666504 | 0.126247 | 0.0606316 |
+| tau_conveyor_ns | 0.364549 | 0.426021 | 0.394178 | 0.617794 | 0.244426 |
+| tau_latch_ns | 0.109101 | 0.227434 | 0.0850127 | 0.155347 | 0.0772282 |
+<!-- end of column parameters -->
 
 The model bench compares the model with the whole column on transistors at each corner, on the read bench's
 sequence (a write and a read of each value on row 9):
@@ -204,6 +278,25 @@ sequence (a write and a read of each value on row 9):
 | ff_hot | 70.0 | 0.39 | 0.24 | 0.085 | 1.255 | 1.256 | 0.10 % |
 | sf_hot | 30.7 | 0.62 | 0.44 | 0.155 | 2.122 | 2.120 | 0.11 % |
 | fs_cold | 77.9 | 0.24 | 0.20 | 0.077 | 1.187 | 1.186 | 0.12 % |
+
+That sequence reads at full margin, where the access is a sum of fixed segments, so it does not test the model's
+analog parameters (design review E6). The model edge bench (benches/model_edge.py, ss_cold only; it also runs the
+cut reads of "Operation") does: with the same
+block runs' parameters it reads row 9 of both values on transistors at tap 00, SAE when a whole read raises it, and a
+test current against the cell's at 0.6, 0.95 and 1.25 of the share of the settled current conveyed at SAE (0.874,
+so 0.52, 0.83 and 1.09 of i_cell), and the model on the same cases with that current as its offset. In its run of
+2026-12-25 (`signoff sim signoff/fieldreadpath.toml model_edge --corner ss_cold`, on commit c900d5b with the day's
+working tree) the model's DOUT is the transistors' in all six cases (row model_edge_dout: 0), and its
+SAE-to-decision time is within 0.5 % at 0.52 of i_cell but 13.8 % (reading 0) and 18.1 % (1) slow at 0.83 (row
+model_edge_decision, at most 10 %: missed, open). The model takes the margin at SAE, while the latch goes on
+integrating the conveyed current that still rises after it: in runs beside it the transistors read right up to
+about 0.89 of i_cell (25.3 uA) at tap 00, where the model gives x from 0.85 (24.2 uA). A model with the cell current
+halved or tau_conveyor doubled misses both rows (tests/test_model_edge.py).
+
+Figures of the model alone, never compared with transistors: the access at taps 00, 10 and 11 ("Read access against
+tap and corner"; tap 01 is the read bench's), and the offset a read can take with its curves ("Offset"). The edge
+run checks the offset tolerance at ss_cold and tap 00 only, where the model's is about 1.1 uA (4 %) below the
+transistors'.
 
 The model is built for timing. It has no noise, leakage or read disturb, and it takes the write's flip time from
 one write of a 1. The bias's wake-up is not modelled: the sequencer's READY covers it.
@@ -232,3 +325,5 @@ schematic with estimated wire loads.
   that run (`make model-sweep`, scripts/model_sweep.py); model figures, not simulations of transistors.
 - Offset histogram: `make offset-long`, 200 samples at ss_cold on the extracted sense core (doc/offset_long.rst).
 - Layout: `make layout` (layout/sense_core.py).
+- Column model parameters (the table in "Column model" and rtl/params/): the model bench's files of the CI run of
+  commit 4047986, written by `make column-params` (scripts/gen_column_params.py).
