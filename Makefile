@@ -136,7 +136,8 @@ flow: sequencer
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test: test-python test-netlist-spice test-sequencer
+# The sequencer's logic bench and reset test (test-sequencer) run in signoff's logic bench, on the same builds.
+test: test-python test-netlist-spice
 
 # Every configuration in signoff/, whole; signoff exits non-zero on SIGNOFF FAIL or ERROR.
 signoff: sequencer layout

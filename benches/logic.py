@@ -62,15 +62,16 @@ def run_label(view, corner):
     return f"{view}_{corner}"
 
 
-def spice_cells(text, subckt="sequencer"):
-    """Kit cells instantiated in one subcircuit of a SPICE netlist, by cell name; ValueError if it is missing."""
+def spice_instances(text, subckt="sequencer"):
+    """Instances of one subcircuit of a SPICE netlist as (name, nets, master), continuation lines joined;
+    ValueError if the subcircuit is missing or not closed."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    cells = collections.Counter()
+    instances = []
     inside = found = False
     for line in lines:
         words = line.split()
@@ -82,10 +83,15 @@ def spice_cells(text, subckt="sequencer"):
         elif keyword == ".ends" and inside:
             inside = False
         elif inside and keyword.startswith("x"):
-            cells[words[-1]] += 1
+            instances.append((words[0], tuple(words[1:-1]), words[-1]))
     if not found or inside:
         raise ValueError(f"no whole subcircuit {subckt} in the netlist")
-    return cells
+    return instances
+
+
+def spice_cells(text, subckt="sequencer"):
+    """Kit cells instantiated in one subcircuit of a SPICE netlist, by cell name; ValueError if it is missing."""
+    return collections.Counter(master for _, _, master in spice_instances(text, subckt))
 
 
 def verilog_cells(text):

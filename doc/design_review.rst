@@ -195,7 +195,8 @@ Review of the built column
 The built column (every row met, sense core drawn) was reviewed by reading the drawn GDS, the column model, the
 logic benches and the flow, with the reviewers' own decks. E1 to E5, E11 and E12 concern the sense core and are
 closed by its redrawing; E6 to E10 concern the column model, the routed sequencer and its constraints, and are
-open. Results are those of the README's run unless a run is named.
+closed by the model edge bench, the routed netlist and the generated constraints. Results are those of the README's
+run unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -249,28 +250,60 @@ open. Results are those of the README's run unless a run is named.
    * - E6
      - The model's agreement row cannot fail on its analog parameters.
      - high
-     - Open: transistor reads near the sensing edge compared with the model.
-     - Not built yet.
+     - The model edge bench (benches/model_edge.py, ss_cold): reads of both values on transistors at tap 00, SAE
+       timed as in a whole read, with a test current against the cell's at 0.6, 0.95 and 1.25 of the share conveyed
+       at SAE, and the model on the same cases. The model took the margin at SAE while the latch goes on
+       integrating the current after it (18 % slow at 0.83 of the cell current); it now weighs the current after
+       SAE by exp(-t / tau_latch) / tau_latch. The datasheet says which of its figures come from the model alone.
+     - Project rows ``model_edge_dout`` (0, met) and ``model_edge_decision`` (7.58 %, at most 10 %, met), CI run of
+       05c069b. tests/test_model_edge.py: the comparison with known answers in both orders, bad input refused, and
+       the model with the cell current halved or tau_conveyor doubled failing both rows on a committed run.
+       Exploratory reads put the transistors' edge at about 0.89 of the cell current and the model's at about
+       0.91, a gap no row covers (datasheet, "Column model").
    * - E7
      - The model hides unknown inputs (data, TAP, EN).
      - medium
-     - Open.
-     - Not built yet.
+     - Unknown write data writes an unknown bit; an unknown or floating TAP stops the simulation at a sense start;
+       EN unknown while the request latches are open is reported and leaves the outputs unknown until reset, as in
+       the gates (datasheet, "Pins"). A cut read: the cut reaches SAE 1.53 ns after the clock rise at ss_cold, so
+       the latch may still decide; a new parameter, t_cut (from a block run of the routed sequencer), brings the
+       model's SAE down at that time, DOUT taking the new value, keeping the old or going unknown at a race, and the
+       datasheet says that DOUT is not defined in a cycle that raises LATE.
+     - tests/test_model_inputs.py (data, TAP, EN, requests and reset release); project row ``cut_dout`` (0, met:
+       reads cut at 3.0, 3.4, 3.8 and 4.1 ns on transistors against the model, CI run of 05c069b); tests/test_cut.py.
    * - E8
      - The routed sequencer holds cells that the simulated netlist lacks; the SDC's return delays come from no run.
      - medium
-     - Open.
-     - Not built yet.
+     - ``make sequencer`` runs the stock flow and writes its routed netlist, which every bench simulates (SPICE in
+       the column benches, Verilog in the logic bench); the flow bench compares its routed netlist with the
+       simulated one instance for instance. The read bench prints wl_far's and DONE's times after the clock rise and
+       the analog budgets after the sequencer's outputs; flow/analog_timing.py writes the SDC's generated part from
+       them.
+     - ``flow_violations`` counts the differences (0); planted fault ``simulated_without_hold_cells`` caught (9);
+       tests/test_flow.py checks the committed SDC against its generator; project row ``sdc_returns`` (the SDC
+       covers the read bench's times at every corner, met). The routed sequencer costs 44 % more CPU in every
+       whole-column bench, so CI's time is over its budget (signoff/pending, ci_time).
    * - E9
      - The flow's timing rows constrain little (borrowing, a false path, unconstrained outputs and late).
      - medium
-     - Open.
-     - Not built yet.
+     - The request latches' borrow margin printed beside the setup slack; false paths declared with their reasons
+       (a request through the access gate while the clock is low, and two falls after an AND gate's first input);
+       output budgets for the wordlines, sae_go, precharge and the column selects from the read bench; late held
+       to half a cycle from its latch's gate. Request setup 3.0 ns and hold 0.3 ns and the reset release window in
+       the pin table, checked in the model.
+     - Project row ``flow_borrow_margin`` (2.73 ns, met); setup slack 0.000 ns (borrowing), next worst 0.33 ns on
+       the column selects; hold 0.125 ns; tests/test_flow.py (borrow report, netlist comparison, time-outs);
+       tests/test_model_inputs.py (requests and reset release).
    * - E10
      - Only the typical corner's parameter file ships; the slow corner's reads are never seen by the logic bench.
      - medium
-     - Open.
-     - Not built yet.
+     - The five corners' parameter files in rtl/params/ with their generator (``make column-params``), from the
+       CI run of 05c069b and tabled in the datasheet with the command that compiles the model; the logic bench and
+       reset test also at the ss_cold file, where every read ends on DONE after the clock's fall (the bench fails if
+       none does); ``make flow`` depends on ``make sequencer``; openings shortened.
+     - tests/test_column_params.py (files against the datasheet's table and the generator, bad runs refused);
+       ``logic_bench`` and ``logic_reset`` met on RTL and the routed gates at tt and ss_cold (296 reads ending on
+       DONE after the fall at ss_cold).
    * - E11
      - No statistical margin on the offset: 2.94 uA over 200 samples, a one-sided 95 % bound of 3.21 uA.
      - high

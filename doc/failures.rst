@@ -449,3 +449,28 @@ Restore measured against the wrong level
 The first restore measurement waited for both bitlines to come within 10 mV of VCLAMP; precharge holds them 5 to
 20 mV above it, so the read bench stopped on "not restored". Restored now means equal within 10 mV and within
 60 mV of VCLAMP, the distance that the specification lets a read move the selected bitline.
+
+The model took its margin at SAE
+--------------------------------
+Near the sensing edge (ss_cold, tap 00, a test current of 0.83 of the cell current against it) the model's decision
+came 13.8 % (reading 0) and 18.1 % (reading 1) later than the transistors' (model edge bench, 2026-12-25). The
+latch's static fit was not the cause: with steady currents its decision times matched within 1 ps. The latch goes
+on integrating the conveyed current, which is still rising after SAE, while the model took the margin at SAE.
+Fix: the model weighs the current after SAE by exp(-t / tau_latch) / tau_latch, a regenerative latch's response,
+with no new parameter; the error is now 7.6 % (CI run of 05c069b), the model's decision a little early.
+
+The cut read's SAE fell too early in the model
+----------------------------------------------
+The model's RTL sequencer drops sae_go at the clock rise that cuts a read, and the model brought SAE down after the
+chain alone (t_sae_fall, 0.29 ns at ss_cold). In the circuit the cut passes the cut flop, the read extension, the
+access and sense gates and sae_go's driver first, and SAE falls 1.53 ns after the rise, so a read deciding 0.71 ns
+after the rise reached DOUT on transistors while the model gave x (``cut_dout`` 1). Fix: a new parameter, t_cut
+(the rise to sae_go's fall, from a block run of the routed sequencer with DONE held low; 1.24 ns at ss_cold). The
+datasheet had also said that DOUT keeps its value in a cut cycle; it now says that DOUT is not defined there.
+
+A planted fault the flow could not build
+----------------------------------------
+With the routed sequencer, ``make sequencer`` runs the stock flow, and the planted fault that leaves wl_far out of
+the precharge hold (an OR3 in place of the OR4) stopped it: the SDC's loop cut names the OR4's pin D. signoff counts
+a fault whose build fails as not caught (CI run of 05c069b). The patch now ties the OR4's wl_far input low, the same
+slip, and the logic bench reports precharge and the columns coming back before wl_far.

@@ -4,8 +4,8 @@ Column model over taps and offsets
 The column model (rtl/column_model.sv) runs the read bench's sequence (a write and a read of each value on row 9,
 after the wake-up) at every corner and delay-chain tap, with an offset of either sign added at the latch from 0 to
 60 uA in steps of 2 uA. Each corner's parameters are the ones that the model bench wrote in the CI run of commit
-82ab7e2 (2026-12-25, block runs on the extracted sense core and the schematic column). These are model figures,
-not simulations of transistors. The model bench put the model within 0.2 % of the transistors' access time at tap
+05c069b (2026-12-26, block runs on the extracted sense core, the schematic column and the routed sequencer). These are model figures,
+not simulations of transistors. The model bench put the model within 0.5 % of the transistors' access time at tap
 01 at every corner.
 
 Run: ``make model-sweep SIGNOFF_SPEC=<that run's spec folder>`` (scripts/model_sweep.py), 20 s.
@@ -17,50 +17,51 @@ unknown DOUT, or a read cut at the next clock rise).
 +---------+------+------------+--------------+-----------------+
 | corner  | tap  | access, ns | CLK-DOUT, ns | offset held, uA |
 +=========+======+============+==============+=================+
-| ff_hot  | 00   |      1.062 |        2.292 |              42 |
+| ff_hot  | 00   |      1.053 |        2.407 |              46 |
 +---------+------+------------+--------------+-----------------+
-| ff_hot  | 01   |      1.255 |        2.485 |              52 |
+| ff_hot  | 01   |      1.250 |        2.604 |              56 |
 +---------+------+------------+--------------+-----------------+
-| ff_hot  | 10   |      1.450 |        2.680 |           >= 60 |
+| ff_hot  | 10   |      1.448 |        2.802 |           >= 60 |
 +---------+------+------------+--------------+-----------------+
-| ff_hot  | 11   |      1.582 |        2.812 |           >= 60 |
+| ff_hot  | 11   |      1.580 |        2.934 |           >= 60 |
 +---------+------+------------+--------------+-----------------+
-| fs_cold | 00   |      1.028 |        2.376 |           >= 60 |
+| fs_cold | 00   |      1.024 |        2.497 |           >= 60 |
 +---------+------+------------+--------------+-----------------+
-| fs_cold | 01   |      1.187 |        2.535 |           >= 60 |
+| fs_cold | 01   |      1.185 |        2.658 |           >= 60 |
 +---------+------+------------+--------------+-----------------+
-| fs_cold | 10   |      1.361 |        2.709 |           >= 60 |
+| fs_cold | 10   |      1.360 |        2.833 |           >= 60 |
 +---------+------+------------+--------------+-----------------+
-| fs_cold | 11   |      1.451 |        2.799 |           >= 60 |
+| fs_cold | 11   |      1.450 |        2.923 |           >= 60 |
 +---------+------+------------+--------------+-----------------+
-| sf_hot  | 00   |      1.847 |        3.955 |              18 |
+| sf_hot  | 00   |      1.829 |        4.147 |              20 |
 +---------+------+------------+--------------+-----------------+
-| sf_hot  | 01   |      2.122 |        4.230 |              22 |
+| sf_hot  | 01   |      2.113 |        4.431 |              24 |
 +---------+------+------------+--------------+-----------------+
-| sf_hot  | 10   |      2.399 |        4.507 |              26 |
+| sf_hot  | 10   |      2.393 |        4.711 |              26 |
 +---------+------+------------+--------------+-----------------+
-| sf_hot  | 11   |      2.583 |        4.691 |              26 |
+| sf_hot  | 11   |      2.579 |        4.897 |              28 |
 +---------+------+------------+--------------+-----------------+
-| ss_cold | 00   |      2.202 |        4.901 |              24 |
+| ss_cold | 00   |      2.192 |        5.125 |              24 |
 +---------+------+------------+--------------+-----------------+
-| ss_cold | 01   |      2.457 |        5.156 |              26 |
+| ss_cold | 01   |      2.453 |        5.386 |              26 |
 +---------+------+------------+--------------+-----------------+
-| ss_cold | 10   |      2.728 |        5.427 |              26 |
+| ss_cold | 10   |      2.727 |        5.660 |              26 |
 +---------+------+------------+--------------+-----------------+
-| ss_cold | 11   |      2.877 |        5.576 |              26 |
+| ss_cold | 11   |      2.878 |        5.811 |              26 |
 +---------+------+------------+--------------+-----------------+
-| tt      | 00   |      1.344 |        3.023 |              38 |
+| tt      | 00   |      1.335 |        3.176 |              40 |
 +---------+------+------------+--------------+-----------------+
-| tt      | 01   |      1.554 |        3.233 |              44 |
+| tt      | 01   |      1.549 |        3.390 |              46 |
 +---------+------+------------+--------------+-----------------+
-| tt      | 10   |      1.778 |        3.457 |              46 |
+| tt      | 10   |      1.777 |        3.618 |              48 |
 +---------+------+------------+--------------+-----------------+
-| tt      | 11   |      1.904 |        3.583 |              48 |
+| tt      | 11   |      1.902 |        3.743 |              48 |
 +---------+------+------------+--------------+-----------------+
 
-Tap 01, the shipped one, meets the specification's 3.5 ns at every corner and the stretch's 2.5 ns (2.46 ns at
-ss_cold), and holds 26 uA of offset at ss_cold and 22 uA at sf_hot, against a six-sigma offset of 15.7 uA
+Tap 01, the shipped one, meets the specification's 3.5 ns at every corner and the stretch's 2.5 ns (2.45 ns at
+ss_cold), and holds 26 uA of offset at ss_cold and 24 uA at sf_hot, against a six-sigma offset of 15.7 uA
 (doc/offset_long.rst). Every tap meets 3.5 ns at every corner (tap 11: 2.88 ns at ss_cold). Tap 00 is faster by
 0.16 to 0.28 ns but holds less offset at every corner but fs_cold. At ss_cold the offset held is 24 to 26 uA at every
 tap: the margin is the cell current (28.4 uA) less the offset. These offsets held come from the model's latch, whose
-decision time is a fit; the transistors' own margin is the offset bench's (doc/offset_long.rst).
+decision time is a fit compared with transistors near the sensing edge at ss_cold and tap 00 only (the model
+edge bench, within 7.6 %); the transistors' own margin is the offset bench's (doc/offset_long.rst).

@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import logic  # noqa: E402
 from logic import spice_cells  # noqa: E402
 
 FLOW = ROOT / "flow"
@@ -158,28 +159,13 @@ def parse_borrow(text):
 
 
 def spice_instances(text, subckt=DESIGN):
-    """Instances of one subcircuit of a SPICE netlist as (name, nets, master), lower case; FlowError if it is
-    missing."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    instances, inside, found = [], False, False
-    for line in lines:
-        words = line.lower().split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == subckt:
-            inside = found = True
-        elif words[0] == ".ends" and inside:
-            inside = False
-        elif inside and words[0].startswith("x"):
-            instances.append((words[0], tuple(words[1:-1]), words[-1]))
-    if not found:
-        raise FlowError(f"no subcircuit {subckt}")
-    return instances
+    """Instances of one subcircuit of a SPICE netlist as (name, nets, master), lower case as SPICE reads them;
+    FlowError if it is missing."""
+    try:
+        instances = logic.spice_instances(text, subckt)
+    except ValueError as error:
+        raise FlowError(str(error)) from None
+    return [(name.lower(), tuple(net.lower() for net in nets), master.lower()) for name, nets, master in instances]
 
 
 def netlist_differences(routed_text, simulated_text):

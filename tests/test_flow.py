@@ -199,7 +199,7 @@ def test_missing_hold_cell_and_moved_net_are_found():
 
 
 def test_netlist_without_sequencer_fails():
-    with pytest.raises(flow.FlowError, match="no subcircuit sequencer"):
+    with pytest.raises(flow.FlowError, match="no whole subcircuit sequencer"):
         flow.netlist_differences(ROUTED, ".subckt other a VDD VSS\n.ends other\n")
 
 

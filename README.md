@@ -70,23 +70,28 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
 The datasheet (doc/datasheet.md) has every figure with its minimum, typical and maximum over the corners, the
 timing diagram, access against tap, the offset histogram and the read-time budget.
 
-All figures below come from `.ci/run` on a clean clone of commit 82ab7e2 with an empty HOME, on 8 cores with
-nothing else running, 2026-12-25: `signoff run signoff/fieldreadpath.toml` ended SIGNOFF PASS (23 of 23 rows met,
-the three planted faults caught) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS (4 of 4 rows, two
-planted faults caught). The unit tests (236 with pytest and 7 of the netlist writer), the sequencer's bench on RTL and gates and the layout rules passed.
-CPU time of the whole run: 124.7 core-minutes (user), 17.3 minutes of wall time.
+All figures below come from `.ci/run` on a clean clone of commit 05c069b with an empty HOME, on 8 cores with
+nothing else running, 2026-12-26. `signoff run signoff/fieldreadpath.toml` met all 28 of its rows and caught three
+of its four planted faults; the fourth, precharge coming back before wl_far, could not be built, because its patch
+left a pin that the flow's loop cuts name, so the run ended SIGNOFF FAIL (the patch now keeps the pin, tied low, and
+fails the logic bench as before: `make test-sequencer` on the patched copy reports precharge and the columns coming
+back before wl_far). The unit tests (391 with pytest and 12 of the netlist writer), the sequencer's bench on RTL and
+gates at tt and ss_cold and the layout rules passed. CPU time of the whole run: 187.0 core-minutes (user), 30.9
+minutes of wall time, over the 150 core-minutes that CI may take (signoff/pending, ci_time: the routed sequencer
+costs 44 % more in every whole-column bench).
 
 Netlists: the sense core (conveyor pair and latch) is drawn (layout/sense_core.py) and every bench that
 instantiates it simulates its extracted netlist (capacitance only); the rest of the column (cells, precharge,
-mux, write driver, delay chain, row loads, the synthesised sequencer) is schematic with estimated wire loads. The
+mux, write driver, delay chain, row loads, the routed sequencer without its wires' parasitics) is schematic with
+estimated wire loads. The
 conveyor's and the bias's own short benches (loop, bias, startup) use their schematics. signoff labels a row
 "on the schematic" whenever any block of its bench is schematic; the "source" column says which blocks are drawn.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 2.46 ns (tt 1.56, ff_hot 1.26, sf_hot 2.12, fs_cold 1.19) | ss_cold | read bench; extracted sense core |
+| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 2.46 ns (tt 1.56, ff_hot 1.26, sf_hot 2.11, fs_cold 1.19) | ss_cold | read bench; extracted sense core |
 | read_access_stretch | <= 2.5 ns | 2.46 ns, met (stretch, gates nothing) | ss_cold | as above |
-| bl_excursion | <= 60 mV | 45.2 mV (tt 23.9, ss_cold 18.9, sf_hot 23.0, fs_cold 28.7) | ff_hot | read bench; extracted sense core |
+| bl_excursion | <= 60 mV | 45.0 mV (tt 23.9, ss_cold 18.9, sf_hot 23.0, fs_cold 28.7) | ff_hot | read bench; extracted sense core |
 | bl_excursion_mc (project row, D2: mean + 3 sigma of 10 samples) | <= 60 mV | 56.1 mV | ff_hot | excursion bench; extracted sense core |
 | conveyor_rx | 0 to 400 ohm | 147 to 372 ohm (ss_cold 310) | fs_cold to sf_hot | rx bench; extracted conveyor pair |
 | conveyor_stability (minor-loop phase margin at X, wherever the gain is at least 1) | >= 45 deg | 70.3 deg | sf_hot | loop bench; schematic conveyor |
@@ -96,33 +101,44 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 | bias_above_cell_mc (30 samples) | >= 1 | 2.61 | ff_hot | bias bench; schematic |
 | offset_sigma (30 samples, the read after a write) | <= 3 uA | 2.52 uA | ss_cold | offset bench; extracted sense core |
 | offset_six_sigma (offset over read current) | <= 0.1667 | 0.089 | ss_cold | as above |
-| core_offset_sigma (signoff/sense_core.toml, the drawn core alone, 30 samples) | <= 3 uA | 2.11 uA | ss_cold | extracted sense core |
-| core_supply_offset (project row, E1: no mismatch, with the drawn supply wiring's resistance) | -0.3 to 0.3 uA | -0.11 uA (ideal rails -0.12 uA) | ss_cold | supply bench; extracted sense core and its supply network |
-| core_supply_vdd_drop (project row, E1: port to the farthest device terminal) | <= 6 mV | 4.18 mV (ss_cold 1.47) | ff_hot | as above |
-| core_supply_vss_drop (project row, E1) | <= 6 mV | 2.58 mV (ss_cold 0.97) | ff_hot | as above |
-| pattern_tt | 0 bits wrong | 0 of 24 reads | tt | column bench; extracted sense core, synthesised sequencer |
+| core_offset_sigma (signoff/sense_core.toml, the drawn core alone, 30 samples) | <= 3 uA | 2.11 uA | ss_cold | extracted sense core; CI run of 4047986 |
+| core_supply_offset (project row, E1: no mismatch, with the drawn supply wiring's resistance) | -0.3 to 0.3 uA | -0.11 uA (ideal rails -0.12 uA) | ss_cold | supply bench; extracted sense core and its supply network; CI run of 4047986 |
+| core_supply_vdd_drop (project row, E1: port to the farthest device terminal) | <= 6 mV | 4.18 mV (ss_cold 1.47) | ff_hot | as above; CI run of 4047986 |
+| core_supply_vss_drop (project row, E1) | <= 6 mV | 2.58 mV (ss_cold 0.97) | ff_hot | as above; CI run of 4047986 |
+| pattern_tt | 0 bits wrong | 0 of 24 reads | tt | column bench; extracted sense core, routed sequencer |
 | pattern | 0 bits wrong | 0 at all five corners | every corner | as above |
 | read_bits (project row, D4) | 0 bits wrong | 0 at all five corners | every corner | read bench; extracted sense core |
 | read_bits_mc (project row, D6: 10 samples) | 0 bits wrong | 0 in every sample | ss_cold | as above |
 | first_read (project row, D3: wordlines raised for the 9 requests made before ready) | 0 | 0 at all five corners | every corner | as above |
-| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.63 mW | tt | power bench; extracted sense core |
-| model_access (column model's access against the transistors') | <= 10 % | 0.20 % (0.10 to 0.20) | tt | model bench: block runs and the whole read, extracted sense core |
-| logic_bench (sequencer's bench around the column model, RTL and gates) | 0 failures | 0 | | Icarus |
+| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.68 mW | tt | power bench; extracted sense core |
+| model_access (column model's access against the transistors') | <= 10 % | 0.48 % (0.14 to 0.48) | tt | model bench: block runs and the whole read, extracted sense core |
+| model_edge_dout (project row, E6: the model's DOUT near the sensing edge, six reads) | 0 | 0 | ss_cold | model edge bench, extracted sense core |
+| model_edge_decision (project row, E6: SAE to decision against the transistors') | <= 10 % | 7.58 % | ss_cold | as above |
+| cut_dout (project row, E7: DOUT in reads cut at four times, transistors against the model) | 0 | 0 | ss_cold | as above |
+| sdc_returns (project row, E8: the SDC's wl_far and DONE delays cover the read bench's) | >= 0 ns | 0.0006 ns (0.0006 to 0.51) | ff_hot | read bench |
+| logic_bench (sequencer's bench around the column model, RTL and the routed gates, tt and ss_cold parameters) | 0 failures | 0 | | Icarus |
 | logic_reset (unknown outputs after reset, RTL and gates) | 0 | 0 | | Icarus |
-| flow_violations (router DRC, antennas, opens, supplies, kept cells, KLayout DRC) | 0 | 0 | | stock ORFS flow, flow/flow.py |
-| flow_setup_slack (slow and fast corners, 5 % derate) | >= 0 ns | 0.000 ns, the request latches' time borrowing; next worst 0.12 ns | slow | as above |
+| flow_violations (router DRC, antennas, opens, supplies, kept cells, the routed netlist against the simulated one, KLayout DRC) | 0 | 0 | | stock ORFS flow, flow/flow.py |
+| flow_setup_slack (slow and fast corners, 5 % derate) | >= 0 ns | 0.000 ns, the request latches' time borrowing; next worst 0.33 ns (the column selects' budget) | slow | as above |
+| flow_borrow_margin (project row, E9: the request latches' time left to their borrowing limit) | >= 0 ns | 2.73 ns (fast 2.85) | slow | as above |
 | flow_hold_slack | >= 0 ns | 0.125 ns | fast | as above |
 
-The sense core's configuration: DRC in the kit's KLayout deck 0 errors on both cells, LVS match on both, the
-project's own rules (layout/rules.py: LU.b and the wide-metal spacing rules) 0 violations. The five planted faults
-were caught: M1 at a third of its width fails conveyor_inner_gain; the conveyors' bias reference at ten units
-instead of eight (drawn with one more finger pair at each end of the J group) fails conveyor_rx; precharge coming
-back before wl_far fails the logic bench; a substrate tie cut short fails the project's LU.b check; and the VSS
-rails at 0.4 um instead of 2.2 um fail core_supply_vss_drop (10.0 mV at ff_hot in the CI run of f8014b0). The core's offset does not see that
-rail: in the symmetric drawing a rail at a tenth of its width moves it by 0.22 uA at most (doc/failures.rst).
+The sense core's configuration (`signoff run signoff/sense_core.toml`) did not run in that CI run, which stopped at
+the first configuration's failure; the sense core is unchanged since the CI run of 4047986, where it ended SIGNOFF
+PASS: DRC in the kit's KLayout deck 0 errors on both cells, LVS match on both, core_offset_sigma 2.11 uA, and its
+two planted faults caught (a substrate tie cut short fails the project's LU.b check; the VSS rails at 0.4 um
+instead of 2.2 um fail core_supply_vss_drop, 10.0 mV at ff_hot in the CI run of f8014b0). The project's own rules
+(layout/rules.py: LU.b and the wide-metal spacing rules) gave 0 violations in both runs. The column configuration's
+planted faults in the run of 05c069b: M1 at a third of its width fails conveyor_inner_gain; the conveyors' bias
+reference at ten units instead of eight (drawn with one more finger pair at each end of the J group) fails
+conveyor_rx; the simulated sequencer without the routed one's nine hold-fix cells fails flow_violations (9 cells
+unlike the simulated netlist); precharge coming back before wl_far could not be built (see above). The core's
+offset does not see the narrow rail: in the symmetric drawing a rail at a tenth of its width moves it by 0.22 uA at
+most (doc/failures.rst).
 
 The redraw also aimed at 1.6 mW of read power and 55 mV of excursion under mismatch: 1.63 mW and 56.1 mV were
-reached (1.65 mW and 55.9 mV before), within the specification's 1.7 mW and 60 mV, so both aims are missed.
+reached on the synthesised sequencer, within the specification's 1.7 mW and 60 mV, so both aims are missed. With
+the routed sequencer (clock-tree and fanout buffers) the read power is 1.68 mW.
 
 ### Column model
 
@@ -130,7 +146,9 @@ rtl/column_model.sv holds the sequencer's RTL and a model of the analog column w
 corner, from the model bench's block runs (cell current at the clamp, delay chain at each tap, the sense path with
 a cell read and with test currents, and the wordline path in place). The model bench then runs the model on the read
 bench's sequence in Icarus and the whole read on transistors at the same corner: the model's access is within
-0.2 % at every corner. The datasheet's column-model section gives its equations and how to load a corner.
+0.5 % at every corner. The model edge bench (ss_cold) reads near the sensing edge at the shortest tap, with a
+test current against the cell's, and cuts reads with an early clock rise, on transistors and in the model: the
+model's DOUT agrees in every case and its decision time is within 7.6 %. The datasheet's column-model section gives its equations and how to load a corner.
 `make model-sweep` runs it over taps and offsets (doc/model_sweep.rst).
 
 ### Read-time budget
@@ -140,9 +158,9 @@ the latch), from one waveform a corner (the run above, extracted sense core, shi
 
 | corner | CLK to WL | WL to SAE | SAE to decision | decision to DOUT | WL to DOUT (access) | CLK to DOUT |
 |---|---|---|---|---|---|---|
-| ss_cold | 2.69 ns | 1.36 ns | 0.50 ns | 0.60 ns | 2.46 ns | 5.16 ns |
-| sf_hot | 2.11 ns | 1.27 ns | 0.46 ns | 0.39 ns | 2.12 ns | 4.23 ns |
-| tt | 1.68 ns | 0.95 ns | 0.30 ns | 0.31 ns | 1.56 ns | 3.24 ns |
+| ss_cold | 2.96 ns | 1.36 ns | 0.49 ns | 0.60 ns | 2.46 ns | 5.42 ns |
+| sf_hot | 2.34 ns | 1.26 ns | 0.46 ns | 0.39 ns | 2.11 ns | 4.45 ns |
+| tt | 1.84 ns | 0.95 ns | 0.30 ns | 0.31 ns | 1.56 ns | 3.40 ns |
 
 ### Layout
 
@@ -176,10 +194,10 @@ after three attempts), the offset by device group on the previous core (doc/offs
 73 % of its variance, the latch 19 %, J and M2 8 %) and the column model over taps and offsets
 (doc/model_sweep.rst, on the circuit before this drawing).
 
-Everything that is not met or not built yet is listed in signoff/pending: review findings E6 to E10 (the column
-model, the routed sequencer and its constraints, doc/design_review.rst), not built yet; and three aims missed while
-their limits are met: the offset's 2.6 uA over 200 samples, read power's 1.6 mW and the excursion under mismatch's
-55 mV. No row of the specification is in it.
+Everything that is not met or not built yet is listed in signoff/pending: CI's CPU time (187 core-minutes against
+150, and 31 minutes of wall time against the specification's aim of 30), and three aims missed while their limits
+are met: the offset's 2.6 uA over 200 samples, read power's 1.6 mW and the excursion under mismatch's 55 mV. No row
+of the specification is in it.
 
 ## Set-up
 
@@ -196,12 +214,14 @@ conveyor pair and latch are the drawn ones, extracted, so `make layout` must hav
 
     make sequencer layout && signoff sim signoff/fieldreadpath.toml read --corner tt --samples 0 -j 1
 
-The model bench (block runs, the model in Icarus and the whole read on transistors, about 5 CPU minutes a corner):
+The model bench (block runs, the model in Icarus and the whole read on transistors, about 7 CPU minutes a corner):
 
     make sequencer layout && signoff sim signoff/fieldreadpath.toml model --corner tt --samples 0 -j 1
 
+The model edge bench (the sensing edge and the cut reads, ss_cold, about 10 CPU minutes):
+`signoff sim signoff/fieldreadpath.toml model_edge --corner ss_cold --samples 0 -j 1`.
 The sequencer's logic bench and reset test around the column model, at the tt and ss_cold parameter files:
-`make test-sequencer`. The column model's parameter files of the five corners, written again from a whole sign-off
+`make test-sequencer` (signoff's logic bench runs the same). The column model's parameter files of the five corners, written again from a whole sign-off
 run's model bench: `make column-params RUN=build/signoff/fieldreadpath NAME="the run's name"`. The sequencer through
 the stock OpenROAD flow, with its checks and timing at the slow and fast corners (about a minute): `make flow`.
 

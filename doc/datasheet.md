@@ -5,8 +5,8 @@ cells behind a 4:1 mux, read in current mode. During a read the selected bitline
 (VCLAMP) by the X node of a class A current conveyor (CCII+) on each data line, after the regulated current cell of
 "Class A CMOS Current Conveyors". Each conveyor passes its line's cell current to its Z output, and a cross-coupled
 current latch, started by SAE through a tapped delay chain, compares the two Z currents and holds the result on DOUT.
-A synthesised sequencer orders precharge, column select, wordline, write drivers and sense start from the clock and
-the request, and holds requests off until the conveyors' bias has woken after reset.
+A sequencer of kit cells, placed and routed by the kit's stock flow, orders precharge, column select, wordline, write
+drivers and sense start from the clock and the request, and holds requests off until the conveyors' bias has woken after reset.
 
 The supply is 1.08 to 1.32 V and the temperature -40 to 125 C. Nothing is trimmed.
 
@@ -82,9 +82,7 @@ raised LATE. The model follows the same rule with t_cut: DOUT unchanged for a re
 (sae_go) or not decided by SAE's fall, the new value where the decision reaches DOUT before SAE falls, and unknown
 where SAE falls between the two. The model edge bench cuts a read of 1 after a read of 0 at four times after its
 clock rise (benches/model_edge.py with benches/cut.py; the whole column on transistors with the extracted sense core
-and the routed sequencer netlist, and the model with parameters from the same corner's block runs; `signoff sim
-signoff/fieldreadpath.toml model_edge --corner ss_cold`, run of 2026-12-26 on the working tree after commit 080dc68,
-not a CI run):
+and the routed sequencer netlist, and the model with parameters from the same corner's block runs; the CI run of commit 05c069b):
 
 | cut after the read's rise | SAE, from the cut rise | latch decision | DOUT's change | transistors' DOUT | model's DOUT |
 |---|---|---|---|---|---|
@@ -106,7 +104,7 @@ schematics only.
 | parameter | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|
 | read access, WL 50 % to DOUT 50 %, tap 01 | 1.19 (fs_cold) | 1.56 | 2.46 (ss_cold) | at most 3.5 (stretch 2.5) | ns | read bench, extracted |
-| CLK to DOUT, tap 01 | 2.49 (ff_hot) | 3.24 | 5.16 (ss_cold) | | ns | read bench, extracted |
+| CLK to DOUT, tap 01 | 2.62 (ff_hot) | 3.40 | 5.42 (ss_cold) | | ns | read bench, extracted |
 | selected bitline's largest distance from VCLAMP during a read | 18.9 (ss_cold) | 23.9 | 45.2 (ff_hot) | at most 60 | mV | read bench, extracted |
 | the same, mean + 3 sigma of 10 mismatch samples at ff_hot | | | 56.1 | at most 60 | mV | excursion bench, extracted |
 | input-referred offset of the sense path, sigma of 30 samples at ss_cold | | | 2.52 | at most 3 | uA | offset bench, extracted |
@@ -119,11 +117,12 @@ schematics only.
 | conveyor loop phase margin, data line alone and with a bitline | 70.3 (sf_hot) | 82.1 | 88.6 | at least 45 | deg | loop bench, schematic |
 | conveyor inner loop gain | 0.539 | 0.591 | 0.666 (ff_hot) | at most 0.7 | | loop bench, schematic |
 | bias error 100 ns after enable | 0.35 | 0.56 | 0.97 (ff_hot) | at most 2 | % | startup bench, schematic |
-| read power, back-to-back reads at 100 MHz, all supplies and VCLAMP | | 1.63 | | at most 1.7 | mW | power bench, tt, extracted |
+| read power, back-to-back reads at 100 MHz, all supplies and VCLAMP | | 1.68 | | at most 1.7 | mW | power bench, tt, extracted |
 | wake-up, conv_en to READY | | 7 | | | clock cycles | sequencer (RTL and gates) |
 | bits read wrong: written pattern, both values, first read after reset | 0 | 0 | 0 | 0 | | column and read benches, extracted, every corner |
 | bits read wrong, 10 mismatch samples at ss_cold | | | 0 | 0 | | read bench, extracted |
-| model access time against the transistors | 0.10 (ff_hot) | 0.20 | 0.20 (tt) | at most 10 | % | model bench, extracted |
+| model access time against the transistors | 0.14 (ss_cold) | 0.48 | 0.48 (tt) | at most 10 | % | model bench, extracted |
+| model's SAE-to-decision time near the sensing edge against the transistors', ss_cold, tap 00 | | | 7.6 | at most 10 | % | model edge bench, extracted |
 | sense core's offset with no mismatch, with its drawn supply wiring, ss_cold | | | -0.11 | -0.3 to 0.3 | uA | supply bench, extracted |
 | largest drop of VDD, VSS wiring in the sense core | 1.47, 0.97 (ss_cold) | | 4.18, 2.58 (ff_hot) | at most 6 | mV | supply bench, extracted |
 
@@ -147,11 +146,11 @@ parameters (`make model-sweep`, doc/model_sweep.rst); the crosses are the read b
 
 | corner | tap 00 | tap 01 | tap 10 | tap 11 | tap 01 on transistors |
 |---|---|---|---|---|---|
-| tt | 1.34 / 3.02 | 1.55 / 3.23 | 1.78 / 3.46 | 1.90 / 3.58 | 1.56 / 3.24 |
-| ss_cold | 2.20 / 4.90 | 2.46 / 5.16 | 2.73 / 5.43 | 2.88 / 5.58 | 2.46 / 5.16 |
-| ff_hot | 1.06 / 2.29 | 1.26 / 2.49 | 1.45 / 2.68 | 1.58 / 2.81 | 1.26 / 2.49 |
-| sf_hot | 1.85 / 3.96 | 2.12 / 4.23 | 2.40 / 4.51 | 2.58 / 4.69 | 2.12 / 4.23 |
-| fs_cold | 1.03 / 2.38 | 1.19 / 2.54 | 1.36 / 2.71 | 1.45 / 2.80 | 1.19 / 2.54 |
+| tt | 1.34 / 3.18 | 1.55 / 3.39 | 1.78 / 3.62 | 1.90 / 3.74 | 1.56 / 3.40 |
+| ss_cold | 2.19 / 5.13 | 2.45 / 5.39 | 2.73 / 5.66 | 2.88 / 5.81 | 2.46 / 5.42 |
+| ff_hot | 1.05 / 2.41 | 1.25 / 2.60 | 1.45 / 2.80 | 1.58 / 2.93 | 1.26 / 2.62 |
+| sf_hot | 1.83 / 4.15 | 2.11 / 4.43 | 2.39 / 4.71 | 2.58 / 4.90 | 2.11 / 4.45 |
+| fs_cold | 1.02 / 2.50 | 1.19 / 2.66 | 1.36 / 2.83 | 1.45 / 2.92 | 1.19 / 2.67 |
 
 Each entry is access (WL to DOUT) / CLK to DOUT in ns.
 
@@ -166,9 +165,9 @@ below the specification's 3 uA. The Z mirrors set most of the offset (doc/offset
 
 The column model shows how much offset a read can take. An offset of either sign was added at the latch
 (`+offset_ua=`) and the read bench's sequence run at each corner. With tap 01 the reads hold up to 26 uA at
-ss_cold, 22 uA at sf_hot, 44 uA at tt, 52 uA at ff_hot and at least 60 uA at fs_cold, against a six-sigma offset of
-15.7 uA. These are figures of the model, whose latch is fitted on three margins; the offset benches are the
-transistors' figures.
+ss_cold, 24 uA at sf_hot, 46 uA at tt, 56 uA at ff_hot and at least 60 uA at fs_cold, against a six-sigma offset of
+15.7 uA. These are figures of the model, whose latch is fitted on three margins and compared with transistors near the
+sensing edge at ss_cold and tap 00 only ("Column model"); the offset benches are the transistors' figures.
 
 ![offset histogram](datasheet/offset_histogram.png)
 
@@ -181,16 +180,53 @@ with tap 01.
 
 | corner | CLK to WL | WL to SAE | SAE to decision | decision to DOUT | access (WL to DOUT) | CLK to DOUT |
 |---|---|---|---|---|---|---|
-| tt | 1.68 | 0.95 | 0.30 | 0.31 | 1.56 | 3.24 |
-| ss_cold | 2.69 | 1.36 | 0.50 | 0.60 | 2.46 | 5.16 |
-| ff_hot | 1.23 | 0.79 | 0.26 | 0.21 | 1.26 | 2.49 |
-| sf_hot | 2.11 | 1.27 | 0.46 | 0.39 | 2.12 | 4.23 |
-| fs_cold | 1.35 | 0.73 | 0.20 | 0.26 | 1.19 | 2.54 |
+| tt | 1.84 | 0.95 | 0.30 | 0.31 | 1.56 | 3.40 |
+| ss_cold | 2.96 | 1.36 | 0.49 | 0.60 | 2.46 | 5.42 |
+| ff_hot | 1.36 | 0.79 | 0.26 | 0.21 | 1.26 | 2.62 |
+| sf_hot | 2.34 | 1.26 | 0.46 | 0.39 | 2.11 | 4.45 |
+| fs_cold | 1.48 | 0.73 | 0.20 | 0.26 | 1.19 | 2.67 |
 
 All times in ns. At ss_cold the read outlasts the clock's high phase and ends on DONE; the sequencer holds the
 wordline until then.
 
 ![budget](datasheet/read_budget.png)
+
+## Sequencer timing
+
+The sequencer delivered is the stock flow's routed netlist (`make sequencer`, flow/flow.py): 140 kit cells, among
+them nine hold-fix delay cells on the request inputs and the clock-tree and fanout buffers. Every bench simulates
+that netlist, as SPICE in the column benches and as Verilog in the logic bench, and the flow bench compares its own
+routed netlist with the simulated one instance for instance (0 differences). Its wires' parasitics are not in the
+SPICE netlist. CLK to WL and CLK to DOUT above are those of this netlist.
+
+The flow times the sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate.
+The request latches borrow time, so the setup slack is 0.000 ns at both; they could take a request 2.73 ns later
+(slow) or 2.85 ns later (fast) than the 3.0 ns setup of the pin table before their borrowing ends (row
+flow_borrow_margin). The next worst setup slack is 0.33 ns, on the column selects against the bitlines' restore.
+The hold slack is 0.290 ns (slow) and 0.125 ns (fast).
+
+The SDC takes the column's returns and the budgets of the analog blocks after the sequencer's outputs from the read
+bench at the five corners (flow/analog_timing.py writes them; a test checks the committed SDC against it, and row
+sdc_returns checks at every corner that the SDC covers the times the read bench measures):
+
+| after the clock rise | max (ss_cold) | min (ff_hot) | unit |
+|---|---|---|---|
+| wl_far rise | 3.16 | 1.43 | ns |
+| wl_far fall | 7.63 | 5.72 | ns |
+| sense_done (DONE) rise | 5.89 | 2.84 | ns |
+| sense_done fall | 7.95 | 5.82 | ns |
+
+| output budget before the next clock rise | time | unit |
+|---|---|---|
+| wordline request rise to DONE (the read) | 3.08 | ns |
+| wordline request fall to wl_far's fall | 0.66 | ns |
+| sae_go rise to DONE | 2.41 | ns |
+| pre_n fall (precharge on), csel, csel_n: the bitlines restored | 1.21 | ns |
+
+All from the CI run of commit 05c069b. Paths that the timer sees but the logic cannot take are declared false with
+their reasons in flow/constraint.sdc (a request through the access gate while the clock is low, and the fall of
+precharge and of the wordlines after that of an AND gate's first input), and late is held to half a cycle from its
+latch's gate.
 
 ## Column model
 
@@ -240,7 +276,7 @@ vvp -n column.vvp +column_params=rtl/params/column_params_ss_cold.txt
 ```
 
 <!-- column parameters: written by scripts/gen_column_params.py -->
-Parameters of each corner as committed in rtl/params/ (from the interim model bench runs of 2026-12-26 after commit 080dc68):
+Parameters of each corner as committed in rtl/params/ (from the CI run of commit 05c069b):
 
 | parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -273,30 +309,31 @@ sequence (a write and a read of each value on row 9):
 
 | corner | cell current, uA | tau_conveyor, ns | t_latch, ns | tau_latch, ns | model access, ns | transistors, ns | error |
 |---|---|---|---|---|---|---|---|
-| tt | 51.7 | 0.36 | 0.29 | 0.109 | 1.554 | 1.557 | 0.20 % |
-| ss_cold | 28.5 | 0.43 | 0.50 | 0.227 | 2.457 | 2.460 | 0.11 % |
-| ff_hot | 70.0 | 0.39 | 0.24 | 0.085 | 1.255 | 1.256 | 0.10 % |
-| sf_hot | 30.7 | 0.62 | 0.44 | 0.155 | 2.122 | 2.120 | 0.11 % |
-| fs_cold | 77.9 | 0.24 | 0.20 | 0.077 | 1.187 | 1.186 | 0.12 % |
+| tt | 51.7 | 0.36 | 0.29 | 0.109 | 1.549 | 1.557 | 0.48 % |
+| ss_cold | 28.5 | 0.43 | 0.50 | 0.227 | 2.453 | 2.457 | 0.14 % |
+| ff_hot | 70.0 | 0.39 | 0.24 | 0.085 | 1.250 | 1.256 | 0.46 % |
+| sf_hot | 30.7 | 0.62 | 0.44 | 0.155 | 2.113 | 2.110 | 0.16 % |
+| fs_cold | 77.9 | 0.24 | 0.20 | 0.077 | 1.185 | 1.188 | 0.21 % |
 
 That sequence reads at full margin, where the access is a sum of fixed segments, so it does not test the model's
 analog parameters (design review E6). The model edge bench (benches/model_edge.py, ss_cold only; it also runs the
 cut reads of "Operation") does: with the same
 block runs' parameters it reads row 9 of both values on transistors at tap 00, SAE when a whole read raises it, and a
 test current against the cell's at 0.6, 0.95 and 1.25 of the share of the settled current conveyed at SAE (0.874,
-so 0.52, 0.83 and 1.09 of i_cell), and the model on the same cases with that current as its offset. In its run of
-2026-12-25 (`signoff sim signoff/fieldreadpath.toml model_edge --corner ss_cold`, on commit c900d5b with the day's
-working tree) the model's DOUT is the transistors' in all six cases (row model_edge_dout: 0), and its
-SAE-to-decision time is within 0.5 % at 0.52 of i_cell but 13.8 % (reading 0) and 18.1 % (1) slow at 0.83 (row
-model_edge_decision, at most 10 %: missed, open). The model takes the margin at SAE, while the latch goes on
-integrating the conveyed current that still rises after it: in runs beside it the transistors read right up to
-about 0.89 of i_cell (25.3 uA) at tap 00, where the model gives x from 0.85 (24.2 uA). A model with the cell current
-halved or tau_conveyor doubled misses both rows (tests/test_model_edge.py).
+so 0.52, 0.83 and 1.09 of i_cell), and the model on the same cases with that current as its offset. The latch
+goes on integrating the conveyed current after SAE, which is still rising at tap 00, so the model weighs the current
+after SAE by exp(-t / tau_latch) / tau_latch (a regenerative latch's response; no parameter is added). In the CI run
+of commit 05c069b the model's DOUT is the transistors' in all six cases (right at 0.52 and 0.83, unknown where the
+transistors read wrong at 1.09; row model_edge_dout: 0), and its SAE-to-decision time is within 4.9 % at 0.52 and
+7.6 % at 0.83 of i_cell, faster than the transistors' (row model_edge_decision, at most 10 %: 7.58 %). In runs
+beside the bench (2026-12-25, not in CI) the transistors read right up to about 0.89 of i_cell at tap 00 and the
+model, with its integration, up to about 0.91: within about 0.02 of i_cell of the edge the model can read right where
+the transistors read wrong, which no row covers. A model with the cell current halved or tau_conveyor doubled misses
+both rows (tests/test_model_edge.py).
 
 Figures of the model alone, never compared with transistors: the access at taps 00, 10 and 11 ("Read access against
-tap and corner"; tap 01 is the read bench's), and the offset a read can take with its curves ("Offset"). The edge
-run checks the offset tolerance at ss_cold and tap 00 only, where the model's is about 1.1 uA (4 %) below the
-transistors'.
+tap and corner"; tap 01 is the read bench's), and the offset a read can take with its curves ("Offset"). The model edge
+bench checks the model's reads near the edge at ss_cold and tap 00 only.
 
 The model is built for timing. It has no noise, leakage or read disturb, and it takes the write's flip time from
 one write of a 1. The bias's wake-up is not modelled: the sequencer's READY covers it.
@@ -317,13 +354,17 @@ schematic with estimated wire loads.
 
 ## Sources
 
-- Electrical characteristics, budget, read timing diagram, model agreement and the transistor access times: the CI run of commit 82ab7e2
-  (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), `signoff run signoff/fieldreadpath.toml` and
-  `signoff run signoff/sense_core.toml`, both SIGNOFF PASS. The curves were drawn from its spec folder by
-  `make datasheet-plots` (scripts/datasheet_plots.py).
+- Electrical characteristics, budget, read timing diagram, model agreement, the model edge bench, the cut reads, the
+  sequencer's timing and the transistor access times: the CI run of commit 05c069b (`.ci/run` on a clean clone with
+  an empty HOME, 2026-12-26). In it `signoff run signoff/fieldreadpath.toml` met every one of its 28 rows and ended
+  SIGNOFF FAIL on a planted fault's build alone (the precharge fault, whose patch the flow could not route; it is
+  rewritten since); the figures come from its spec folder. The curves were drawn from that folder by
+  `make datasheet-plots` (scripts/datasheet_plots.py). The sense core alone (its offset of 2.11 uA, and the offset
+  and drops with its supply wiring) is unchanged since the CI run of commit 4047986, whose `signoff run
+  signoff/sense_core.toml` ended SIGNOFF PASS; those figures are that run's.
 - Access against tap and the offset sweep: the column model with the parameter files that the model bench wrote in
   that run (`make model-sweep`, scripts/model_sweep.py); model figures, not simulations of transistors.
 - Offset histogram: `make offset-long`, 200 samples at ss_cold on the extracted sense core (doc/offset_long.rst).
 - Layout: `make layout` (layout/sense_core.py).
 - Column model parameters (the table in "Column model" and rtl/params/): the model bench's files of the CI run of
-  commit 4047986, written by `make column-params` (scripts/gen_column_params.py).
+  commit 05c069b, written by `make column-params` (scripts/gen_column_params.py).
