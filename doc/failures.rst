@@ -474,3 +474,13 @@ With the routed sequencer, ``make sequencer`` runs the stock flow, and the plant
 the precharge hold (an OR3 in place of the OR4) stopped it: the SDC's loop cut names the OR4's pin D. signoff counts
 a fault whose build fails as not caught (CI run of 05c069b). The patch now ties the OR4's wl_far input low, the same
 slip, and the logic bench reports precharge and the columns coming back before wl_far.
+
+CI's time with the routed sequencer
+-----------------------------------
+With the routed sequencer in every whole-column bench, CI took 197.5 core-minutes (CI run of d95dd6a) against the
+150 it may take; the read bench at tt ran 136 s against 94 s on the synthesised netlist (2952 against 2233 time
+points, 13 % more devices). Trials of that bench: without the two clock-load cells, 135 s; with buffers in place of
+the nine hold-fix delay cells, 134 s; with the six clock-tree and five fanout buffers shorted, 102 s and 2268 time
+points. The buffered clock and fanout stagger each edge into several, and each costs the whole column time steps.
+Not fixed yet (signoff/pending, ci_time): a flatter clock tree and fewer fanout splits in the flow are the next
+attempt.

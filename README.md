@@ -70,15 +70,16 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
 The datasheet (doc/datasheet.md) has every figure with its minimum, typical and maximum over the corners, the
 timing diagram, access against tap, the offset histogram and the read-time budget.
 
-All figures below come from `.ci/run` on a clean clone of commit 05c069b with an empty HOME, on 8 cores with
-nothing else running, 2026-12-26. `signoff run signoff/fieldreadpath.toml` met all 28 of its rows and caught three
-of its four planted faults; the fourth, precharge coming back before wl_far, could not be built, because its patch
-left a pin that the flow's loop cuts name, so the run ended SIGNOFF FAIL (the patch now keeps the pin, tied low, and
-fails the logic bench as before: `make test-sequencer` on the patched copy reports precharge and the columns coming
-back before wl_far). The unit tests (391 with pytest and 12 of the netlist writer), the sequencer's bench on RTL and
-gates at tt and ss_cold and the layout rules passed. CPU time of the whole run: 187.0 core-minutes (user), 30.9
-minutes of wall time, over the 150 core-minutes that CI may take (signoff/pending, ci_time: the routed sequencer
-costs 44 % more in every whole-column bench).
+All figures below come from `.ci/run` on a clean clone of commit d95dd6a with an empty HOME, on 8 cores with
+nothing else running, 2026-12-26: `signoff run signoff/fieldreadpath.toml` ended SIGNOFF PASS (28 of 28 rows met,
+the four planted faults caught) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS (5 of 5 rows, two
+planted faults caught). The unit tests (391 with pytest and 12 of the netlist writer), the layout rules and, inside
+signoff's logic bench, the sequencer's bench on RTL and the routed gates at tt and ss_cold passed. Its figures are
+those of the CI run of 05c069b, from which the generated corner files and the SDC's record are written (the two
+commits differ in documents, the precharge fault's patch and a shared netlist reader). CPU time of the whole run:
+197.5 core-minutes (user) and 33.2 minutes of wall time, over the 150 core-minutes that CI may take and the
+specification's aim of 30 minutes (signoff/pending, ci_time: the routed sequencer costs 44 % more in every
+whole-column bench).
 
 Netlists: the sense core (conveyor pair and latch) is drawn (layout/sense_core.py) and every bench that
 instantiates it simulates its extracted netlist (capacitance only); the rest of the column (cells, precharge,
@@ -101,10 +102,10 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 | bias_above_cell_mc (30 samples) | >= 1 | 2.61 | ff_hot | bias bench; schematic |
 | offset_sigma (30 samples, the read after a write) | <= 3 uA | 2.52 uA | ss_cold | offset bench; extracted sense core |
 | offset_six_sigma (offset over read current) | <= 0.1667 | 0.089 | ss_cold | as above |
-| core_offset_sigma (signoff/sense_core.toml, the drawn core alone, 30 samples) | <= 3 uA | 2.11 uA | ss_cold | extracted sense core; CI run of 4047986 |
-| core_supply_offset (project row, E1: no mismatch, with the drawn supply wiring's resistance) | -0.3 to 0.3 uA | -0.11 uA (ideal rails -0.12 uA) | ss_cold | supply bench; extracted sense core and its supply network; CI run of 4047986 |
-| core_supply_vdd_drop (project row, E1: port to the farthest device terminal) | <= 6 mV | 4.18 mV (ss_cold 1.47) | ff_hot | as above; CI run of 4047986 |
-| core_supply_vss_drop (project row, E1) | <= 6 mV | 2.58 mV (ss_cold 0.97) | ff_hot | as above; CI run of 4047986 |
+| core_offset_sigma (signoff/sense_core.toml, the drawn core alone, 30 samples) | <= 3 uA | 2.11 uA | ss_cold | extracted sense core |
+| core_supply_offset (project row, E1: no mismatch, with the drawn supply wiring's resistance) | -0.3 to 0.3 uA | -0.11 uA (ideal rails -0.12 uA) | ss_cold | supply bench; extracted sense core and its supply network |
+| core_supply_vdd_drop (project row, E1: port to the farthest device terminal) | <= 6 mV | 4.18 mV (ss_cold 1.47) | ff_hot | as above |
+| core_supply_vss_drop (project row, E1) | <= 6 mV | 2.58 mV (ss_cold 0.97) | ff_hot | as above |
 | pattern_tt | 0 bits wrong | 0 of 24 reads | tt | column bench; extracted sense core, routed sequencer |
 | pattern | 0 bits wrong | 0 at all five corners | every corner | as above |
 | read_bits (project row, D4) | 0 bits wrong | 0 at all five corners | every corner | read bench; extracted sense core |
@@ -123,18 +124,15 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 | flow_borrow_margin (project row, E9: the request latches' time left to their borrowing limit) | >= 0 ns | 2.73 ns (fast 2.85) | slow | as above |
 | flow_hold_slack | >= 0 ns | 0.125 ns | fast | as above |
 
-The sense core's configuration (`signoff run signoff/sense_core.toml`) did not run in that CI run, which stopped at
-the first configuration's failure; the sense core is unchanged since the CI run of 4047986, where it ended SIGNOFF
-PASS: DRC in the kit's KLayout deck 0 errors on both cells, LVS match on both, core_offset_sigma 2.11 uA, and its
-two planted faults caught (a substrate tie cut short fails the project's LU.b check; the VSS rails at 0.4 um
-instead of 2.2 um fail core_supply_vss_drop, 10.0 mV at ff_hot in the CI run of f8014b0). The project's own rules
-(layout/rules.py: LU.b and the wide-metal spacing rules) gave 0 violations in both runs. The column configuration's
-planted faults in the run of 05c069b: M1 at a third of its width fails conveyor_inner_gain; the conveyors' bias
-reference at ten units instead of eight (drawn with one more finger pair at each end of the J group) fails
-conveyor_rx; the simulated sequencer without the routed one's nine hold-fix cells fails flow_violations (9 cells
-unlike the simulated netlist); precharge coming back before wl_far could not be built (see above). The core's
-offset does not see the narrow rail: in the symmetric drawing a rail at a tenth of its width moves it by 0.22 uA at
-most (doc/failures.rst).
+The sense core's configuration: DRC in the kit's KLayout deck 0 errors on both cells, LVS match on both, the
+project's own rules (layout/rules.py: LU.b and the wide-metal spacing rules) 0 violations. The six planted faults
+were caught: M1 at a third of its width fails conveyor_inner_gain (0.94); the conveyors' bias reference at ten units
+instead of eight (drawn with one more finger pair at each end of the J group) fails conveyor_rx (551 ohm); precharge
+coming back before wl_far (wl_far's input of the precharge hold tied low) fails the logic bench; the simulated
+sequencer without the routed one's nine hold-fix cells fails flow_violations (9 cells unlike the routed netlist); a
+substrate tie cut short fails the project's LU.b check; and the VSS rails at 0.4 um instead of 2.2 um fail
+core_supply_vss_drop (10.0 mV at ff_hot in the CI run of f8014b0). The core's offset does not see that rail: in the
+symmetric drawing a rail at a tenth of its width moves it by 0.22 uA at most (doc/failures.rst).
 
 The redraw also aimed at 1.6 mW of read power and 55 mV of excursion under mismatch: 1.63 mW and 56.1 mV were
 reached on the synthesised sequencer, within the specification's 1.7 mW and 60 mV, so both aims are missed. With
@@ -194,8 +192,8 @@ after three attempts), the offset by device group on the previous core (doc/offs
 73 % of its variance, the latch 19 %, J and M2 8 %) and the column model over taps and offsets
 (doc/model_sweep.rst, on the circuit before this drawing).
 
-Everything that is not met or not built yet is listed in signoff/pending: CI's CPU time (187 core-minutes against
-150, and 31 minutes of wall time against the specification's aim of 30), and three aims missed while their limits
+Everything that is not met or not built yet is listed in signoff/pending: CI's CPU time (197.5 core-minutes against
+150, and 33 minutes of wall time against the specification's aim of 30), and three aims missed while their limits
 are met: the offset's 2.6 uA over 200 samples, read power's 1.6 mW and the excursion under mismatch's 55 mV. No row
 of the specification is in it.
 
@@ -229,7 +227,7 @@ The sense core alone (DRC, LVS, extraction and the core's offset over 30 samples
 `signoff run signoff/sense_core.toml`. The project's own layout rules: `make rules`.
 
 The tests: unit tests (measurements, generators, the rule script, the flow's and the model's report readers), the
-sequencer's bench in Icarus on RTL and gates, the layout and its rules, and `signoff run` on every configuration in
+sequencer's bench in Icarus on RTL and gates (inside signoff's logic bench), the layout and its rules, and `signoff run` on every configuration in
 signoff/:
 
     make check

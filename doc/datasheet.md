@@ -358,10 +358,11 @@ schematic with estimated wire loads.
   sequencer's timing and the transistor access times: the CI run of commit 05c069b (`.ci/run` on a clean clone with
   an empty HOME, 2026-12-26). In it `signoff run signoff/fieldreadpath.toml` met every one of its 28 rows and ended
   SIGNOFF FAIL on a planted fault's build alone (the precharge fault, whose patch the flow could not route; it is
-  rewritten since); the figures come from its spec folder. The curves were drawn from that folder by
+  rewritten since); the figures come from its spec folder. The CI run of commit d95dd6a gave the same figures and
+  ended SIGNOFF PASS on both configurations. The curves were drawn from that folder by
   `make datasheet-plots` (scripts/datasheet_plots.py). The sense core alone (its offset of 2.11 uA, and the offset
-  and drops with its supply wiring) is unchanged since the CI run of commit 4047986, whose `signoff run
-  signoff/sense_core.toml` ended SIGNOFF PASS; those figures are that run's.
+  and drops with its supply wiring): `signoff run signoff/sense_core.toml` in the CI run of commit d95dd6a, SIGNOFF
+  PASS, the same figures as in the CI run of 4047986.
 - Access against tap and the offset sweep: the column model with the parameter files that the model bench wrote in
   that run (`make model-sweep`, scripts/model_sweep.py); model figures, not simulations of transistors.
 - Offset histogram: `make offset-long`, 200 samples at ss_cold on the extracted sense core (doc/offset_long.rst).
