@@ -113,7 +113,7 @@ README's results table names (extracted sense core, the rest of the column schem
      - high
      - The loop bench breaks the inner loop at M4's gate with the cell's current on X (double injection) and prints
        the gain, its least distance from +1 and the idle conveyor's gain. Standing sink 0.3 J, M1 60 um, M2 120 um,
-       both in weak inversion (three attempts in doc/failures.rst).
+       both in weak inversion (three attempts in doc/failures.rst; resized since, E13).
      - ``loop``: ``conveyor_inner_gain`` 0.556 to 0.674 (ff_hot), at least 0.34 from +1; ``rx`` at most 373 ohm
        (sf_hot), 305 ohm at ss_cold. Met. In the README's run (half-size Y replica): 0.548 to 0.659, rx 147 to 374 ohm.
    * - D2
@@ -231,7 +231,7 @@ run unless a run is named.
    * - E3
      - Ratioed pairs side by side: M2a/M2b centroids 9 um apart, M3a/M4 of unequal fingers without dummies.
      - medium
-     - M2a/M2b ``d BABBBBABBABBBBAB d`` in 3.75u fingers, M3a/M4 ``d BBABABB d`` in 0.5u fingers, M3b/M5
+     - M2a/M2b ``d BABBBBABBABBBBAB d`` in 4.5u fingers, M3a/M4 ``d BBABABB d`` in 1.5u fingers, M3b/M5
        ``d ABBA d``, each from equal finger pairs with dummies.
      - The layout script's check, as E2.
    * - E4
@@ -317,6 +317,11 @@ run unless a run is named.
      - DOUT as NOR(QN, R) after stronger detectors; S carried over the PMOS row on Metal5; the delay chain's stages
        at L = 0.38u (the tap against the offset, three attempts in doc/failures.rst).
      - ``read`` at every corner, ``read_access_stretch``: see the README's results.
+   * - E13
+     - rx 423 ohm at ss, 1.08 V, 125 C (limit 400); no corner was slow and hot.
+     - medium
+     - M2 144 um, M1 72 um, M3a/M4 1.5u long, Is 0.25 J, equalizer 3u (doc/failures.rst).
+     - ``conveyor_rx_temperature``: each corner at -40 and 125 C.
 
 Twin nets of the redrawn core, read from the extracted netlists (capacitance only) of the clean-clone CI run of
 f8014b0, whose drawing is that of the README's run: each net's wiring capacitance to all other nets, summed. The

@@ -484,3 +484,28 @@ the nine hold-fix delay cells, 134 s; with the six clock-tree and five fanout bu
 points. The buffered clock and fanout stagger each edge into several, and each costs the whole column time steps.
 Not fixed yet (signoff/pending, ci_time): a flatter clock tree and fewer fanout splits in the flow are the next
 attempt.
+
+rx over its limit with slow transistors hot
+-------------------------------------------
+The five corners put slow transistors only at -40 C. At ss, 1.08 V and 125 C (the ss_cold corner at 125 C) the rx
+bench gave 423 ohm against 400, on the schematic and on the extracted pair alike; the project row
+``conveyor_rx_temperature`` (every corner at -40 and 125 C) now covers it. Cause: rx = (1 - k) / gms2, and M2,
+in moderate to weak inversion, has gm2 of about I2 / (n kT/q); there J, and with it I2 = J - Icell (49.8 uA), is
+least, kT/q is 71 % above its value at -40 C, and M2's gm/I was 17.4 /V against 25.4 /V cold. The inner gain k,
+the other lever, was held by its own row at ff_hot (0.666 against 0.7), where M4's drain sits at 0.64 V against
+0.39 V at ss 1.08 V and M4's DIBL at 0.5u raised the mirror ratio N by 8 %. Attempts (``signoff sim`` on the
+schematic, rx at ss 125 C / inner gain at ff_hot):
+
+1. M2 wider alone (160 um, M2r with it): 362 ohm, but inner gain 0.722. Not kept.
+2. M2 and M1 wider together (up to 200 and 90 um) and M3a/M4 at L = 2u: 363 ohm at 0.644, but a write's
+   aftermath on the read bench at ss_cold left the bitlines unrestored at the next clock rise: while a write holds
+   DL low, M2 carries nothing and the X mirror's diode DA sinks; it recovers through the inner loop, slower as k and
+   the mirror's capacitance grow, so the written line overshot its twin by 11 to 13 mV (10 mV allowed). The
+   circuit before the change already came within 0.3 mV of that bound. Not kept.
+3. Kept: M3a/M4 at L = 1.5u (N no longer follows M4's drain), the standing sink at 0.25 J instead of 0.3 J
+   (the Y replica's follower current with it), M2 at 144 um and M1 at 72 um (the replica at half of M2 and at
+   M1), and the precharge's equalizer at 3u instead of 1u, which evens the pair after a write. Schematic: rx 364
+   ohm at ss 125 C, inner gain 0.674 at ff_hot; paired against the old circuit on the same seeds (schematic), the
+   sense core's offset rose from 2.26 to 2.38 uA (30 samples) and the excursion under mismatch from 54.5 to 54.6 mV
+   (10 samples at ff_hot). Longer mirror devices (2u) or wider M1 and M2 lowered rx further but raised the offset
+   and slowed the recovery.

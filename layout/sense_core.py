@@ -194,8 +194,8 @@ def pattern(devs, text, rail, pins=None):
             continue
         mos = [devs[c] for c in word]
         first = mos[0]
-        if any((m.kind, m.g, m.s, m.l, m.w / m.ng) != (first.kind, first.g, first.s, first.l, first.w / first.ng)
-               for m in mos):
+        if any((m.kind, m.g, m.s, round(m.l, 6), round(m.w / m.ng, 6))
+               != (first.kind, first.g, first.s, round(first.l, 6), round(first.w / first.ng, 6)) for m in mos):
             raise ValueError(f"pattern {text!r}: its devices differ in kind, gate, source or finger")
         strips = [first.s]
         for m in mos:

@@ -5,21 +5,25 @@
 * bias current J, mirrored from the bias core (5 units of 8u/0.5u); long enough to match the other conveyor,
 * 4u fingers in pairs for the common-centroid group with the other conveyor's J and the bias reference
 XJ X BIAS VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10
-* source follower, carries N*a*I2 + Is = 0.925 J; 60u keeps it in weak inversion, where gm1 per amp
-* is largest: the inner loop gain N*a*gm2/gm1 falls as gm1 grows
-XM1 VDD Y S VSS sg13_lv_nmos w=60u l=1u ng=12
-* M2 split a = 1/4: M2a closes the fast X loop, M2b feeds the matched Z mirror; 120u in all keeps
-* M2 in weak inversion, for gm2 (rx) and for M4's headroom at ss_cold; 3.75u fingers, so that M2a has an
-* even number of finger pairs for its common-centroid group with M2b
-XM2a DA S XM2 VDD sg13_lv_pmos w=30u l=0.3u ng=8
-XM2b DB S XM2 VDD sg13_lv_pmos w=90u l=0.3u ng=24
-* X loop mirror, N = 2.5, from equal 0.5u fingers (2 and 5 pairs)
-XM3a DA DA VSS VSS sg13_lv_nmos w=2u l=0.5u ng=4
-XM4 S G4 VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10
-* standing sink Is = 0.3 J from the bias (XMnd's 4u carries J/2): keeps S near its level whenever M2 is
-* cut off (a write on this line), and its share of M1's current sets the inner loop gain to about
-* 0.625/(0.625 + 0.3) = 0.68 in weak inversion
-XMis S BIASN VSS VSS sg13_lv_nmos w=2.4u l=1u
+* source follower, carries N*a*I2 + Is = 0.875 J; 72u keeps it in weak inversion, where gm1 per amp
+* is largest: the inner loop gain N*a*gm2/gm1 falls as gm1 grows, and M1 grows with M2 to hold it
+XM1 VDD Y S VSS sg13_lv_nmos w=72u l=1u ng=12
+* M2 split a = 1/4: M2a closes the fast X loop, M2b feeds the matched Z mirror; 144u in all keeps
+* M2 deep enough in weak inversion that gm2 (rx = (1 - k)/gms2) holds at slow transistors, 1.08 V and
+* 125 C, where J is least and kT/q largest, and gives M4 headroom at ss_cold; 4.5u fingers, so that M2a
+* has an even number of finger pairs for its common-centroid group with M2b
+XM2a DA S XM2 VDD sg13_lv_pmos w=36u l=0.3u ng=8
+XM2b DB S XM2 VDD sg13_lv_pmos w=108u l=0.3u ng=24
+* X loop mirror, N = 2.5, from equal 1.5u fingers (2 and 5 pairs); 1.5u long so that N holds while M4's
+* drain (S) moves with the supply, 0.4 V at 1.08 V against 0.65 V at 1.32 V: at 0.5u, N rose 8 % at
+* ff_hot and with it the inner gain, which bounds how far rx can be lowered elsewhere; not longer, since
+* the mirror's gate capacitance slows the X loop (excursion, recovery after a write)
+XM3a DA DA VSS VSS sg13_lv_nmos w=6u l=1.5u ng=4
+XM4 S G4 VSS VSS sg13_lv_nmos w=15u l=1.5u ng=10
+* standing sink Is = 0.25 J from the bias (XMnd's 4u carries J/2): keeps S near its level whenever M2 is
+* cut off (a write on this line), and its share of M1's current sets the inner loop gain, about
+* 0.625/(0.625 + 0.25) = 0.71 in deep weak inversion, 0.67 at most as simulated (ff_hot)
+XMis S BIASN VSS VSS sg13_lv_nmos w=2u l=1u
 * Z mirror, 1:1, sized for matching; 2.5u fingers, two pairs each
 XM3b DB DB VSS VSS sg13_lv_nmos w=10u l=1.2u ng=4
 XM5 Z DB VSS VSS sg13_lv_nmos w=10u l=1.2u ng=4

@@ -31,17 +31,17 @@ XGoff G EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * quarter, because its mismatch moves Y, and so both data lines, and set most of the bitline excursion's
 * spread over samples (excursion bench, 10 samples at ff_hot, schematic: mean + 3 sigma 57.4 mV with a
 * quarter-size replica, 51.9 mV with the replica's mismatch switched off)
-* M2r: 60u of M2's 120u at J/2, the same current density as M2
-XM2r SR SR VCLAMP VDD sg13_lv_pmos w=60u l=0.3u ng=12
-* M1r: 60u as M1, at M1's current, the same density
-XM1r Y Y SR VSS sg13_lv_nmos w=60u l=1u ng=12
-* J1r: the follower's current, 0.625 J + 0.3 J = 0.925 J, against XJ's 40u for J
-XJ1r Y G VDD VDD sg13_lv_pmos w=37u l=0.5u ng=10
+* M2r: 72u of M2's 144u at J/2, the same current density as M2
+XM2r SR SR VCLAMP VDD sg13_lv_pmos w=72u l=0.3u ng=12
+* M1r: 72u as M1, at M1's current, the same density
+XM1r Y Y SR VSS sg13_lv_nmos w=72u l=1u ng=12
+* J1r: the follower's current, 0.625 J + 0.25 J = 0.875 J, against XJ's 40u for J
+XJ1r Y G VDD VDD sg13_lv_pmos w=35u l=0.5u ng=10
 * ND: J/2 into XMnd, the unit of the sinks (8u for J)
 XMpn ND G VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
 XMnd ND ND VSS VSS sg13_lv_nmos w=4u l=1u
-* SR sink: M2r's J/2 plus J1r's 0.925 J, 8u x 1.425
-XMnr SR ND VSS VSS sg13_lv_nmos w=11.4u l=1u ng=2
+* SR sink: M2r's J/2 plus J1r's 0.875 J, 8u x 1.375
+XMnr SR ND VSS VSS sg13_lv_nmos w=11u l=1u ng=2
 XYoff Y ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * Y decoupling: both followers' gate-source capacitance couples the data lines into Y
 XCy1 VSS Y VSS VSS sg13_lv_nmos w=10u l=10u

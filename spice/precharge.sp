@@ -3,5 +3,8 @@
 * 2u: a bitline discharged by a write recovers well inside the precharge phase at ss_cold
 XP1 BL PRE_N VCLAMP VDD sg13_lv_pmos w=2u l=0.13u
 XP2 BLB PRE_N VCLAMP VDD sg13_lv_pmos w=2u l=0.13u
-XEQ BL PRE_N BLB VDD sg13_lv_pmos w=1u l=0.13u
+* 3u equalizer: after a write the written line's conveyor recovers more slowly than its twin (its X mirror's
+* diode is starved while the write holds DL low, and recovers through the inner loop, slower as its gain grows);
+* 1u left the pair 10 to 13 mV apart at the next clock rise at ss_cold, against 10 mV for a restored pair
+XEQ BL PRE_N BLB VDD sg13_lv_pmos w=3u l=0.13u
 .ends precharge
