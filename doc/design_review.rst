@@ -323,12 +323,12 @@ run unless a run is named.
      - M2 144 um, M1 72 um, M3a/M4 1.5u long, Is 0.25 J, equalizer 3u (doc/failures.rst).
      - ``conveyor_rx_temperature``: each corner at -40 and 125 C.
 
-Twin nets of the redrawn core, read from the extracted netlists (capacitance only) of the clean-clone CI run of
-f8014b0, whose drawing is that of the README's run: each net's wiring capacitance to all other nets, summed. The
-conveyor pair: DL 31.2 and DLB 32.8 fF (DLB 1.6 fF more; their bars in the J group lie at different heights),
-XA.S/XB.S 28.5/28.5, XA.DB/XB.DB 23.7/23.7, DA/DAB 14.8/14.8, Z/ZB 1.4/1.4. The latch: A/B 18.0/18.0, Z/ZB 6.3/6.3, and the detectors' outputs S 12.2 and R 13.6 fF
+Twin nets of the drawn core, read from the extracted netlists (capacitance only) of the sign-off run of 82c8fe8
+(signoff/sense_core.toml), whose drawing is that of the README's run: each net's wiring capacitance to all other
+nets, summed. The conveyor pair: DL 33.3 and DLB 34.9 fF (DLB 1.6 fF more; their bars in the J group lie at
+different heights), XA.S/XB.S 38.9/38.9, XA.DB/XB.DB 25.3/25.2, DA/DAB 25.9/25.9, Z/ZB 1.4/1.4. The latch: A/B 18.0/18.0, Z/ZB 6.3/6.3, and the detectors' outputs S 12.2 and R 13.6 fF
 (S leaves on Metal5 over the PMOS row, R stays in the channel). The review before the redraw found DL/DLB within
 1.2 %; they are now 5 % apart. The offset rows run the extracted core, so this asymmetry is inside their figures:
-the core's offset with no mismatch is -0.12 uA at ss_cold (``core_supply``, ideal rails). S and R change only
+the core's offset with no mismatch is -0.14 uA at ss_cold (``core_supply``, ideal rails). S and R change only
 after the decision, so their difference moves DOUT's and DONE's delays, not the offset. Neither is a limit; both
 are left as drawn.

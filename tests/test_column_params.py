@@ -98,8 +98,8 @@ def test_parameters_are_the_models():
 def test_known_values():
     values = gen.read_parameters(gen.source_path(FIXTURE, "ss_cold"), "ss_cold")
     assert values["i_cell_ua"] == "28.4595"
-    assert values["t_clk_wl_ns"] == "2.93254"
-    assert values["t_cut_ns"] == "1.23984"
+    assert values["t_clk_wl_ns"] == "2.95099"
+    assert values["t_cut_ns"] == "1.23992"
     assert list(values)[0] == "i_cell_ua" and len(values) == 22
 
 

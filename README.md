@@ -58,7 +58,7 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
   `en` is ignored: no access starts, whatever is requested. Datasheet figure: **wake-up time = 7 clock cycles**
   after `conv_en`; the first access taken is the one requested for the 10th clock rise after reset release (100 ns
   at 100 MHz). The count is set by the bias's settle time, J and Y within 2 % of their settled values after enable
-  (`startup.t_settle_ns`, the run below): 27.5 ns at tt, 40.1 at ss_cold, 34.8 at sf_hot, 23.3 at ff_hot, 22.2 at fs_cold, against
+  (`startup.t_settle_ns`, the run below): 28.1 ns at tt, 41.1 at ss_cold, 35.5 at sf_hot, 25.5 at ff_hot, 22.5 at fs_cold, against
   70 ns of count at 100 MHz, the fastest clock (a slower clock only lengthens it).
 - A read lasts past the clock's fall until `sense_done`, but never past the next clock rise. A rise that finds the
   previous access still running (precharge still off) ends it; that read returns no data (DOUT keeps the previous
@@ -70,16 +70,14 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
 The datasheet (doc/datasheet.md) has every figure with its minimum, typical and maximum over the corners, the
 timing diagram, access against tap, the offset histogram and the read-time budget.
 
-All figures below come from `.ci/run` on a clean clone of commit d95dd6a with an empty HOME, on 8 cores with
-nothing else running, 2026-12-26: `signoff run signoff/fieldreadpath.toml` ended SIGNOFF PASS (28 of 28 rows met,
-the four planted faults caught) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS (5 of 5 rows, two
-planted faults caught). The unit tests (391 with pytest and 12 of the netlist writer), the layout rules and, inside
-signoff's logic bench, the sequencer's bench on RTL and the routed gates at tt and ss_cold passed. Its figures are
-those of the CI run of 05c069b, from which the generated corner files and the SDC's record are written (the two
-commits differ in documents, the precharge fault's patch and a shared netlist reader). CPU time of the whole run:
-197.5 core-minutes (user) and 33.2 minutes of wall time, over the 150 core-minutes that CI may take and the
-specification's aim of 30 minutes (signoff/pending, ci_time: the routed sequencer costs 44 % more in every
-whole-column bench).
+All figures below come from the sign-off run of commit 82c8fe8 (`signoff run signoff/fieldreadpath.toml -j 6`
+and `signoff run signoff/sense_core.toml`, 2026-12-26), from which the generated corner files and the SDC's record
+are written: every row met but sdc_returns, which that run judged against the SDC of the circuit before (-0.008 ns
+at ss_cold); with the SDC generated from it, the read bench's saved waveforms give the figure in the table. The
+four planted faults of the column and the two of the sense core were caught, and sense_core ended SIGNOFF PASS.
+The last CI run whose time is recorded, `.ci/run` on a clean clone of d95dd6a, took 197.5 core-minutes (user) and
+33.2 minutes of wall time, over the 150 core-minutes that CI may take and the specification's aim of 30 minutes
+(signoff/pending, ci_time: the routed sequencer costs 44 % more in every whole-column bench).
 
 Netlists: the sense core (conveyor pair and latch) is drawn (layout/sense_core.py) and every bench that
 instantiates it simulates its extracted netlist (capacitance only); the rest of the column (cells, precharge,
@@ -90,48 +88,49 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 2.46 ns (tt 1.56, ff_hot 1.26, sf_hot 2.11, fs_cold 1.19) | ss_cold | read bench; extracted sense core |
+| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 2.46 ns (tt 1.55, ff_hot 1.25, sf_hot 2.11, fs_cold 1.19) | ss_cold | read bench; extracted sense core |
 | read_access_stretch | <= 2.5 ns | 2.46 ns, met (stretch, gates nothing) | ss_cold | as above |
-| bl_excursion | <= 60 mV | 45.0 mV (tt 23.9, ss_cold 18.9, sf_hot 23.0, fs_cold 28.7) | ff_hot | read bench; extracted sense core |
-| bl_excursion_mc (project row, D2: mean + 3 sigma of 10 samples) | <= 60 mV | 56.1 mV | ff_hot | excursion bench; extracted sense core |
-| conveyor_rx | 0 to 400 ohm | 147 to 372 ohm (ss_cold 310) | fs_cold to sf_hot | rx bench; extracted conveyor pair |
-| conveyor_stability (minor-loop phase margin at X, wherever the gain is at least 1) | >= 45 deg | 70.3 deg | sf_hot | loop bench; schematic conveyor |
-| conveyor_inner_gain (project row, inner loop broken at M4's gate at the read bias) | <= 0.7 | 0.666 (0.539 to 0.666) | ff_hot | loop bench; schematic conveyor |
-| conveyor_startup (J 100 ns after enable) | <= 2 % | 0.97 % | ff_hot | startup bench; schematic |
-| bias_above_cell | >= 1 | 2.87 | sf_hot | bias bench; schematic |
-| bias_above_cell_mc (30 samples) | >= 1 | 2.61 | ff_hot | bias bench; schematic |
-| offset_sigma (30 samples, the read after a write) | <= 3 uA | 2.52 uA | ss_cold | offset bench; extracted sense core |
-| offset_six_sigma (offset over read current) | <= 0.1667 | 0.089 | ss_cold | as above |
-| core_offset_sigma (signoff/sense_core.toml, the drawn core alone, 30 samples) | <= 3 uA | 2.11 uA | ss_cold | extracted sense core |
-| core_supply_offset (project row, E1: no mismatch, with the drawn supply wiring's resistance) | -0.3 to 0.3 uA | -0.11 uA (ideal rails -0.12 uA) | ss_cold | supply bench; extracted sense core and its supply network |
-| core_supply_vdd_drop (project row, E1: port to the farthest device terminal) | <= 6 mV | 4.18 mV (ss_cold 1.47) | ff_hot | as above |
-| core_supply_vss_drop (project row, E1) | <= 6 mV | 2.58 mV (ss_cold 0.97) | ff_hot | as above |
+| bl_excursion | <= 60 mV | 32.7 mV (tt 20.8, ss_cold 22.7, ff_hot 31.1, fs_cold 30.4) | sf_hot | read bench; extracted sense core |
+| bl_excursion_mc (project row, D2: mean + 3 sigma of 10 samples) | <= 60 mV | 56.3 mV | ff_hot | excursion bench; extracted sense core |
+| conveyor_rx | 0 to 400 ohm | 124 to 322 ohm (ss_cold 259) | fs_cold to sf_hot | rx bench; extracted conveyor pair |
+| conveyor_rx_temperature (project row, E13: each corner's process and supply at -40 and 125 C) | 0 to 400 ohm | 116 to 364 ohm (sf_hot at 125 C 322) | ff_hot at -40 C to ss_cold at 125 C | as above |
+| conveyor_stability (minor-loop phase margin at X, wherever the gain is at least 1) | >= 45 deg | 78.0 deg | ss_cold | loop bench; schematic conveyor |
+| conveyor_inner_gain (project row, inner loop broken at M4's gate at the read bias) | <= 0.7 | 0.674 (0.580 to 0.674) | ff_hot | loop bench; schematic conveyor |
+| conveyor_startup (J 100 ns after enable) | <= 2 % | 1.15 % | ff_hot | startup bench; schematic |
+| bias_above_cell | >= 1 | 2.89 | sf_hot | bias bench; schematic |
+| bias_above_cell_mc (30 samples) | >= 1 | 2.66 | ff_hot | bias bench; schematic |
+| offset_sigma (30 samples, the read after a write) | <= 3 uA | 2.41 uA | ss_cold | offset bench; extracted sense core |
+| offset_six_sigma (offset over read current) | <= 0.1667 | 0.085 | ss_cold | as above |
+| core_offset_sigma (signoff/sense_core.toml, the drawn core alone, 30 samples) | <= 3 uA | 2.50 uA | ss_cold | extracted sense core |
+| core_supply_offset (project row, E1: no mismatch, with the drawn supply wiring's resistance) | -0.3 to 0.3 uA | -0.12 uA (ideal rails -0.14 uA) | ss_cold | supply bench; extracted sense core and its supply network |
+| core_supply_vdd_drop (project row, E1: port to the farthest device terminal) | <= 6 mV | 4.34 mV (ss_cold 1.55) | ff_hot | as above |
+| core_supply_vss_drop (project row, E1) | <= 6 mV | 2.59 mV (ss_cold 0.97) | ff_hot | as above |
 | pattern_tt | 0 bits wrong | 0 of 24 reads | tt | column bench; extracted sense core, routed sequencer |
 | pattern | 0 bits wrong | 0 at all five corners | every corner | as above |
 | read_bits (project row, D4) | 0 bits wrong | 0 at all five corners | every corner | read bench; extracted sense core |
 | read_bits_mc (project row, D6: 10 samples) | 0 bits wrong | 0 in every sample | ss_cold | as above |
 | first_read (project row, D3: wordlines raised for the 9 requests made before ready) | 0 | 0 at all five corners | every corner | as above |
-| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.68 mW | tt | power bench; extracted sense core |
-| model_access (column model's access against the transistors') | <= 10 % | 0.48 % (0.14 to 0.48) | tt | model bench: block runs and the whole read, extracted sense core |
+| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.67 mW | tt | power bench; extracted sense core |
+| model_access (column model's access against the transistors') | <= 10 % | 0.27 % (0.05 to 0.27) | sf_hot | model bench: block runs and the whole read, extracted sense core |
 | model_edge_dout (project row, E6: the model's DOUT near the sensing edge, six reads) | 0 | 0 | ss_cold | model edge bench, extracted sense core |
-| model_edge_decision (project row, E6: SAE to decision against the transistors') | <= 10 % | 7.58 % | ss_cold | as above |
+| model_edge_decision (project row, E6: SAE to decision against the transistors') | <= 10 % | 7.80 % | ss_cold | as above |
 | cut_dout (project row, E7: DOUT in reads cut at four times, transistors against the model) | 0 | 0 | ss_cold | as above |
-| sdc_returns (project row, E8: the SDC's wl_far and DONE delays cover the read bench's) | >= 0 ns | 0.0006 ns (0.0006 to 0.51) | ff_hot | read bench |
+| sdc_returns (project row, E8: the SDC's wl_far and DONE delays cover the read bench's) | >= 0 ns | 0.0016 ns (0.0016 to 0.51) | ff_hot | read bench |
 | logic_bench (sequencer's bench around the column model, RTL and the routed gates, tt and ss_cold parameters) | 0 failures | 0 | | Icarus |
 | logic_reset (unknown outputs after reset, RTL and gates) | 0 | 0 | | Icarus |
 | flow_violations (router DRC, antennas, opens, supplies, kept cells, the routed netlist against the simulated one, KLayout DRC) | 0 | 0 | | stock ORFS flow, flow/flow.py |
-| flow_setup_slack (slow and fast corners, 5 % derate) | >= 0 ns | 0.000 ns, the request latches' time borrowing; next worst 0.33 ns (the column selects' budget) | slow | as above |
+| flow_setup_slack (slow and fast corners, 5 % derate) | >= 0 ns | 0.000 ns, the request latches' time borrowing; next worst 0.62 ns (the cut flop's input) | slow | as above |
 | flow_borrow_margin (project row, E9: the request latches' time left to their borrowing limit) | >= 0 ns | 2.73 ns (fast 2.85) | slow | as above |
 | flow_hold_slack | >= 0 ns | 0.125 ns | fast | as above |
 
 The sense core's configuration: DRC in the kit's KLayout deck 0 errors on both cells, LVS match on both, the
 project's own rules (layout/rules.py: LU.b and the wide-metal spacing rules) 0 violations. The six planted faults
-were caught: M1 at a third of its width fails conveyor_inner_gain (0.94); the conveyors' bias reference at ten units
-instead of eight (drawn with one more finger pair at each end of the J group) fails conveyor_rx (551 ohm); precharge
+were caught: M1 at a third of its width fails conveyor_inner_gain (0.99); the conveyors' bias reference at ten units
+instead of eight (drawn with one more finger pair at each end of the J group) fails conveyor_rx (489 ohm); precharge
 coming back before wl_far (wl_far's input of the precharge hold tied low) fails the logic bench; the simulated
 sequencer without the routed one's nine hold-fix cells fails flow_violations (9 cells unlike the routed netlist); a
 substrate tie cut short fails the project's LU.b check; and the VSS rails at 0.4 um instead of 2.2 um fail
-core_supply_vss_drop (10.0 mV at ff_hot in the CI run of f8014b0). The core's offset does not see that rail: in the
+core_supply_vss_drop (10.5 mV at ff_hot). The core's offset does not see that rail: in the
 symmetric drawing a rail at a tenth of its width moves it by 0.22 uA at most (doc/failures.rst).
 
 The redraw also aimed at 1.6 mW of read power and 55 mV of excursion under mismatch: 1.63 mW and 56.1 mV were
@@ -146,7 +145,7 @@ a cell read and with test currents, and the wordline path in place). The model b
 bench's sequence in Icarus and the whole read on transistors at the same corner: the model's access is within
 0.5 % at every corner. The model edge bench (ss_cold) reads near the sensing edge at the shortest tap, with a
 test current against the cell's, and cuts reads with an early clock rise, on transistors and in the model: the
-model's DOUT agrees in every case and its decision time is within 7.6 %. The datasheet's column-model section gives its equations and how to load a corner.
+model's DOUT agrees in every case and its decision time is within 7.8 %. The datasheet's column-model section gives its equations and how to load a corner.
 `make model-sweep` runs it over taps and offsets (doc/model_sweep.rst).
 
 ### Read-time budget
@@ -156,15 +155,15 @@ the latch), from one waveform a corner (the run above, extracted sense core, shi
 
 | corner | CLK to WL | WL to SAE | SAE to decision | decision to DOUT | WL to DOUT (access) | CLK to DOUT |
 |---|---|---|---|---|---|---|
-| ss_cold | 2.96 ns | 1.36 ns | 0.49 ns | 0.60 ns | 2.46 ns | 5.42 ns |
-| sf_hot | 2.34 ns | 1.26 ns | 0.46 ns | 0.39 ns | 2.11 ns | 4.45 ns |
-| tt | 1.84 ns | 0.95 ns | 0.30 ns | 0.31 ns | 1.56 ns | 3.40 ns |
+| ss_cold | 2.97 ns | 1.36 ns | 0.50 ns | 0.60 ns | 2.46 ns | 5.43 ns |
+| sf_hot | 2.35 ns | 1.26 ns | 0.47 ns | 0.38 ns | 2.11 ns | 4.47 ns |
+| tt | 1.86 ns | 0.95 ns | 0.29 ns | 0.31 ns | 1.55 ns | 3.41 ns |
 
 ### Layout
 
 ![sense core layout](doc/sense_core_layout.png)
 
-conveyor_pair (top cell of both conveyors and their bias) 6338 um2 and latch 943 um2, drawn from the kit's PCells
+conveyor_pair (top cell of both conveyors and their bias) 7387 um2 and latch 943 um2, drawn from the kit's PCells
 by layout/sense_core.py. Each cell is a row of NMOS under a row of PMOS around one wiring channel.
 
 - The J sources of both conveyors and the bias reference are one group at the pair's centre, typed as the pattern
@@ -183,8 +182,8 @@ by layout/sense_core.py. Each cell is a row of NMOS under a row of PMOS around o
 Extraction is capacitance only, so every supply net is one node in the extracted netlist. The supplies are judged
 by the resistance network that the script computes from what it drew (worst-case sheet and via resistance,
 "SG13G2 Process Specification", sections 2.13 and 2.14), applied to the extracted netlist by the supply bench.
-Extracted wiring capacitance: 18.0 fF on each latch node, 31.2 and 32.8 fF on DL and DLB (their bars in the J
-group lie at different heights), 28.5 fF on each conveyor's M2 gate node and 23.7 fF on each Z mirror gate.
+Extracted wiring capacitance: 18.0 fF on each latch node, 33.3 and 34.9 fF on DL and DLB (their bars in the J
+group lie at different heights), 38.9 fF on each conveyor's M2 gate node and 25.3 fF on each Z mirror gate.
 
 Outside CI: the crossings (doc/crossings.rst, schematic, on the circuit before this drawing), 200 offset samples
 at ss_cold (doc/offset_long.rst: sigma 2.62 uA, one-sided 95 % bound 2.86 uA; the aim of 2.6 uA missed by 0.02 uA

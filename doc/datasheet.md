@@ -82,14 +82,14 @@ raised LATE. The model follows the same rule with t_cut: DOUT unchanged for a re
 (sae_go) or not decided by SAE's fall, the new value where the decision reaches DOUT before SAE falls, and unknown
 where SAE falls between the two. The model edge bench cuts a read of 1 after a read of 0 at four times after its
 clock rise (benches/model_edge.py with benches/cut.py; the whole column on transistors with the extracted sense core
-and the routed sequencer netlist, and the model with parameters from the same corner's block runs; the CI run of commit 05c069b):
+and the routed sequencer netlist, and the model with parameters from the same corner's block runs; the sign-off run of commit 82c8fe8):
 
 | cut after the read's rise | SAE, from the cut rise | latch decision | DOUT's change | transistors' DOUT | model's DOUT |
 |---|---|---|---|---|---|
-| 3.0 ns | +1.28 to +1.38 ns | none | none | keeps 0 | keeps 0 |
-| 3.4 ns | +0.89 to +1.53 ns | +1.40 ns | none | keeps 0 (a race: SAE fell between decision and DOUT) | unknown |
-| 3.8 ns | +0.48 to +1.54 ns | +0.99 ns | +1.60 ns | 1 (a race: DOUT changed after SAE fell) | unknown |
-| 4.1 ns | +0.20 to +1.53 ns | +0.71 ns | +1.31 ns | 1 | 1 |
+| 3.0 ns | none | none | none | keeps 0 | keeps 0 |
+| 3.4 ns | +0.91 to +1.53 ns | +1.43 ns | none | keeps 0 (a race: SAE fell between decision and DOUT) | unknown |
+| 3.8 ns | +0.50 to +1.54 ns | +1.02 ns | +1.62 ns | 1 (a race: DOUT changed after SAE fell) | unknown |
+| 4.1 ns | +0.20 to +1.53 ns | +0.72 ns | +1.32 ns | 1 | 1 |
 
 The model is never cleaner than the transistors and agrees with them in all four cases (project row cut_dout: 0,
 met). With the shipped tap no read is cut at any corner (LATE stays low in the read bench).
@@ -103,31 +103,32 @@ schematics only.
 
 | parameter | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|
-| read access, WL 50 % to DOUT 50 %, tap 01 | 1.19 (fs_cold) | 1.56 | 2.46 (ss_cold) | at most 3.5 (stretch 2.5) | ns | read bench, extracted |
-| CLK to DOUT, tap 01 | 2.62 (ff_hot) | 3.40 | 5.42 (ss_cold) | | ns | read bench, extracted |
-| selected bitline's largest distance from VCLAMP during a read | 18.9 (ss_cold) | 23.9 | 45.2 (ff_hot) | at most 60 | mV | read bench, extracted |
-| the same, mean + 3 sigma of 10 mismatch samples at ff_hot | | | 56.1 | at most 60 | mV | excursion bench, extracted |
-| input-referred offset of the sense path, sigma of 30 samples at ss_cold | | | 2.52 | at most 3 | uA | offset bench, extracted |
+| read access, WL 50 % to DOUT 50 %, tap 01 | 1.19 (fs_cold) | 1.55 | 2.46 (ss_cold) | at most 3.5 (stretch 2.5) | ns | read bench, extracted |
+| CLK to DOUT, tap 01 | 2.62 (ff_hot) | 3.41 | 5.43 (ss_cold) | | ns | read bench, extracted |
+| selected bitline's largest distance from VCLAMP during a read | 20.8 (tt) | 20.8 | 32.7 (sf_hot) | at most 60 | mV | read bench, extracted |
+| the same, mean + 3 sigma of 10 mismatch samples at ff_hot | | | 56.3 | at most 60 | mV | excursion bench, extracted |
+| input-referred offset of the sense path, sigma of 30 samples at ss_cold | | | 2.41 | at most 3 | uA | offset bench, extracted |
 | the same, 200 samples at ss_cold | | | 2.62 | | uA | offset bench, extracted (doc/offset_long.rst) |
-| sigma of the offset over the cell's read current, ss_cold | | | 0.089 | at most 0.167 | | offset bench, extracted |
+| sigma of the offset over the cell's read current, ss_cold | | | 0.085 | at most 0.167 | | offset bench, extracted |
 | cell read current at the clamp level | 28.5 (ss_cold) | 51.7 | 77.9 (fs_cold) | | uA | model bench's cell block, schematic |
-| conveyor bias J over the cell's read current | 2.87 (sf_hot) | 2.89 | 2.93 | at least 1 | | bias bench, schematic |
-| the same, 30 mismatch samples at ff_hot | 2.61 | | 3.20 | at least 1 | | bias bench, schematic |
-| conveyor X input resistance at the read bias | 147 (fs_cold) | 217 | 372 (sf_hot) | 0 to 400 | ohm | rx bench, extracted conveyor pair |
-| conveyor loop phase margin, data line alone and with a bitline | 70.3 (sf_hot) | 82.1 | 88.6 | at least 45 | deg | loop bench, schematic |
-| conveyor inner loop gain | 0.539 | 0.591 | 0.666 (ff_hot) | at most 0.7 | | loop bench, schematic |
-| bias error 100 ns after enable | 0.35 | 0.56 | 0.97 (ff_hot) | at most 2 | % | startup bench, schematic |
-| read power, back-to-back reads at 100 MHz, all supplies and VCLAMP | | 1.68 | | at most 1.7 | mW | power bench, tt, extracted |
+| conveyor bias J over the cell's read current | 2.89 (sf_hot) | 2.91 | 2.99 (ff_hot) | at least 1 | | bias bench, schematic |
+| the same, 30 mismatch samples at ff_hot | 2.66 | | 3.26 | at least 1 | | bias bench, schematic |
+| conveyor X input resistance at the read bias | 124 (fs_cold) | 184 | 322 (sf_hot) | 0 to 400 | ohm | rx bench, extracted conveyor pair |
+| the same, each corner's process and supply at -40 and 125 C | 116 (ff_hot, -40 C) | 161 (-40 C), 214 (125 C) | 364 (ss_cold at 125 C) | 0 to 400 | ohm | rx bench, extracted conveyor pair |
+| conveyor loop phase margin, data line alone and with a bitline | 78.0 (ss_cold) | 94.3 | 108.0 (ff_hot) | at least 45 | deg | loop bench, schematic |
+| conveyor inner loop gain | 0.580 (ss_cold) | 0.615 | 0.674 (ff_hot) | at most 0.7 | | loop bench, schematic |
+| bias error 100 ns after enable | 0.36 (sf_hot) | 0.59 | 1.15 (ff_hot) | at most 2 | % | startup bench, schematic |
+| read power, back-to-back reads at 100 MHz, all supplies and VCLAMP | | 1.67 | | at most 1.7 | mW | power bench, tt, extracted |
 | wake-up, conv_en to READY | | 7 | | | clock cycles | sequencer (RTL and gates) |
 | bits read wrong: written pattern, both values, first read after reset | 0 | 0 | 0 | 0 | | column and read benches, extracted, every corner |
 | bits read wrong, 10 mismatch samples at ss_cold | | | 0 | 0 | | read bench, extracted |
-| model access time against the transistors | 0.14 (ss_cold) | 0.48 | 0.48 (tt) | at most 10 | % | model bench, extracted |
-| model's SAE-to-decision time near the sensing edge against the transistors', ss_cold, tap 00 | | | 7.6 | at most 10 | % | model edge bench, extracted |
-| sense core's offset with no mismatch, with its drawn supply wiring, ss_cold | | | -0.11 | -0.3 to 0.3 | uA | supply bench, extracted |
-| largest drop of VDD, VSS wiring in the sense core | 1.47, 0.97 (ss_cold) | | 4.18, 2.58 (ff_hot) | at most 6 | mV | supply bench, extracted |
+| model access time against the transistors | 0.05 (tt) | 0.05 | 0.27 (sf_hot) | at most 10 | % | model bench, extracted |
+| model's SAE-to-decision time near the sensing edge against the transistors', ss_cold, tap 00 | | | 7.8 | at most 10 | % | model edge bench, extracted |
+| sense core's offset with no mismatch, with its drawn supply wiring, ss_cold | | | -0.12 | -0.3 to 0.3 | uA | supply bench, extracted |
+| largest drop of VDD, VSS wiring in the sense core | 1.55, 0.97 (ss_cold) | | 4.34, 2.59 (ff_hot) | at most 6 | mV | supply bench, extracted |
 
-The sense core alone (the drawn conveyor pair and latch, signoff/sense_core.toml) has an offset sigma of 2.11 uA
-over 30 samples at ss_cold. The bias settles within 2 % of its final value 22.2 to 40.1 ns after enable (fs_cold to
+The sense core alone (the drawn conveyor pair and latch, signoff/sense_core.toml) has an offset sigma of 2.50 uA
+over 30 samples at ss_cold. The bias settles within 2 % of its final value 22.5 to 41.1 ns after enable (fs_cold to
 ss_cold), which the seven-cycle wake-up covers at 100 MHz.
 
 The sense core is drawn with its matched devices in common centroid (the J sources of both conveyors with the
@@ -146,11 +147,11 @@ parameters (`make model-sweep`, doc/model_sweep.rst); the crosses are the read b
 
 | corner | tap 00 | tap 01 | tap 10 | tap 11 | tap 01 on transistors |
 |---|---|---|---|---|---|
-| tt | 1.34 / 3.18 | 1.55 / 3.39 | 1.78 / 3.62 | 1.90 / 3.74 | 1.56 / 3.40 |
-| ss_cold | 2.19 / 5.13 | 2.45 / 5.39 | 2.73 / 5.66 | 2.88 / 5.81 | 2.46 / 5.42 |
-| ff_hot | 1.05 / 2.41 | 1.25 / 2.60 | 1.45 / 2.80 | 1.58 / 2.93 | 1.26 / 2.62 |
-| sf_hot | 1.83 / 4.15 | 2.11 / 4.43 | 2.39 / 4.71 | 2.58 / 4.90 | 2.11 / 4.45 |
-| fs_cold | 1.02 / 2.50 | 1.19 / 2.66 | 1.36 / 2.83 | 1.45 / 2.92 | 1.19 / 2.67 |
+| tt | 1.34 / 3.19 | 1.55 / 3.40 | 1.78 / 3.63 | 1.90 / 3.76 | 1.55 / 3.41 |
+| ss_cold | 2.20 / 5.15 | 2.46 / 5.41 | 2.73 / 5.68 | 2.88 / 5.83 | 2.46 / 5.43 |
+| ff_hot | 1.05 / 2.42 | 1.25 / 2.61 | 1.45 / 2.81 | 1.58 / 2.94 | 1.25 / 2.62 |
+| sf_hot | 1.84 / 4.17 | 2.12 / 4.45 | 2.40 / 4.73 | 2.58 / 4.91 | 2.11 / 4.47 |
+| fs_cold | 1.03 / 2.51 | 1.19 / 2.67 | 1.36 / 2.84 | 1.45 / 2.93 | 1.19 / 2.68 |
 
 Each entry is access (WL to DOUT) / CLK to DOUT in ns.
 
@@ -165,7 +166,7 @@ below the specification's 3 uA. The Z mirrors set most of the offset (doc/offset
 
 The column model shows how much offset a read can take. An offset of either sign was added at the latch
 (`+offset_ua=`) and the read bench's sequence run at each corner. With tap 01 the reads hold up to 26 uA at
-ss_cold, 24 uA at sf_hot, 46 uA at tt, 56 uA at ff_hot and at least 60 uA at fs_cold, against a six-sigma offset of
+ss_cold, 24 uA at sf_hot, 44 uA at tt, 54 uA at ff_hot and at least 60 uA at fs_cold, against a six-sigma offset of
 15.7 uA. These are figures of the model, whose latch is fitted on three margins and compared with transistors near the
 sensing edge at ss_cold and tap 00 only ("Column model"); the offset benches are the transistors' figures.
 
@@ -180,11 +181,11 @@ with tap 01.
 
 | corner | CLK to WL | WL to SAE | SAE to decision | decision to DOUT | access (WL to DOUT) | CLK to DOUT |
 |---|---|---|---|---|---|---|
-| tt | 1.84 | 0.95 | 0.30 | 0.31 | 1.56 | 3.40 |
-| ss_cold | 2.96 | 1.36 | 0.49 | 0.60 | 2.46 | 5.42 |
-| ff_hot | 1.36 | 0.79 | 0.26 | 0.21 | 1.26 | 2.62 |
-| sf_hot | 2.34 | 1.26 | 0.46 | 0.39 | 2.11 | 4.45 |
-| fs_cold | 1.48 | 0.73 | 0.20 | 0.26 | 1.19 | 2.67 |
+| tt | 1.86 | 0.95 | 0.29 | 0.31 | 1.55 | 3.41 |
+| ss_cold | 2.97 | 1.36 | 0.50 | 0.60 | 2.46 | 5.43 |
+| ff_hot | 1.37 | 0.79 | 0.25 | 0.20 | 1.25 | 2.62 |
+| sf_hot | 2.35 | 1.26 | 0.47 | 0.38 | 2.11 | 4.47 |
+| fs_cold | 1.49 | 0.73 | 0.20 | 0.25 | 1.19 | 2.68 |
 
 All times in ns. At ss_cold the read outlasts the clock's high phase and ends on DONE; the sequencer holds the
 wordline until then.
@@ -202,7 +203,8 @@ SPICE netlist. CLK to WL and CLK to DOUT above are those of this netlist.
 The flow times the sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate.
 The request latches borrow time, so the setup slack is 0.000 ns at both; they could take a request 2.73 ns later
 (slow) or 2.85 ns later (fast) than the 3.0 ns setup of the pin table before their borrowing ends (row
-flow_borrow_margin). The next worst setup slack is 0.33 ns, on the column selects against the bitlines' restore.
+flow_borrow_margin). The next worst setup slack is 0.62 ns, on the cut flop's input; the column selects leave 0.72 ns
+against the bitlines' restore.
 The hold slack is 0.290 ns (slow) and 0.125 ns (fast).
 
 The SDC takes the column's returns and the budgets of the analog blocks after the sequencer's outputs from the read
@@ -211,9 +213,9 @@ sdc_returns checks at every corner that the SDC covers the times the read bench 
 
 | after the clock rise | max (ss_cold) | min (ff_hot) | unit |
 |---|---|---|---|
-| wl_far rise | 3.16 | 1.43 | ns |
-| wl_far fall | 7.63 | 5.72 | ns |
-| sense_done (DONE) rise | 5.89 | 2.84 | ns |
+| wl_far rise | 3.17 | 1.44 | ns |
+| wl_far fall | 7.64 | 5.72 | ns |
+| sense_done (DONE) rise | 5.90 | 2.84 | ns |
 | sense_done fall | 7.95 | 5.82 | ns |
 
 | output budget before the next clock rise | time | unit |
@@ -221,9 +223,9 @@ sdc_returns checks at every corner that the SDC covers the times the read bench 
 | wordline request rise to DONE (the read) | 3.08 | ns |
 | wordline request fall to wl_far's fall | 0.66 | ns |
 | sae_go rise to DONE | 2.41 | ns |
-| pre_n fall (precharge on), csel, csel_n: the bitlines restored | 1.21 | ns |
+| pre_n fall (precharge on), csel, csel_n: the bitlines restored | 0.81 | ns |
 
-All from the CI run of commit 05c069b. Paths that the timer sees but the logic cannot take are declared false with
+All from the sign-off run of commit 82c8fe8. Paths that the timer sees but the logic cannot take are declared false with
 their reasons in flow/constraint.sdc (a request through the access gate while the clock is low, and the fall of
 precharge and of the wordlines after that of an AND gate's first input), and late is held to half a cycle from its
 latch's gate.
@@ -276,32 +278,32 @@ vvp -n column.vvp +column_params=rtl/params/column_params_ss_cold.txt
 ```
 
 <!-- column parameters: written by scripts/gen_column_params.py -->
-Parameters of each corner as committed in rtl/params/ (from the CI run of commit 05c069b):
+Parameters of each corner as committed in rtl/params/ (from the sign-off run of commit 82c8fe8):
 
 | parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
 | i_cell_ua | 51.6576 | 28.4595 | 69.9944 | 30.6629 | 77.8477 |
-| offset_ua | -0.200434 | -0.109295 | -0.24898 | -0.10898 | -0.307229 |
-| t_clk_wl_ns | 1.84101 | 2.93254 | 1.3543 | 2.31795 | 1.47323 |
-| t_conveyor_ns | 0.190165 | 0.240772 | 0.185199 | 0.298092 | 0.133441 |
-| t_cut_ns | 0.775606 | 1.23984 | 0.562446 | 0.964419 | 0.628948 |
-| t_decide_done_ns | 0.554118 | 0.964365 | 0.39856 | 0.728076 | 0.43705 |
-| t_decide_dout0_ns | 0.3015 | 0.57003 | 0.216175 | 0.396697 | 0.246574 |
-| t_decide_dout1_ns | 0.317121 | 0.599981 | 0.213515 | 0.40182 | 0.260097 |
-| t_done_fall_ns | 0.470926 | 0.786356 | 0.311425 | 0.551398 | 0.390268 |
-| t_latch_ns | 0.290175 | 0.504564 | 0.244397 | 0.444376 | 0.202327 |
+| offset_ua | -0.201734 | -0.109424 | -0.253747 | -0.10755 | -0.311148 |
+| t_clk_wl_ns | 1.85125 | 2.95099 | 1.36179 | 2.32932 | 1.48277 |
+| t_conveyor_ns | 0.187132 | 0.237916 | 0.179851 | 0.291319 | 0.131798 |
+| t_cut_ns | 0.775624 | 1.23992 | 0.562447 | 0.964419 | 0.628948 |
+| t_decide_done_ns | 0.553504 | 0.964615 | 0.397058 | 0.727281 | 0.436461 |
+| t_decide_dout0_ns | 0.300919 | 0.570276 | 0.2147 | 0.395947 | 0.246003 |
+| t_decide_dout1_ns | 0.316581 | 0.600212 | 0.212185 | 0.401141 | 0.259559 |
+| t_done_fall_ns | 0.47095 | 0.785832 | 0.311841 | 0.551476 | 0.390332 |
+| t_latch_ns | 0.289681 | 0.506226 | 0.242614 | 0.443703 | 0.201735 |
 | t_sae_fall_ns | 0.193287 | 0.291239 | 0.139578 | 0.222846 | 0.164011 |
-| t_sense_ns | 0.212971 | 0.352525 | 0.157268 | 0.279132 | 0.167269 |
+| t_sense_ns | 0.213854 | 0.352534 | 0.157278 | 0.280514 | 0.167113 |
 | t_tap0_ns | 0.385899 | 0.543088 | 0.325601 | 0.516948 | 0.296373 |
 | t_tap1_ns | 0.611069 | 0.815759 | 0.538194 | 0.823453 | 0.463731 |
 | t_tap2_ns | 0.843543 | 1.09541 | 0.742466 | 1.11573 | 0.641502 |
 | t_tap3_ns | 0.971289 | 1.24726 | 0.877582 | 1.3066 | 0.732788 |
-| t_wl_fall_clock_ns | 0.678449 | 1.07148 | 0.492767 | 0.835217 | 0.551834 |
-| t_wl_fall_done_ns | 0.732828 | 1.22685 | 0.496606 | 0.902904 | 0.575269 |
-| t_wl_far_ns | 0.106376 | 0.167876 | 0.0775499 | 0.133253 | 0.0857821 |
-| t_write_ns | 0.0802853 | 0.123112 | 0.0666504 | 0.126247 | 0.0606316 |
-| tau_conveyor_ns | 0.364549 | 0.426021 | 0.394178 | 0.617794 | 0.244426 |
-| tau_latch_ns | 0.109101 | 0.227434 | 0.0850127 | 0.155347 | 0.0772282 |
+| t_wl_fall_clock_ns | 0.678442 | 1.0737 | 0.493324 | 0.835236 | 0.551829 |
+| t_wl_fall_done_ns | 0.733444 | 1.2153 | 0.496882 | 0.899287 | 0.57829 |
+| t_wl_far_ns | 0.10618 | 0.167979 | 0.077536 | 0.132751 | 0.0858014 |
+| t_write_ns | 0.0820026 | 0.127717 | 0.0684801 | 0.139139 | 0.0624951 |
+| tau_conveyor_ns | 0.401409 | 0.469321 | 0.435015 | 0.687171 | 0.267216 |
+| tau_latch_ns | 0.108784 | 0.227278 | 0.0842601 | 0.154855 | 0.0769817 |
 <!-- end of column parameters -->
 
 The model bench compares the model with the whole column on transistors at each corner, on the read bench's
@@ -309,24 +311,24 @@ sequence (a write and a read of each value on row 9):
 
 | corner | cell current, uA | tau_conveyor, ns | t_latch, ns | tau_latch, ns | model access, ns | transistors, ns | error |
 |---|---|---|---|---|---|---|---|
-| tt | 51.7 | 0.36 | 0.29 | 0.109 | 1.549 | 1.557 | 0.48 % |
-| ss_cold | 28.5 | 0.43 | 0.50 | 0.227 | 2.453 | 2.457 | 0.14 % |
-| ff_hot | 70.0 | 0.39 | 0.24 | 0.085 | 1.250 | 1.256 | 0.46 % |
-| sf_hot | 30.7 | 0.62 | 0.44 | 0.155 | 2.113 | 2.110 | 0.16 % |
-| fs_cold | 77.9 | 0.24 | 0.20 | 0.077 | 1.185 | 1.188 | 0.21 % |
+| tt | 51.7 | 0.40 | 0.29 | 0.109 | 1.552 | 1.551 | 0.05 % |
+| ss_cold | 28.5 | 0.47 | 0.51 | 0.227 | 2.458 | 2.461 | 0.14 % |
+| ff_hot | 70.0 | 0.44 | 0.24 | 0.084 | 1.251 | 1.249 | 0.17 % |
+| sf_hot | 30.7 | 0.69 | 0.44 | 0.155 | 2.118 | 2.112 | 0.27 % |
+| fs_cold | 77.8 | 0.27 | 0.20 | 0.077 | 1.186 | 1.188 | 0.14 % |
 
 That sequence reads at full margin, where the access is a sum of fixed segments, so it does not test the model's
 analog parameters (design review E6). The model edge bench (benches/model_edge.py, ss_cold only; it also runs the
 cut reads of "Operation") does: with the same
 block runs' parameters it reads row 9 of both values on transistors at tap 00, SAE when a whole read raises it, and a
-test current against the cell's at 0.6, 0.95 and 1.25 of the share of the settled current conveyed at SAE (0.874,
-so 0.52, 0.83 and 1.09 of i_cell), and the model on the same cases with that current as its offset. The latch
+test current against the cell's at 0.6, 0.95 and 1.25 of the share of the settled current conveyed at SAE (0.837,
+so 0.50, 0.80 and 1.05 of i_cell), and the model on the same cases with that current as its offset. The latch
 goes on integrating the conveyed current after SAE, which is still rising at tap 00, so the model weighs the current
-after SAE by exp(-t / tau_latch) / tau_latch (a regenerative latch's response; no parameter is added). In the CI run
-of commit 05c069b the model's DOUT is the transistors' in all six cases (right at 0.52 and 0.83, unknown where the
-transistors read wrong at 1.09; row model_edge_dout: 0), and its SAE-to-decision time is within 4.9 % at 0.52 and
-7.6 % at 0.83 of i_cell, faster than the transistors' (row model_edge_decision, at most 10 %: 7.58 %). In runs
-beside the bench (2026-12-25, not in CI) the transistors read right up to about 0.89 of i_cell at tap 00 and the
+after SAE by exp(-t / tau_latch) / tau_latch (a regenerative latch's response; no parameter is added). In the sign-off
+run of commit 82c8fe8 the model's DOUT is the transistors' in all six cases (right at 0.50 and 0.80, unknown where the
+transistors read wrong at 1.05; row model_edge_dout: 0), and its SAE-to-decision time is within 5.1 % at 0.50 and
+7.8 % at 0.80 of i_cell, faster than the transistors' (row model_edge_decision, at most 10 %: 7.80 %). In runs
+beside the bench on the conveyor before its resizing for rx (2026-12-25, not in CI) the transistors read right up to about 0.89 of i_cell at tap 00 and the
 model, with its integration, up to about 0.91: within about 0.02 of i_cell of the edge the model can read right where
 the transistors read wrong, which no row covers. A model with the cell current halved or tau_conveyor doubled misses
 both rows (tests/test_model_edge.py).
@@ -342,7 +344,7 @@ one write of a 1. The bias's wake-up is not modelled: the sequencer's READY cove
 
 ![sense core layout](sense_core_layout.png)
 
-The conveyor pair (both conveyors and their bias) is drawn in 6338 um2 and the latch in 943 um2, from the kit's
+The conveyor pair (both conveyors and their bias) is drawn in 7387 um2 and the latch in 943 um2, from the kit's
 PCells by layout/sense_core.py, each as a row of NMOS under a row of PMOS around one wiring channel. The J sources
 of both conveyors and the bias reference form one interdigitated group at the pair's centre; M2a/M2b, M3a/M4 and
 M3b/M5 are common-centroid groups from equal finger pairs with dummies in each conveyor; conveyor B is conveyor A's
@@ -355,17 +357,15 @@ schematic with estimated wire loads.
 ## Sources
 
 - Electrical characteristics, budget, read timing diagram, model agreement, the model edge bench, the cut reads, the
-  sequencer's timing and the transistor access times: the CI run of commit 05c069b (`.ci/run` on a clean clone with
-  an empty HOME, 2026-12-26). In it `signoff run signoff/fieldreadpath.toml` met every one of its 28 rows and ended
-  SIGNOFF FAIL on a planted fault's build alone (the precharge fault, whose patch the flow could not route; it is
-  rewritten since); the figures come from its spec folder. The CI run of commit d95dd6a gave the same figures and
-  ended SIGNOFF PASS on both configurations. The curves were drawn from that folder by
-  `make datasheet-plots` (scripts/datasheet_plots.py). The sense core alone (its offset of 2.11 uA, and the offset
-  and drops with its supply wiring): `signoff run signoff/sense_core.toml` in the CI run of commit d95dd6a, SIGNOFF
-  PASS, the same figures as in the CI run of 4047986.
+  sequencer's timing and the transistor access times: the sign-off run of commit 82c8fe8 (`signoff run
+  signoff/fieldreadpath.toml -j 6`, 2026-12-26), which met every row but sdc_returns, judged there against the SDC of
+  the circuit before; the SDC generated from that run (flow/constraint.sdc) covers it, on the run's saved waveforms,
+  by 0.0016 ns at least (ff_hot). The figures come from its spec folder. The curves were drawn from that folder by
+  `make datasheet-plots` (scripts/datasheet_plots.py). The sense core alone (its offset of 2.50 uA, and the offset
+  and drops with its supply wiring): `signoff run signoff/sense_core.toml` on the same commit, SIGNOFF PASS.
 - Access against tap and the offset sweep: the column model with the parameter files that the model bench wrote in
   that run (`make model-sweep`, scripts/model_sweep.py); model figures, not simulations of transistors.
 - Offset histogram: `make offset-long`, 200 samples at ss_cold on the extracted sense core (doc/offset_long.rst).
 - Layout: `make layout` (layout/sense_core.py).
-- Column model parameters (the table in "Column model" and rtl/params/): the model bench's files of the CI run of
-  commit 05c069b, written by `make column-params` (scripts/gen_column_params.py).
+- Column model parameters (the table in "Column model" and rtl/params/): the model bench's files of the sign-off run
+  of commit 82c8fe8, written by `make column-params` (scripts/gen_column_params.py).
