@@ -309,8 +309,8 @@ run unless a run is named.
      - high
      - From the breakdown by device group (doc/offset_breakdown.rst: the Z mirrors three quarters of the variance,
        the latch a fifth), Z mirrors at 10u/1.2u and the cross-coupled pairs at twice their size.
-     - ``make offset-long`` (doc/offset_long.rst): 2.62 uA over 200 samples, bound 2.86 uA; the aim of 2.6 uA missed
-       by 0.02 uA after three attempts (doc/failures.rst). ``offset_sigma`` over the CI row's 30 samples.
+     - ``make offset-long`` (doc/offset_long.rst): 2.65 uA over 200 samples, bound 2.89 uA; the aim of 2.6 uA missed
+       by 0.05 uA (0.02 before E13) after three attempts (doc/failures.rst). ``offset_sigma`` over the CI row's 30 samples.
    * - E12
      - 1.05 ns of the 2.95 ns access after the decision at ss_cold; the stretch row missed by 0.45 ns.
      - medium

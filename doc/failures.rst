@@ -509,3 +509,13 @@ schematic, rx at ss 125 C / inner gain at ff_hot):
    sense core's offset rose from 2.26 to 2.38 uA (30 samples) and the excursion under mismatch from 54.5 to 54.6 mV
    (10 samples at ff_hot). Longer mirror devices (2u) or wider M1 and M2 lowered rx further but raised the offset
    and slowed the recovery.
+
+The logic bench's reset in an access phase no longer fitted
+------------------------------------------------------------
+With the corner files of the resized conveyor (the wider equalizer loads pre_n, and WL, which waits for precharge
+off, rises 18 ps later at ss_cold) the sequencer's bench stopped at ss_cold: it put its reset in an access phase a
+fixed 0.2 ns after the model's write flip, and the wordline's fall after that reset no longer settled before the phase
+check 0.5 ns ahead of the clock's fall (4.520 against 4.5 ns; 4.495 before). Two phase checks after that reset then
+failed as well (CI run of 183fb1f). Fix: the reset comes 0.2 ns after the flip or halfway between the flip and the
+latest reset whose wordline fall settles by the phase check, whichever is earlier, and never nearer the flip than
+0.05 ns; the bench still fails where no such time exists. The checks themselves are unchanged.

@@ -23,7 +23,11 @@ module sequencer_tb;
     // Model offset that makes a read fail: against the cell's value, far beyond any cell current
     localparam real FAIL_OFFSET_UA = 1.0e6;
     localparam logic [1:0] TAP = 2'b01;   // the shipped tap (benches/tap.inc)
-    localparam real RESET_MARGIN = 0.2;     // after a write's flip, for a reset in an access phase
+    // a reset in an access phase comes this long after a write's flip, or halfway between the flip and the latest
+    // reset whose wordline fall still settles by the phase check, whichever is earlier; never nearer the flip than
+    // MIN_RESET_MARGIN
+    localparam real RESET_MARGIN = 0.2;
+    localparam real MIN_RESET_MARGIN = 0.05;
     // The sequencer's wake-up count (WAKE_RISES in rtl/sequencer.sv): conv_en rises at the second clock rise
     // after reset release, ready at the fall after WAKE_RISES more, and the first access taken is at rise WAKE_RISES + 3.
     localparam int  WAKE_RISES = 7;
@@ -444,7 +448,7 @@ module sequencer_tb;
     endfunction
 
     real     base_offset_ua;
-    realtime reset_delay;
+    realtime reset_delay, flip_delay, settle_margin;
 
     initial begin
         void'($value$plusargs("label=%s", label));
@@ -494,8 +498,11 @@ module sequencer_tb;
         #1.0 checking = 1'b1;
         base_offset_ua = column.mismatch_offset_ua;
         // Reset in an access phase comes once a write has flipped its cell, while a read still waits for SAE.
-        reset_delay = column.t_clk_wl + column.t_write + RESET_MARGIN;
-        if (reset_delay >= column.t_clk_wl + column.t_wl_far + column.t_sense + column.t_tap[TAP] || reset_delay < HOLD ||
+        flip_delay = column.t_clk_wl + column.t_write;
+        settle_margin = PERIOD / 2 - PHASE_CHECK_BEFORE - column.t_wl_fall_clock - column.t_wl_far - flip_delay;
+        reset_delay = flip_delay + ((settle_margin / 2 < RESET_MARGIN) ? settle_margin / 2 : RESET_MARGIN);
+        if (reset_delay < flip_delay + MIN_RESET_MARGIN ||
+            reset_delay >= column.t_clk_wl + column.t_wl_far + column.t_sense + column.t_tap[TAP] || reset_delay < HOLD ||
             reset_delay + column.t_wl_fall_clock + column.t_wl_far >= PERIOD / 2 - PHASE_CHECK_BEFORE)
             fail("the model's delays leave no time for a reset between a write's flip and a read's SAE, settled by the phase check");
         for (int index = 0; index < steps; index++) begin

@@ -186,10 +186,10 @@ Extracted wiring capacitance: 18.0 fF on each latch node, 33.3 and 34.9 fF on DL
 group lie at different heights), 38.9 fF on each conveyor's M2 gate node and 25.3 fF on each Z mirror gate.
 
 Outside CI: the crossings (doc/crossings.rst, schematic, on the circuit before this drawing), 200 offset samples
-at ss_cold (doc/offset_long.rst: sigma 2.62 uA, one-sided 95 % bound 2.86 uA; the aim of 2.6 uA missed by 0.02 uA
+at ss_cold (doc/offset_long.rst: sigma 2.65 uA, one-sided 95 % bound 2.89 uA; the aim of 2.6 uA missed by 0.05 uA
 after three attempts), the offset by device group on the previous core (doc/offset_breakdown.rst: the Z mirrors set
 73 % of its variance, the latch 19 %, J and M2 8 %) and the column model over taps and offsets
-(doc/model_sweep.rst, on the circuit before this drawing).
+(doc/model_sweep.rst, with the corner files of the sign-off run of 82c8fe8).
 
 Everything that is not met or not built yet is listed in signoff/pending: CI's CPU time (197.5 core-minutes against
 150, and 33 minutes of wall time against the specification's aim of 30), and three aims missed while their limits

@@ -108,7 +108,7 @@ schematics only.
 | selected bitline's largest distance from VCLAMP during a read | 20.8 (tt) | 20.8 | 32.7 (sf_hot) | at most 60 | mV | read bench, extracted |
 | the same, mean + 3 sigma of 10 mismatch samples at ff_hot | | | 56.3 | at most 60 | mV | excursion bench, extracted |
 | input-referred offset of the sense path, sigma of 30 samples at ss_cold | | | 2.41 | at most 3 | uA | offset bench, extracted |
-| the same, 200 samples at ss_cold | | | 2.62 | | uA | offset bench, extracted (doc/offset_long.rst) |
+| the same, 200 samples at ss_cold | | | 2.65 | | uA | offset bench, extracted (doc/offset_long.rst) |
 | sigma of the offset over the cell's read current, ss_cold | | | 0.085 | at most 0.167 | | offset bench, extracted |
 | cell read current at the clamp level | 28.5 (ss_cold) | 51.7 | 77.9 (fs_cold) | | uA | model bench's cell block, schematic |
 | conveyor bias J over the cell's read current | 2.89 (sf_hot) | 2.91 | 2.99 (ff_hot) | at least 1 | | bias bench, schematic |
@@ -160,14 +160,14 @@ Each entry is access (WL to DOUT) / CLK to DOUT in ns.
 ## Offset
 
 The latch compares two currents, so its offset is a current, referred to the bitline. Over 200 mismatch samples at
-ss_cold (doc/offset_long.rst) the sigma is 2.62 uA, the mean 0.08 uA and the largest offset 7.2 uA, against a read
-current of 28.4 uA at that corner. The one-sided 95 % upper bound of the sigma over those samples is 2.86 uA,
+ss_cold (doc/offset_long.rst) the sigma is 2.65 uA, the mean -0.29 uA and the largest offset 8.6 uA, against a read
+current of 28.4 uA at that corner. The one-sided 95 % upper bound of the sigma over those samples is 2.89 uA,
 below the specification's 3 uA. The Z mirrors set most of the offset (doc/offset_breakdown.rst).
 
 The column model shows how much offset a read can take. An offset of either sign was added at the latch
 (`+offset_ua=`) and the read bench's sequence run at each corner. With tap 01 the reads hold up to 26 uA at
 ss_cold, 24 uA at sf_hot, 44 uA at tt, 54 uA at ff_hot and at least 60 uA at fs_cold, against a six-sigma offset of
-15.7 uA. These are figures of the model, whose latch is fitted on three margins and compared with transistors near the
+15.9 uA. These are figures of the model, whose latch is fitted on three margins and compared with transistors near the
 sensing edge at ss_cold and tap 00 only ("Column model"); the offset benches are the transistors' figures.
 
 ![offset histogram](datasheet/offset_histogram.png)
