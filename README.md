@@ -70,14 +70,15 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
 The datasheet (doc/datasheet.md) has every figure with its minimum, typical and maximum over the corners, the
 timing diagram, access against tap, the offset histogram and the read-time budget.
 
-All figures below come from the sign-off run of commit 82c8fe8 (`signoff run signoff/fieldreadpath.toml -j 6`
-and `signoff run signoff/sense_core.toml`, 2026-12-26), from which the generated corner files and the SDC's record
-are written: every row met but sdc_returns, which that run judged against the SDC of the circuit before (-0.008 ns
-at ss_cold); with the SDC generated from it, the read bench's saved waveforms give the figure in the table. The
-four planted faults of the column and the two of the sense core were caught, and sense_core ended SIGNOFF PASS.
-The last CI run whose time is recorded, `.ci/run` on a clean clone of d95dd6a, took 197.5 core-minutes (user) and
-33.2 minutes of wall time, over the 150 core-minutes that CI may take and the specification's aim of 30 minutes
-(signoff/pending, ci_time: the routed sequencer costs 44 % more in every whole-column bench).
+All figures below come from `.ci/run` on a clean clone of commit 3425a96 with an empty HOME, on 8 cores with
+nothing else running, 2026-12-26: `signoff run signoff/fieldreadpath.toml` ended SIGNOFF PASS (29 of 29 rows met,
+the four planted faults caught) and `signoff run signoff/sense_core.toml` ended SIGNOFF PASS (5 of 5 rows, two
+planted faults caught); the unit tests (391 with pytest and 12 of the netlist writer), the layout rules and, inside
+signoff's logic bench, the sequencer's bench on RTL and the routed gates at tt and ss_cold passed. The generated
+corner files and the SDC's record are written from the sign-off run of commit 82c8fe8 (`signoff run -j 6`, the same
+circuit), whose figures are the same but for sdc_returns, judged there against the SDC of the circuit before. CPU
+time of the whole CI run: 245.0 core-minutes (user) and 40.4 minutes of wall time, over the 150 core-minutes that CI
+may take and the specification's aim of 30 minutes (signoff/pending, ci_time).
 
 Netlists: the sense core (conveyor pair and latch) is drawn (layout/sense_core.py) and every bench that
 instantiates it simulates its extracted netlist (capacitance only); the rest of the column (cells, precharge,
@@ -191,8 +192,8 @@ after three attempts), the offset by device group on the previous core (doc/offs
 73 % of its variance, the latch 19 %, J and M2 8 %) and the column model over taps and offsets
 (doc/model_sweep.rst, with the corner files of the sign-off run of 82c8fe8).
 
-Everything that is not met or not built yet is listed in signoff/pending: CI's CPU time (197.5 core-minutes against
-150, and 33 minutes of wall time against the specification's aim of 30), and three aims missed while their limits
+Everything that is not met or not built yet is listed in signoff/pending: CI's CPU time (245.0 core-minutes against
+150, and 40 minutes of wall time against the specification's aim of 30), and three aims missed while their limits
 are met: the offset's 2.6 uA over 200 samples, read power's 1.6 mW and the excursion under mismatch's 55 mV. No row
 of the specification is in it.
 

@@ -360,7 +360,8 @@ schematic with estimated wire loads.
   sequencer's timing and the transistor access times: the sign-off run of commit 82c8fe8 (`signoff run
   signoff/fieldreadpath.toml -j 6`, 2026-12-26), which met every row but sdc_returns, judged there against the SDC of
   the circuit before; the SDC generated from that run (flow/constraint.sdc) covers it, on the run's saved waveforms,
-  by 0.0016 ns at least (ff_hot). The figures come from its spec folder. The curves were drawn from that folder by
+  by 0.0016 ns at least (ff_hot). The figures come from its spec folder; the CI run of commit 3425a96 (`.ci/run` on
+  a clean clone, SIGNOFF PASS on both configurations) gave the same figures, sdc_returns included. The curves were drawn from that folder by
   `make datasheet-plots` (scripts/datasheet_plots.py). The sense core alone (its offset of 2.50 uA, and the offset
   and drops with its supply wiring): `signoff run signoff/sense_core.toml` on the same commit, SIGNOFF PASS.
 - Access against tap and the offset sweep: the column model with the parameter files that the model bench wrote in
