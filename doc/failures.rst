@@ -500,8 +500,9 @@ schematic, rx at ss 125 C / inner gain at ff_hot):
 2. M2 and M1 wider together (up to 200 and 90 um) and M3a/M4 at L = 2u: 363 ohm at 0.644, but a write's
    aftermath on the read bench at ss_cold left the bitlines unrestored at the next clock rise: while a write holds
    DL low, M2 carries nothing and the X mirror's diode DA sinks; it recovers through the inner loop, slower as k and
-   the mirror's capacitance grow, so the written line overshot its twin by 11 to 13 mV (10 mV allowed). The
-   circuit before the change already came within 0.3 mV of that bound. Not kept.
+   the mirror's capacitance grow, so the written line stayed more than 10 mV from its twin (the bound of a
+   restored pair; peaks of 12.9 and 13.3 mV in two trials with the mirror at 1u and 1.5u). The circuit before the
+   change already came within 0.3 mV of that bound. Not kept.
 3. Kept: M3a/M4 at L = 1.5u (N no longer follows M4's drain), the standing sink at 0.25 J instead of 0.3 J
    (the Y replica's follower current with it), M2 at 144 um and M1 at 72 um (the replica at half of M2 and at
    M1), and the precharge's equalizer at 3u instead of 1u, which evens the pair after a write. Schematic: rx 364
