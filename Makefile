@@ -101,6 +101,7 @@ generated:
 	for name in column power; do \
 	    $(PYTHON) scripts/gen_stimulus.py benches/stimulus/$$name.txt benches/stimulus/$$name.sp; done
 	$(PYTHON) scripts/gen_stimulus.py --first-cycle 1 benches/stimulus/read.txt benches/stimulus/read.sp
+	$(PYTHON) scripts/gen_stimulus.py --states-only xarr benches/stimulus/excursion_states.txt benches/stimulus/excursion_states.inc
 
 # ---- Sense core layout ------------------------------------------------------
 # conveyor_pair and latch from the kit's PCells, and the resistance of their supply wiring; the GDS

@@ -63,24 +63,10 @@ XWSAE sae 0 cparasitic c=5f
 XLOAD dq dout vdd 0 sg13g2_buf_4
 XWQ dout 0 cparasitic c=5f
 
-* states: row 10 of column 0 holds 1, every other cell of the array 0; DOUT starts at 1. A cell left
-* out of the list sits at its metastable point in the operating point and flips at random in the run
-.ic v(xarr.xc0r0.q)=0 v(xarr.xc0r0.qb)={vdd} v(xarr.xc1r0.q)=0 v(xarr.xc1r0.qb)={vdd} v(xarr.xc2r0.q)=0 v(xarr.xc2r0.qb)={vdd} v(xarr.xc3r0.q)=0 v(xarr.xc3r0.qb)={vdd}
-.ic v(xarr.xc0r1.q)=0 v(xarr.xc0r1.qb)={vdd} v(xarr.xc1r1.q)=0 v(xarr.xc1r1.qb)={vdd} v(xarr.xc2r1.q)=0 v(xarr.xc2r1.qb)={vdd} v(xarr.xc3r1.q)=0 v(xarr.xc3r1.qb)={vdd}
-.ic v(xarr.xc0r2.q)=0 v(xarr.xc0r2.qb)={vdd} v(xarr.xc1r2.q)=0 v(xarr.xc1r2.qb)={vdd} v(xarr.xc2r2.q)=0 v(xarr.xc2r2.qb)={vdd} v(xarr.xc3r2.q)=0 v(xarr.xc3r2.qb)={vdd}
-.ic v(xarr.xc0r3.q)=0 v(xarr.xc0r3.qb)={vdd} v(xarr.xc1r3.q)=0 v(xarr.xc1r3.qb)={vdd} v(xarr.xc2r3.q)=0 v(xarr.xc2r3.qb)={vdd} v(xarr.xc3r3.q)=0 v(xarr.xc3r3.qb)={vdd}
-.ic v(xarr.xc0r4.q)=0 v(xarr.xc0r4.qb)={vdd} v(xarr.xc1r4.q)=0 v(xarr.xc1r4.qb)={vdd} v(xarr.xc2r4.q)=0 v(xarr.xc2r4.qb)={vdd} v(xarr.xc3r4.q)=0 v(xarr.xc3r4.qb)={vdd}
-.ic v(xarr.xc0r5.q)=0 v(xarr.xc0r5.qb)={vdd} v(xarr.xc1r5.q)=0 v(xarr.xc1r5.qb)={vdd} v(xarr.xc2r5.q)=0 v(xarr.xc2r5.qb)={vdd} v(xarr.xc3r5.q)=0 v(xarr.xc3r5.qb)={vdd}
-.ic v(xarr.xc0r6.q)=0 v(xarr.xc0r6.qb)={vdd} v(xarr.xc1r6.q)=0 v(xarr.xc1r6.qb)={vdd} v(xarr.xc2r6.q)=0 v(xarr.xc2r6.qb)={vdd} v(xarr.xc3r6.q)=0 v(xarr.xc3r6.qb)={vdd}
-.ic v(xarr.xc0r7.q)=0 v(xarr.xc0r7.qb)={vdd} v(xarr.xc1r7.q)=0 v(xarr.xc1r7.qb)={vdd} v(xarr.xc2r7.q)=0 v(xarr.xc2r7.qb)={vdd} v(xarr.xc3r7.q)=0 v(xarr.xc3r7.qb)={vdd}
-.ic v(xarr.xc0r8.q)=0 v(xarr.xc0r8.qb)={vdd} v(xarr.xc1r8.q)=0 v(xarr.xc1r8.qb)={vdd} v(xarr.xc2r8.q)=0 v(xarr.xc2r8.qb)={vdd} v(xarr.xc3r8.q)=0 v(xarr.xc3r8.qb)={vdd}
-.ic v(xarr.xc0r9.q)=0 v(xarr.xc0r9.qb)={vdd} v(xarr.xc1r9.q)=0 v(xarr.xc1r9.qb)={vdd} v(xarr.xc2r9.q)=0 v(xarr.xc2r9.qb)={vdd} v(xarr.xc3r9.q)=0 v(xarr.xc3r9.qb)={vdd}
-.ic v(xarr.xc0r10.q)={vdd} v(xarr.xc0r10.qb)=0 v(xarr.xc1r10.q)=0 v(xarr.xc1r10.qb)={vdd} v(xarr.xc2r10.q)=0 v(xarr.xc2r10.qb)={vdd} v(xarr.xc3r10.q)=0 v(xarr.xc3r10.qb)={vdd}
-.ic v(xarr.xc0r11.q)=0 v(xarr.xc0r11.qb)={vdd} v(xarr.xc1r11.q)=0 v(xarr.xc1r11.qb)={vdd} v(xarr.xc2r11.q)=0 v(xarr.xc2r11.qb)={vdd} v(xarr.xc3r11.q)=0 v(xarr.xc3r11.qb)={vdd}
-.ic v(xarr.xc0r12.q)=0 v(xarr.xc0r12.qb)={vdd} v(xarr.xc1r12.q)=0 v(xarr.xc1r12.qb)={vdd} v(xarr.xc2r12.q)=0 v(xarr.xc2r12.qb)={vdd} v(xarr.xc3r12.q)=0 v(xarr.xc3r12.qb)={vdd}
-.ic v(xarr.xc0r13.q)=0 v(xarr.xc0r13.qb)={vdd} v(xarr.xc1r13.q)=0 v(xarr.xc1r13.qb)={vdd} v(xarr.xc2r13.q)=0 v(xarr.xc2r13.qb)={vdd} v(xarr.xc3r13.q)=0 v(xarr.xc3r13.qb)={vdd}
-.ic v(xarr.xc0r14.q)=0 v(xarr.xc0r14.qb)={vdd} v(xarr.xc1r14.q)=0 v(xarr.xc1r14.qb)={vdd} v(xarr.xc2r14.q)=0 v(xarr.xc2r14.qb)={vdd} v(xarr.xc3r14.q)=0 v(xarr.xc3r14.qb)={vdd}
-.ic v(xarr.xc0r15.q)=0 v(xarr.xc0r15.qb)={vdd} v(xarr.xc1r15.q)=0 v(xarr.xc1r15.qb)={vdd} v(xarr.xc2r15.q)=0 v(xarr.xc2r15.qb)={vdd} v(xarr.xc3r15.q)=0 v(xarr.xc3r15.qb)={vdd}
+* states: row 10 of column 0 holds 1, every other cell of the array 0 (benches/stimulus/excursion_states.txt,
+* written by scripts/gen_stimulus.py); DOUT starts at 1. A cell left out sits at its metastable point in the
+* operating point and flips at random in the run
+.include benches/stimulus/excursion_states.inc
 .ic v(xla.qo)={vdd} v(xla.qn)=0
 
 .control

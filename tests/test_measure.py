@@ -375,6 +375,8 @@ def test_committed_netlists_are_generated():
     for name, first_cycle in (("read", 1), ("column", 10), ("power", 10)):
         accesses = gen_stimulus.parse_accesses((ROOT / f"benches/stimulus/{name}.txt").read_text())
         assert (ROOT / f"benches/stimulus/{name}.sp").read_text() == gen_stimulus.stimulus(accesses, first_cycle)
+    accesses = gen_stimulus.parse_accesses((ROOT / "benches/stimulus/excursion_states.txt").read_text())
+    assert (ROOT / "benches/stimulus/excursion_states.inc").read_text() == gen_stimulus.states(accesses, "xarr")
 
 
 def test_held_off_requests_drive_the_pins_and_expect_nothing():
