@@ -58,9 +58,10 @@ unknown DOUT, or a read cut at the next clock rise).
 | tt      | 11   |      1.904 |        3.755 |              48 |
 +---------+------+------------+--------------+-----------------+
 
-Tap 01, the shipped one, meets the specification's 3.5 ns at every corner and the stretch's 2.5 ns (2.46 ns at
-ss_cold), and holds 26 uA of offset at ss_cold and 24 uA at sf_hot, against a six-sigma offset of 15.9 uA
-(doc/offset_long.rst). Every tap meets 3.5 ns at every corner (tap 11: 2.88 ns at ss_cold). Tap 00 is faster by
+Tap 01, the shipped one, meets the specification's 3.5 ns and the stretch's 2.5 ns at the five corners (2.46 ns
+at ss_cold; at ss, 1.08 V, 125 C, not among them, reads are slower and the stretch fails), and holds 26 uA of offset
+at ss_cold and 24 uA at sf_hot, against a six-sigma offset of 15.9 uA (doc/offset_long.rst). Every tap meets 3.5 ns
+at the five corners (tap 11: 2.88 ns at ss_cold). Tap 00 is faster by
 0.16 to 0.28 ns but holds less offset at every corner but fs_cold. At ss_cold the offset held is 24 to 26 uA at every
 tap: the margin is the cell current (28.4 uA) less the offset. These offsets held come from the model's latch, whose
 decision time is a fit compared with transistors near the sensing edge at ss_cold and tap 00 only (the model

@@ -58,8 +58,9 @@ Inputs: `clk`, `rst_n`, the request (`en`, `we`, `row[3:0]`, `col[1:0]`, `din`, 
   `en` is ignored: no access starts, whatever is requested. Datasheet figure: **wake-up time = 7 clock cycles**
   after `conv_en`; the first access taken is the one requested for the 10th clock rise after reset release (100 ns
   at 100 MHz). The count is set by the bias's settle time, J and Y within 2 % of their settled values after enable
-  (`startup.t_settle_ns`, the run below): 28.1 ns at tt, 41.1 at ss_cold, 35.5 at sf_hot, 25.5 at ff_hot, 22.5 at fs_cold, against
-  70 ns of count at 100 MHz, the fastest clock (a slower clock only lengthens it).
+  (`startup.t_settle_ns`, the run below): 28.1 ns at tt, 41.1 at ss_cold, 35.5 at sf_hot, 25.5 at ff_hot, 22.5
+  at fs_cold (one conveyor on the bias, its X held by a source; with both conveyors and their data lines as in the
+  column it settles later, still inside the count), against 70 ns of count at 100 MHz, the fastest clock (a slower clock only lengthens it).
 - A read lasts past the clock's fall until `sense_done`, but never past the next clock rise. A rise that finds the
   previous access still running (precharge still off) ends it; that read returns no data (DOUT keeps the previous
   read's), the request of the cycle that starts at that rise is dropped, and `late` is high from that rise until the
@@ -89,8 +90,8 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 2.46 ns (tt 1.55, ff_hot 1.25, sf_hot 2.11, fs_cold 1.19) | ss_cold | read bench; extracted sense core |
-| read_access_stretch | <= 2.5 ns | 2.46 ns, met (stretch, gates nothing) | ss_cold | as above |
+| read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 2.46 ns (tt 1.55, ff_hot 1.25, sf_hot 2.11, fs_cold 1.19) | ss_cold, the slowest of the five corners; reads are slower at ss, 1.08 V, 125 C, still within 3.5 ns | read bench; extracted sense core |
+| read_access_stretch | <= 2.5 ns | 2.46 ns, met at the five corners; fails at ss, 1.08 V, 125 C (stretch, gates nothing) | ss_cold of the five | as above |
 | bl_excursion | <= 60 mV | 32.7 mV (tt 20.8, ss_cold 22.7, ff_hot 31.1, fs_cold 30.4) | sf_hot | read bench; extracted sense core |
 | bl_excursion_mc (project row, D2: mean + 3 sigma of 10 samples) | <= 60 mV | 56.3 mV | ff_hot | excursion bench; extracted sense core |
 | conveyor_rx | 0 to 400 ohm | 124 to 322 ohm (ss_cold 259) | fs_cold to sf_hot | rx bench; extracted conveyor pair |
@@ -111,7 +112,7 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 | read_bits (project row, D4) | 0 bits wrong | 0 at all five corners | every corner | read bench; extracted sense core |
 | read_bits_mc (project row, D6: 10 samples) | 0 bits wrong | 0 in every sample | ss_cold | as above |
 | first_read (project row, D3: wordlines raised for the 9 requests made before ready) | 0 | 0 at all five corners | every corner | as above |
-| read_power (back-to-back reads, 100 MHz) | <= 1.7 mW | 1.67 mW | tt | power bench; extracted sense core |
+| read_power (back-to-back reads at 100 MHz of two rows in two columns, DOUT changing on every second read) | <= 1.7 mW | 1.67 mW | tt | power bench; extracted sense core |
 | model_access (column model's access against the transistors') | <= 10 % | 0.27 % (0.05 to 0.27) | sf_hot | model bench: block runs and the whole read, extracted sense core |
 | model_edge_dout (project row, E6: the model's DOUT near the sensing edge, six reads) | 0 | 0 | ss_cold | model edge bench, extracted sense core |
 | model_edge_decision (project row, E6: SAE to decision against the transistors') | <= 10 % | 7.80 % | ss_cold | as above |
@@ -194,8 +195,8 @@ after three attempts), the offset by device group on the previous core (doc/offs
 
 Everything that is not met or not built yet is listed in signoff/pending: CI's CPU time (245.0 core-minutes against
 150, and 40 minutes of wall time against the specification's aim of 30), and three aims missed while their limits
-are met: the offset's 2.6 uA over 200 samples, read power's 1.6 mW and the excursion under mismatch's 55 mV. No row
-of the specification is in it.
+are met: the offset's 2.6 uA over 200 samples, read power's 1.6 mW and the excursion under mismatch's 55 mV; and the
+2.5 ns stretch, which fails at ss, 1.08 V, 125 C. No binding row of the specification is in it.
 
 ## Set-up
 

@@ -103,8 +103,8 @@ schematics only.
 
 | parameter | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|
-| read access, WL 50 % to DOUT 50 %, tap 01 | 1.19 (fs_cold) | 1.55 | 2.46 (ss_cold) | at most 3.5 (stretch 2.5) | ns | read bench, extracted |
-| CLK to DOUT, tap 01 | 2.62 (ff_hot) | 3.41 | 5.43 (ss_cold) | | ns | read bench, extracted |
+| read access, WL 50 % to DOUT 50 %, tap 01, at the five corners | 1.19 (fs_cold) | 1.55 | 2.46 (ss_cold) | at most 3.5 (stretch 2.5) | ns | read bench, extracted |
+| CLK to DOUT, tap 01, at the five corners | 2.62 (ff_hot) | 3.41 | 5.43 (ss_cold) | | ns | read bench, extracted |
 | selected bitline's largest distance from VCLAMP during a read | 20.8 (tt) | 20.8 | 32.7 (sf_hot) | at most 60 | mV | read bench, extracted |
 | the same, mean + 3 sigma of 10 mismatch samples at ff_hot | | | 56.3 | at most 60 | mV | excursion bench, extracted |
 | input-referred offset of the sense path, sigma of 30 samples at ss_cold | | | 2.41 | at most 3 | uA | offset bench, extracted |
@@ -118,7 +118,7 @@ schematics only.
 | conveyor loop phase margin, data line alone and with a bitline | 78.0 (ss_cold) | 94.3 | 108.0 (ff_hot) | at least 45 | deg | loop bench, schematic |
 | conveyor inner loop gain | 0.580 (ss_cold) | 0.615 | 0.674 (ff_hot) | at most 0.7 | | loop bench, schematic |
 | bias error 100 ns after enable | 0.36 (sf_hot) | 0.59 | 1.15 (ff_hot) | at most 2 | % | startup bench, schematic |
-| read power, back-to-back reads at 100 MHz, all supplies and VCLAMP | | 1.67 | | at most 1.7 | mW | power bench, tt, extracted |
+| read power, back-to-back reads at 100 MHz of two rows in two columns, DOUT changing on every second read, all supplies and VCLAMP | | 1.67 | | at most 1.7 | mW | power bench, tt, extracted |
 | wake-up, conv_en to READY | | 7 | | | clock cycles | sequencer (RTL and gates) |
 | bits read wrong: written pattern, both values, first read after reset | 0 | 0 | 0 | 0 | | column and read benches, extracted, every corner |
 | bits read wrong, 10 mismatch samples at ss_cold | | | 0 | 0 | | read bench, extracted |
@@ -127,9 +127,13 @@ schematics only.
 | sense core's offset with no mismatch, with its drawn supply wiring, ss_cold | | | -0.12 | -0.3 to 0.3 | uA | supply bench, extracted |
 | largest drop of VDD, VSS wiring in the sense core | 1.55, 0.97 (ss_cold) | | 4.34, 2.59 (ff_hot) | at most 6 | mV | supply bench, extracted |
 
+With DOUT changing on every read, read power at tt exceeds 1.7 mW. The maxima of read access and CLK to DOUT are
+those of the five corners; at ss, 1.08 V, 125 C both are longer ("Read access against tap and corner").
+
 The sense core alone (the drawn conveyor pair and latch, signoff/sense_core.toml) has an offset sigma of 2.50 uA
-over 30 samples at ss_cold. The bias settles within 2 % of its final value 22.5 to 41.1 ns after enable (fs_cold to
-ss_cold), which the seven-cycle wake-up covers at 100 MHz.
+over 30 samples at ss_cold. The bias settles within 2 % of its final value 22.5 to 41.1 ns after enable, fs_cold to
+ss_cold (one conveyor on the bias, its X held by a source; with both conveyors and their data lines as in the column
+it settles later, still inside the count), which the seven-cycle wake-up covers at 100 MHz.
 
 The sense core is drawn with its matched devices in common centroid (the J sources of both conveyors with the
 bias reference in one group, the conveyors' ratioed pairs, the latch's cross-coupled pairs in A B B A | B A A B)
@@ -142,8 +146,10 @@ extracted netlist (the last two rows above).
 
 Access grows with the delay-chain tap, because SAE comes later, and the offset that a read tolerates grows with it,
 because the conveyed current has settled further. The shipped tap, 01, meets the 3.5 ns access and the 2.5 ns
-stretch at every corner with the offset margin below. Every tap meets 3.5 ns. Figures from the column model with each corner's
-parameters (`make model-sweep`, doc/model_sweep.rst); the crosses are the read bench on transistors at tap 01.
+stretch at the five corners with the offset margin below. ss_cold is the slowest of the five corners but not of the
+operating range: at ss, 1.08 V, 125 C reads are slower, and the 2.5 ns stretch fails there (the 3.5 ns limit holds).
+Every tap meets 3.5 ns at the five corners. Figures from the column model with each corner's parameters
+(`make model-sweep`, doc/model_sweep.rst); the crosses are the read bench on transistors at tap 01.
 
 | corner | tap 00 | tap 01 | tap 10 | tap 11 | tap 01 on transistors |
 |---|---|---|---|---|---|
