@@ -501,9 +501,10 @@ module sequencer_tb;
         flip_delay = column.t_clk_wl + column.t_write;
         settle_margin = PERIOD / 2 - PHASE_CHECK_BEFORE - column.t_wl_fall_clock - column.t_wl_far - flip_delay;
         reset_delay = flip_delay + ((settle_margin / 2 < RESET_MARGIN) ? settle_margin / 2 : RESET_MARGIN);
+        // at most halfway into a positive settle margin, so the wordline's fall settles by the phase check whenever
+        // the reset is at least MIN_RESET_MARGIN after the flip
         if (reset_delay < flip_delay + MIN_RESET_MARGIN ||
-            reset_delay >= column.t_clk_wl + column.t_wl_far + column.t_sense + column.t_tap[TAP] || reset_delay < HOLD ||
-            reset_delay + column.t_wl_fall_clock + column.t_wl_far >= PERIOD / 2 - PHASE_CHECK_BEFORE)
+            reset_delay >= column.t_clk_wl + column.t_wl_far + column.t_sense + column.t_tap[TAP] || reset_delay < HOLD)
             fail("the model's delays leave no time for a reset between a write's flip and a read's SAE, settled by the phase check");
         for (int index = 0; index < steps; index++) begin
             step_t step;
