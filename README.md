@@ -92,7 +92,7 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 |---|---|---|---|---|
 | read_access (WL 50 % to DOUT 50 %) | <= 3.5 ns | 2.46 ns (tt 1.55, ff_hot 1.25, sf_hot 2.11, fs_cold 1.19) | ss_cold, the slowest of the five corners; reads are slower at ss, 1.08 V, 125 C, still within 3.5 ns | read bench; extracted sense core |
 | read_access_stretch | <= 2.5 ns | 2.46 ns, met at the five corners; fails at ss, 1.08 V, 125 C (stretch, gates nothing) | ss_cold of the five | as above |
-| bl_excursion | <= 60 mV | 32.7 mV (tt 20.8, ss_cold 22.7, ff_hot 31.1, fs_cold 30.4) | sf_hot | read bench; extracted sense core |
+| bl_excursion | <= 60 mV | 32.7 mV (tt 20.8, ss_cold 22.7, ff_hot 31.1, fs_cold 30.4) for a read of the cell just written (read bench); at ff_hot the excursion bench's reads, which follow no write, move it further: 45.0 mV on its first read, from the power-up state, and 41.7 mV on its next, which follows a read of another row (no mismatch) | ff_hot (the read bench's reads: sf_hot) | read bench and excursion bench; extracted sense core |
 | bl_excursion_mc (project row, D2: mean + 3 sigma of 10 samples) | <= 60 mV | 56.3 mV | ff_hot | excursion bench; extracted sense core |
 | conveyor_rx | 0 to 400 ohm | 124 to 322 ohm (ss_cold 259) | fs_cold to sf_hot | rx bench; extracted conveyor pair |
 | conveyor_rx_temperature (project row, E13: each corner's process and supply at -40 and 125 C) | 0 to 400 ohm | 116 to 364 ohm (sf_hot at 125 C 322) | ff_hot at -40 C to ss_cold at 125 C | as above |
@@ -124,6 +124,10 @@ conveyor's and the bias's own short benches (loop, bias, startup) use their sche
 | flow_setup_slack (slow and fast corners, 5 % derate) | >= 0 ns | 0.000 ns, the request latches' time borrowing; next worst 0.62 ns (the cut flop's input) | slow | as above |
 | flow_borrow_margin (project row, E9: the request latches' time left to their borrowing limit) | >= 0 ns | 2.73 ns (fast 2.85) | slow | as above |
 | flow_hold_slack | >= 0 ns | 0.125 ns | fast | as above |
+
+The bl_excursion row's reads on the excursion bench (45.0 and 41.7 mV, no mismatch) are not from that run: they come
+from `signoff sim signoff/fieldreadpath.toml excursion --corner ff_hot --samples 0` on commit 33f7143, the circuit of
+that run, with the extracted sense core. The same bench at the other four corners gives at most 31.4 mV (fs_cold).
 
 The sense core's configuration: DRC in the kit's KLayout deck 0 errors on both cells, LVS match on both, the
 project's own rules (layout/rules.py: LU.b and the wide-metal spacing rules) 0 violations. The six planted faults

@@ -105,7 +105,7 @@ schematics only.
 |---|---|---|---|---|---|---|
 | read access, WL 50 % to DOUT 50 %, tap 01, at the five corners | 1.19 (fs_cold) | 1.55 | 2.46 (ss_cold) | at most 3.5 (stretch 2.5) | ns | read bench, extracted |
 | CLK to DOUT, tap 01, at the five corners | 2.62 (ff_hot) | 3.41 | 5.43 (ss_cold) | | ns | read bench, extracted |
-| selected bitline's largest distance from VCLAMP during a read | 20.8 (tt) | 20.8 | 32.7 (sf_hot) | at most 60 | mV | read bench, extracted |
+| selected bitline's largest distance from VCLAMP during a read of the cell just written | 20.8 (tt) | 20.8 | 32.7 (sf_hot) | at most 60 | mV | read bench, extracted |
 | the same, mean + 3 sigma of 10 mismatch samples at ff_hot | | | 56.3 | at most 60 | mV | excursion bench, extracted |
 | input-referred offset of the sense path, sigma of 30 samples at ss_cold | | | 2.41 | at most 3 | uA | offset bench, extracted |
 | the same, 200 samples at ss_cold | | | 2.65 | | uA | offset bench, extracted (doc/offset_long.rst) |
@@ -129,6 +129,12 @@ schematics only.
 
 With DOUT changing on every read, read power at tt exceeds 1.7 mW. The maxima of read access and CLK to DOUT are
 those of the five corners; at ss, 1.08 V, 125 C both are longer ("Read access against tap and corner").
+
+At ff_hot the excursion bench's reads, which follow no write, move the bitline further than the table's read of the
+cell just written (31.1 mV there): 45.0 mV with no mismatch on its first read, from the power-up state, and 41.7 mV
+on its next, which follows a read of another row (`signoff sim signoff/fieldreadpath.toml excursion --corner ff_hot
+--samples 0` on commit 33f7143, extracted); at the other four corners they move it at most 31.4 mV (fs_cold). The
+table's mismatch row is taken on these two reads.
 
 The sense core alone (the drawn conveyor pair and latch, signoff/sense_core.toml) has an offset sigma of 2.50 uA
 over 30 samples at ss_cold. The bias settles within 2 % of its final value 22.5 to 41.1 ns after enable, fs_cold to
